@@ -11,6 +11,17 @@ DEVICES = {
     "pfet_g5v0d10v5": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "polarity": "p", "lmin": 0.5, "wmin": 0.42},
 }
 
+# High-resistance poly comes in fixed body widths, each its own model (urpm rules, Magic's extraction)
+RESISTORS = {
+    f"res_xhigh_po_{label}": {"model": f"sky130_fd_pr__res_xhigh_po_{label}", "w": width}
+    for label, width in (("0p35", 0.35), ("0p69", 0.69), ("1p41", 1.41), ("2p85", 2.85), ("5p73", 5.73))
+}
+
+# MIM capacitor between met3 and its capm top plate (capm.1 sets the width)
+CAPACITORS = {
+    "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1", "wmin": 1.0},
+}
+
 # The model card sets each device's own inner name
 INNER = "m.{instance}.m{model}"
 
@@ -41,6 +52,20 @@ def device(name):
     if key not in DEVICES:
         raise KitError(f"unknown device {name}; known: {', '.join(sorted(DEVICES))}")
     return key, DEVICES[key]
+
+
+def resistor(name):
+    key = name.removeprefix("sky130_fd_pr__")
+    if key not in RESISTORS:
+        raise KitError(f"unknown resistor {name}; known: {', '.join(sorted(RESISTORS))}")
+    return key, RESISTORS[key]
+
+
+def capacitor(name):
+    key = name.removeprefix("sky130_fd_pr__")
+    if key not in CAPACITORS:
+        raise KitError(f"unknown capacitor {name}; known: {', '.join(sorted(CAPACITORS))}")
+    return key, CAPACITORS[key]
 
 
 def _section(path, name):

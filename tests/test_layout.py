@@ -9,7 +9,7 @@ import pytest
 
 from lerailsizer import kit
 from lerailsizer.errors import KitError
-from lerailsizer.layout import build, input_stage, latchup, layers
+from lerailsizer.layout import build, devices, input_stage, latchup, layers
 from lerailsizer.layout.primitives import (
     CONTENT, RING_GAP, TAP_WIDTH, Finger, LayoutError, guard_ring, mos_group, mos_row, pattern, split, tap_strip)
 
@@ -228,7 +228,7 @@ def test_bad_rows_and_groups_are_refused(change):
 # Devices cell
 
 def test_devices_cell_labels_every_port_on_metal():
-    layout, top = drawn(build.devices, "devices")
+    layout, top = drawn(devices.generate, "devices")
     found = labels_on_metal(layout, top)
     ports = subckt_ports(DEVICES_SCHEMATIC)
     print(f"{len(found)} labels for {len(ports)} ports")
@@ -547,7 +547,7 @@ def test_every_diffusion_is_within_14_um_of_a_tap(tmp_path, variant):
 
 
 def test_devices_cell_is_within_14_um_of_a_tap():
-    layout, top = drawn(build.devices, "devices")
+    layout, top = drawn(devices.generate, "devices")
     found = latchup.distances(top)
     print("devices: farthest from a tap", found)
     assert set(found) == {"n", "p"} and max(found.values()) < 14000

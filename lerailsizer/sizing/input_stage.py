@@ -49,7 +49,7 @@ class Sizing:
         self.tables = tables
         self.choices = design.choices["input"]
         self.units = design.choices["unit"]
-        self.inom = self.choices["inom_ua"] * 1e-6
+        self.inom = design.choices["bias"]["inom_ua"] * 1e-6
         self.fold = self.choices["fold_headroom_v"]
         self.record = []
         self.fingers = {}
