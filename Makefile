@@ -19,7 +19,8 @@ $(PY): pyproject.toml
 
 SIZED := build/sizing/$(DESIGN).json
 SIZING_INPUTS := designs/$(DESIGN)/design.toml signoff/$(DESIGN).limits.toml \
-	$(wildcard lerailsizer/sizing/*.py lerailsizer/gmid/*.py lerailsizer/spec.py lerailsizer/kit.py)
+	$(wildcard lerailsizer/sizing/*.py lerailsizer/gmid/*.py lerailsizer/cells/__init__.py \
+	lerailsizer/cells/*/size.py lerailsizer/cells/*/model.py lerailsizer/spec.py lerailsizer/kit.py)
 
 tables: $(PY)
 	$(TOOL) characterise

@@ -1,6 +1,8 @@
 * input stage bench: gm over the common-mode range, 0 V to VDD
-.param inom = 30u
-.param fold = 0.35
+
+* Inom and the fold, as sized
+.include params.spice
+
 .csparam top = {vdd}
 
 Vdd vdd 0 {vdd}

@@ -1,6 +1,8 @@
 * input stage restart: supply ramp and dip at mid-range common mode
-.param inom = 30u
-.param fold = 0.35
+
+* Inom and the fold, as sized
+.include params.spice
+
 .param vcm = {vdd / 2}
 
 * Supply ramps from 0 V, holds, dips to half and recovers

@@ -10,6 +10,7 @@ from pathlib import Path
 from lerailsizer.errors import SpiceError
 
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+INCLUDE = re.compile(r"^\s*(\.inc\w*)\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -44,6 +45,23 @@ def run(deck, folder=None, timeout=600, name="run"):
     if own:
         shutil.rmtree(folder, ignore_errors=True)
     return output
+
+
+def read_deck(path):
+    """A deck's text with the files it includes by relative path named from its own folder, so it runs anywhere."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"deck {path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and not Path(match[2]).is_absolute():
+            included = (path.parent / match[2]).resolve()
+            if not included.is_file():
+                raise SpiceError(f"{path} includes {match[2]}, which is missing")
+            line = f"{match[1]} {included}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def figures(output):

@@ -6,17 +6,16 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from lerailsizer import kit, spec, spice
+from lerailsizer import cells, kit, spec, spice
 from lerailsizer.errors import LerailError
 
-BENCHES = {"input": ("benches/input.sp", "input_stage")}
-MISSES = "tests/cases/verify_misses.toml"
+MISSES = "verify_misses.toml"
 
 
 def options(parser):
-    parser.add_argument("--bench", default="input", choices=sorted(BENCHES))
+    parser.add_argument("--bench", default="input", help="a bench whose figures the sizer predicts (default input)")
     parser.add_argument("--corner", action="append", help="only these corners (default: every corner)")
-    parser.add_argument("--misses", default=MISSES, help="known misses, relative to the root")
+    parser.add_argument("--misses", help=f"known misses, relative to the root (default designs/<design>/{MISSES})")
     parser.add_argument("--netlist", help="netlist to simulate (default build/cells/<cell>.spice)")
 
 
@@ -106,19 +105,25 @@ def command(args):
     started = time.time()
     root = Path(args.root)
     design = spec.load(args.design, root)
-    bench_path, cell = BENCHES[args.bench]
-    text = (root / bench_path).read_text()
+    entry, bench_path = cells.bench(args.bench)
+    if args.bench not in entry.predicted:
+        raise LerailError(f"the sizer predicts no figure of bench {args.bench}")
+    cell = entry.name
+    text = spice.read_deck(root / bench_path)
     netlist = Path(args.netlist or root / args.build / "cells" / f"{cell}.spice").resolve()
     if not netlist.is_file():
         raise LerailError(f"{netlist} is missing; run 'lerailsizer views' first")
     prediction_file = root / args.build / "sizing" / "prediction.json"
     if not prediction_file.is_file():
         raise LerailError(f"{prediction_file} is missing; run 'lerailsizer size' first")
-    prediction = json.loads(prediction_file.read_text())[args.bench]
+    try:
+        prediction = json.loads(prediction_file.read_text())[cell][args.bench]
+    except (KeyError, ValueError) as error:
+        raise LerailError(f"{prediction_file} holds no prediction of bench {args.bench} of {cell}: {error}") from error
     corners = [corner for corner in design.corners if not args.corner or corner.name in args.corner]
     if not corners:
         raise LerailError("no corner was selected")
-    listed = known_misses(root / args.misses)
+    listed = known_misses(root / (args.misses or Path("designs") / args.design / MISSES))
 
     folder = root / args.build / "verify" / args.bench
     jobs = [(text, corner, str(netlist), str(folder / corner.name)) for corner in corners]

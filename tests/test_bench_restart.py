@@ -27,7 +27,7 @@ Rp3 p3g vss 1meg
 
 
 def run_stand_in(tmp_path, vdd=3.3, load="33k", step="0", circuit=None):
-    title, _, body = BENCH.read_text().partition("\n")
+    title, _, body = spice.read_deck(BENCH).partition("\n")
     circuit = circuit if circuit is not None else STAND_IN.format(load=load, step=step)
     deck = f"{title}\n.param vdd={vdd}\n{circuit}\n{body}"
     return [value for name, value in spice.figures(spice.run(deck, folder=tmp_path, name="stand_in"))

@@ -9,7 +9,8 @@ import pytest
 
 from lerailsizer import kit
 from lerailsizer.errors import KitError
-from lerailsizer.layout import build, devices, input_stage, latchup, layers
+from lerailsizer.cells.input_stage import layout as input_stage
+from lerailsizer.layout import build, devices, latchup, layers
 from lerailsizer.layout.primitives import (
     CONTENT, RING_GAP, TAP_WIDTH, Finger, LayoutError, guard_ring, mos_group, mos_row, pattern, split, tap_strip)
 
@@ -35,6 +36,14 @@ def diffusion_width(gates, length_nm):
 
 def fingers(count, drain="d", gate="g", source="s", name="A"):
     return [Finger(drain, gate, source, name) for _ in range(count)]
+
+
+def load(path):
+    return build.load(path, "input_stage")
+
+
+def draw_sample(layout, args):
+    return input_stage.draw(layout, load(build.cells_path(args)))
 
 
 def arguments(cells):
@@ -247,11 +256,11 @@ def test_devices_schematic_is_hand_written():
 @pytest.fixture(scope="module")
 def sample_part():
     print(f"building the input stage from {SAMPLE.name}")
-    return input_stage.build(input_stage.load(SAMPLE))
+    return input_stage.build(load(SAMPLE))
 
 
 def test_sample_builds_and_labels_every_port(tmp_path):
-    layout, top = drawn(input_stage.generate, "input_stage", arguments(SAMPLE))
+    layout, top = drawn(draw_sample, "input_stage", arguments(SAMPLE))
     found = labels_on_metal(layout, top)
     ports = sample_table()["cells"][0]["ports"]
     box = top.dbbox()
@@ -298,7 +307,7 @@ def test_pair_centroids_are_as_close_as_one_row_allows(tmp_path, count):
     def change(groups):
         groups["N1"]["fingers"] = groups["N2"]["fingers"] = count
 
-    row = row_of(input_stage.build(input_stage.load(changed_sample(tmp_path, change))), "npair")
+    row = row_of(input_stage.build(load(changed_sample(tmp_path, change))), "npair")
     names = [finger.name for finger in row.active]
     centres = {name: sum(index for index, each in enumerate(names) if each == name) / count for name in ("N1", "N2")}
     offset = abs(centres["N1"] - centres["N2"])
@@ -326,7 +335,7 @@ def test_mirror_is_four_units_in_a_row(tmp_path, counts):
         groups["N3"]["fingers"], groups["N4"]["fingers"] = reference, output
         groups["P3"]["fingers"], groups["P4"]["fingers"] = reference, output
 
-    part = input_stage.build(input_stage.load(changed_sample(tmp_path, change)))
+    part = input_stage.build(load(changed_sample(tmp_path, change)))
     for match, small, large in (("nmirror", "N3", "N4"), ("pmirror", "P3", "P4")):
         row = row_of(part, match)
         units = mirror_units(row, reference)
@@ -349,7 +358,7 @@ def test_count_change_moves_the_pair_row_width_as_computed(tmp_path, sample_part
     def change(groups):
         groups["N1"]["fingers"] = groups["N2"]["fingers"] = 8
 
-    after = row_of(input_stage.build(input_stage.load(changed_sample(tmp_path, change))), "npair")
+    after = row_of(input_stage.build(load(changed_sample(tmp_path, change))), "npair")
     measured = after.bbox([layers.DIFF]).width()
     print(f"n pair diffusion {before} nm at 4 + 4 fingers, {measured} nm at 8 + 8")
     assert before == diffusion_width(8 + 2, 1200)
@@ -361,7 +370,7 @@ def test_longer_replica_gets_a_row_of_its_own(tmp_path):
         groups["MRN1"]["l"] = 2.0
         groups["MRN1"]["role"] = "n_replica"
 
-    part = input_stage.build(input_stage.load(changed_sample(tmp_path, change)))
+    part = input_stage.build(load(changed_sample(tmp_path, change)))
     rows = [row for group in part.groups for row in group.rows if row.match == "swn"]
     print([(row.groups, row.l) for row in rows])
     assert sorted((row.groups[0], row.l) for row in rows) == [("MRN1", 2000), ("SWN", 1200)]
@@ -374,7 +383,7 @@ def test_matched_set_of_two_widths_is_refused(tmp_path):
     path = changed_sample(tmp_path, change)
     print("MRN1 at 5 um beside SWN at 2.5 um")
     with pytest.raises(LayoutError, match="finger width"):
-        input_stage.build(input_stage.load(path))
+        input_stage.build(load(path))
 
 
 @pytest.mark.parametrize("field", ["device", "fingers", "w", "l", "d", "b"])
@@ -382,7 +391,7 @@ def test_group_with_a_missing_field_is_refused(tmp_path, field):
     path = changed_sample(tmp_path, lambda groups: groups["N1"].pop(field))
     print(f"N1 without {field}")
     with pytest.raises(LayoutError):
-        input_stage.build(input_stage.load(path))
+        input_stage.build(load(path))
 
 
 @pytest.mark.parametrize("device", ["nokit", "sky130_fd_pr__nfet_01v8"])
@@ -393,7 +402,7 @@ def test_group_with_an_unknown_device_is_refused(tmp_path, device):
     path = changed_sample(tmp_path, change)
     print(f"SWP as {device}")
     with pytest.raises(LayoutError, match="unknown device"):
-        input_stage.build(input_stage.load(path))
+        input_stage.build(load(path))
 
 
 @pytest.mark.parametrize("change", ["short length", "zero fingers"])
@@ -407,7 +416,7 @@ def test_group_with_a_bad_size_is_refused(tmp_path, change):
     path = changed_sample(tmp_path, edit)
     print(change)
     with pytest.raises(LayoutError):
-        input_stage.build(input_stage.load(path))
+        input_stage.build(load(path))
 
 
 @pytest.mark.parametrize("text", ["", "{", '{"cells": 3}'])
@@ -417,12 +426,12 @@ def test_garbled_or_missing_cells_file_is_refused(tmp_path, text):
         path.write_text(text)
     print(f"cells file {text!r}")
     with pytest.raises(LayoutError):
-        input_stage.load(path)
+        load(path)
 
 
 def test_default_cells_path_follows_the_design():
     args = argparse.Namespace(root="/project", build="build", design="rropamp", cells=None)
-    assert input_stage.cells_path(args) == Path("/project/build/sizing/rropamp.json")
+    assert build.cells_path(args) == Path("/project/build/sizing/rropamp.json")
 
 
 # Latch-up tap distance against hand geometry
@@ -538,7 +547,7 @@ def test_every_diffusion_is_within_14_um_of_a_tap(tmp_path, variant):
         for edit in VARIANTS[variant]:
             edit(groups)
 
-    layout, top = drawn(input_stage.generate, "input_stage", arguments(changed_sample(tmp_path, change)))
+    layout, top = drawn(draw_sample, "input_stage", arguments(changed_sample(tmp_path, change)))
     found = latchup.distances(top)
     box = top.dbbox()
     print(f"{variant}: {box.width():.2f} um x {box.height():.2f} um, farthest from a tap {found}")
@@ -560,6 +569,8 @@ def test_finger_too_wide_for_the_tap_bars_is_refused(tmp_path):
 
     args = arguments(changed_sample(tmp_path, change))
     args.root, args.cell = str(tmp_path), ["input_stage"]
+    (tmp_path / "designs").mkdir()
+    (tmp_path / "designs" / "rropamp").symlink_to(ROOT / "designs" / "rropamp")
     print("n bias units 30 um wide")
     with pytest.raises(LayoutError, match="latch-up"):
         build.command(args)

@@ -14,8 +14,9 @@ from lerailsizer import spec, spice
 from lerailsizer.cli import main
 from lerailsizer.errors import SizingError
 from lerailsizer.gmid.table import load
-from lerailsizer.sizing.input_stage import Sizing, check_overlap, check_separation
-from lerailsizer.sizing.stage import InputStage, grid, overlap
+from lerailsizer.cells.input_stage.model import InputStage, overlap
+from lerailsizer.cells.input_stage.size import Sizing, check_overlap, check_separation
+from lerailsizer.sizing.numeric import grid
 from lerailsizer.verify import header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -219,7 +220,7 @@ def test_r8_one_to_one_mirrors_keep_the_pairs(build, tmp_path):
         assert groups[name]["fingers"] == clean.fingers[name]
         assert groups[name]["w"] == design.choices["unit"][groups[name]["role"]]["w"]
     assert groups["N3"]["fingers"] == groups["N4"]["fingers"] and groups["P3"]["fingers"] == groups["P4"]["fingers"]
-    prediction = json.loads((build / "sizing" / "prediction.json").read_text())["input"]
+    prediction = json.loads((build / "sizing" / "prediction.json").read_text())["input_stage"]["input"]
     assert prediction["tt"]["gm_ratio"] >= 1.35
 
 
@@ -235,12 +236,13 @@ def test_bias_current_a_tenth_high_is_refused(build, tmp_path, capsys):
 # Predicted centres against the schematic
 
 PROBE = """
+.include {params}
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 30u
-Vn1 n1d 0 {high}
-Vn2 n2d 0 {high}
-Vp1 p1d 0 0.35
-Vp2 p2d 0 0.35
+Ibias vdd ibias {{inom}}
+Vn1 n1d 0 {{{vdd} - fold}}
+Vn2 n2d 0 {{{vdd} - fold}}
+Vp1 p1d 0 {{fold}}
+Vp2 p2d 0 {{fold}}
 Vcm cm 0 0
 Xdut vdd 0 ibias cm cm n1d n2d p1d p2d n3g p3g input_stage
 .control
@@ -265,7 +267,7 @@ def switch_share(corner, vcm_values, side):
                   f"let pair{index} = abs({INNER.format(name=pair, device=device)}) * {2 * groups[pair.upper()]}",
                   f"let share{index} = sw{index} / (sw{index} + pair{index})", f"print share{index}"]
     deck = (f"* handover probe at {corner.name}\n{header(corner)}.include {netlist}\n"
-            + PROBE.format(vdd=corner.vdd, high=corner.vdd - 0.35, points="\n".join(lines)))
+            + PROBE.format(vdd=corner.vdd, params=ROOT / "benches" / "params.spice", points="\n".join(lines)))
     figures = dict(spice.figures(spice.run(deck, name="probe")))
     return [figures[f"share{index}"] for index in range(len(vcm_values))]
 
@@ -274,7 +276,7 @@ def switch_share(corner, vcm_values, side):
 @pytest.mark.parametrize("side", ["n", "p"])
 def test_predicted_centre_holds_on_the_schematic(corner_name, side):
     print(f"{side}-side handover at {corner_name} on the schematic, 10 mV either side of the prediction")
-    prediction = json.loads((ROOT / "build" / "sizing" / "prediction.json").read_text())["input"][corner_name]
+    prediction = json.loads((ROOT / "build" / "sizing" / "prediction.json").read_text())["input_stage"]["input"][corner_name]
     centre = prediction[f"centre_{side}"]
     below, above = switch_share(spec.load("rropamp", ROOT).corner(corner_name), [centre - 0.01, centre + 0.01], side)
     if side == "n":

@@ -4,29 +4,67 @@ from pathlib import Path
 
 import klayout.db as db
 
-from lerailsizer.layout import devices, input_stage, latchup
+from lerailsizer import cells, circuit, spec, views
+from lerailsizer.errors import LerailError
+from lerailsizer.layout import devices, latchup
 from lerailsizer.layout.primitives import LayoutError
 
-# Cell name -> generator(layout, args) that draws the cell and returns its top cell
-GENERATORS = {"devices": devices.generate, "input_stage": input_stage.generate}
+# The primitives' own cell, drawn apart from the design
+DEVICES = "devices"
 
 
 def options(parser):
-    parser.add_argument("--cell", action="append", choices=sorted(GENERATORS),
-                        help="draw only this cell (may be repeated; default: every cell)")
+    parser.add_argument("--cell", action="append", metavar="NAME",
+                        help="draw only this cell (devices or a cell of the design; may be repeated)")
     parser.add_argument("--cells", metavar="PATH",
                         help="sized cells, relative to the root (default: <build>/sizing/<design>.json)")
+
+
+def cells_path(args):
+    root = Path(args.root)
+    given = getattr(args, "cells", None)
+    if given:
+        return root / given
+    return root / args.build / "sizing" / f"{args.design}.json"
+
+
+def load(path, name):
+    """The sized cell called name from a device list, checked as the views step checks it."""
+    try:
+        found = circuit.read(path)
+        if name not in found:
+            raise LayoutError(f"{path} holds no cell {name}")
+        cell = found[name]
+        views.check(cell)
+    except LayoutError:
+        raise
+    except LerailError as error:
+        raise LayoutError(str(error)) from None
+    return cell
+
+
+def generators(args):
+    """Cell name -> function(layout) that draws the cell and returns its top cell, devices first."""
+    found = {DEVICES: lambda layout: devices.generate(layout)}
+    choices = spec.read_toml(Path(args.root) / "designs" / args.design / "design.toml")
+    for entry in cells.of_design(choices, args.design):
+        found[entry.name] = lambda layout, entry=entry: entry.draw(layout, load(cells_path(args), entry.name))
+    return found
 
 
 def command(args):
     root = Path(args.root)
     folder = root / args.build / "gds"
     folder.mkdir(parents=True, exist_ok=True)
-    names = getattr(args, "cell", None) or list(GENERATORS)
+    every = generators(args)
+    names = getattr(args, "cell", None) or list(every)
+    unknown = [name for name in names if name not in every]
+    if unknown:
+        raise LayoutError(f"no cell {', '.join(unknown)} to draw; known: {', '.join(every)}")
     for name in names:
         layout = db.Layout()
         layout.dbu = 0.001
-        top = GENERATORS[name](layout, args)
+        top = every[name](layout)
         if top.name != name:
             raise LayoutError(f"generator of {name} drew a top cell named {top.name}")
 

@@ -3,57 +3,13 @@
 import numpy as np
 
 from lerailsizer.errors import SizingError
+from lerailsizer.sizing.numeric import Device, bisect, grid
 
-BISECTIONS = 40
 REFERENCE_BISECTIONS = 32
 CENTRE_STEP = 0.005
 LOOP_PASSES = 40
 LOOP_CEILING = 20
 LOOP_BISECTIONS = 40
-
-
-def bisect(function, low, high, steps=BISECTIONS):
-    """Root of a function that falls from positive at low to negative at high, element-wise."""
-    low = np.array(low, dtype=float) + 0.0
-    high = np.array(high, dtype=float) + 0.0
-    low, high = np.broadcast_arrays(low, high)
-    low, high = low.copy(), high.copy()
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        above = function(middle) > 0
-        low = np.where(above, middle, low)
-        high = np.where(above, high, middle)
-    return 0.5 * (low + high)
-
-
-class Device:
-    """A group of unit fingers in one corner's table; voltages in magnitudes, so a p-channel group reads Vsg and Vsd."""
-
-    def __init__(self, table, fingers):
-        self.table = table
-        self.fingers = fingers
-
-    def _read(self, quantity, vgs, vds, vsb):
-        vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float), np.asarray(vsb, float))
-
-        # Reverse or cut-off bias carries no current here, because the tables start at 0 V
-        off = (vgs <= 0.0) | (vds <= 0.0)
-        value = self.table.lookup(quantity, np.where(off, 0.0, vgs), np.where(off, 0.0, vds), vsb)
-        return np.where(off, 0.0, value)
-
-    def current(self, vgs, vds, vsb=0.0):
-        return self.fingers * self._read("id", vgs, vds, vsb)
-
-    def gm(self, vgs, vds, vsb=0.0):
-        return self.fingers * self._read("gm", vgs, vds, vsb)
-
-    def vdsat(self, vgs, vds, vsb=0.0):
-        return self._read("vdsat", vgs, vds, vsb)
-
-    def diode(self, current, vsb=0.0, top=3.6):
-        """Gate voltage of the group wired as a diode at the given current."""
-        current = np.asarray(current, float)
-        return bisect(lambda v: current - self.current(v, v, vsb), np.zeros_like(current), np.full_like(current, top))
 
 
 class InputStage:
@@ -302,9 +258,3 @@ def overlap(points):
         raise SizingError("a tail carries no current at some common mode, so the switches' overlap is undefined")
     index = int(np.argmax(both))
     return float(both[index]), float(points["vcm"][index])
-
-
-def grid(vdd, step=0.05):
-    """The bench's common-mode points, 0 V to VDD with VDD included."""
-    count = int(round(vdd / step))
-    return np.round(np.arange(count + 1) * step, 6)
