@@ -16,22 +16,22 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - high
      - The plan set gm15 by two rules, and the gain rule asks for more gm15 than the pole rule. With the larger gm15 and Rc removed, the margin at ff_hot stays near 50° to 60°, so the no_rc fault could pass phase_margin.
      - gm15 follows the pole rule alone, and the folded cascode carries the DC gain. The sizing report predicts the phase margin with Rc at zero at every corner and common-mode point (the lerailsizer architecture, Output stage and compensation).
-     - Not yet run. The output stage, the ac bench and the no_rc fault come with build step 3.
+     - Not yet run. The output stage, the ac bench and the no_rc fault come with build step 5.
    * - R2
      - high
      - At ss_cold, at the bottom of the gm curve, the unity-gain frequency ends below 10 MHz once the 20 kΩ load, extraction and the prediction tolerance are counted.
      - The sizing takes the load factor A2/(1+A2) into the unity-gain frequency and allows 10% for extraction and 15% for prediction, so the worst corner must predict at least 12.7 MHz. The typical gm/(2π·Cc) moves to about 23 MHz, with Cc near 2 pF (the lerailsizer architecture, Frequency).
-     - Not yet run. Build step 3 brings the hand figure at ss_cold in runs/ and the ac bench at ss_cold.
+     - Not yet run. Build step 5 brings the hand figure at ss_cold in runs/ and the ac bench at ss_cold.
    * - R3
      - high
      - At ff_hot with the input at a rail, the poly resistor is 15% low and mobility drops at 85 °C. A strong-inversion β-multiplier then gives about 1.6 times the typical current, and the supply current comes near 590 µA.
      - The β-multiplier works in weak inversion, where its current rises only about 1.4 times at ff_hot. The copy branches run at half current with doubled output ratios, and the sizing must predict at most 620 µA at ff_hot (the lerailsizer architecture, Supply current).
-     - Not yet run. Build step 4 brings the bias generator alone at tt and ff_hot.
+     - Not yet run. Build step 3 brings the bias generator alone at tt and ff_hot.
    * - R4
      - high
      - Each handover is centred about 0.1 V inside its reference, toward mid-range. With references 0.16 V apart at ss_cold, both tails are half steered near Vcm = 1.4 V and gm climbs to about 1.41 times its mid-range value. The locked gm ratio row with samples is judged at tt only and would not show it.
      - The rule is placed on the predicted handover centres, which must lie at least 0.2 V apart at every corner, and the references sit toward the outer edges of their windows. The lock holds gm_ratio at every corner without samples and mismatch_gm_ratio with them (the lerailsizer architecture, Input stage).
-     - The sizer refuses predicted centres closer than centre_separation_v = 0.2 V at any corner (``tests/test_sizing.py::test_r4_centres_0_15_v_apart_at_ss_cold_are_refused`` and the check_separation cases in ``tests/test_sizing.py``). In the ``lerailsizer size`` run of the clean-clone CI run of 2026-12-24, the least predicted separation was 0.345 V, at ss_cold. The own row input_gm_ratio is judged at all seven corners by ``signoff run signoff/rropamp.toml``. In its part of the clean-clone CI run of 2026-12-24, on the extracted netlist, the worst input_gm_ratio was 1.225 at ss_hot against the limit of 1.3, and the worst mismatch_input_gm_ratio was 1.167 over 30 samples at tt. The locked amplifier rows gm_ratio and mismatch_gm_ratio are not yet run (build steps 3 and 5).
+     - The sizer refuses predicted centres closer than centre_separation_v = 0.2 V at any corner (``tests/test_sizing.py::test_r4_centres_0_15_v_apart_at_ss_cold_are_refused`` and the check_separation cases in ``tests/test_sizing.py``). In the ``lerailsizer size`` run of the clean-clone CI run of 2026-12-24, the least predicted separation was 0.345 V, at ss_cold. The own row input_gm_ratio is judged at all seven corners by ``signoff run signoff/rropamp.toml``. In its part of the clean-clone CI run of 2026-12-24, on the extracted netlist, the worst input_gm_ratio was 1.225 at ss_hot against the limit of 1.3, and the worst mismatch_input_gm_ratio was 1.167 over 30 samples at tt. The locked amplifier rows gm_ratio and mismatch_gm_ratio are not yet run (build steps 5 and 7).
    * - R5
      - high
      - On a 2-core machine the ac sweep at seven corners, its 30 mismatch samples, the faults, verify and the tables add up to about 80 CPU-minutes, well past the 45-minute budget.
@@ -56,12 +56,12 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - medium
      - At sf_cold, if VDDL falls to 0 V while the block runs with pd low, both pull-downs of the latch turn off and the latch holds the enabled state. The block keeps drawing several hundred µA, and an operating point in the shutdown bench has no history to show it.
      - A VDDL-absent detector drives a second pull-down on the enable side of the latch. It is sized for the same contention ratio at sf_cold, and its current is counted in the shutdown budget (the lerailsizer architecture, Level shifter).
-     - Not yet run. Build step 4 brings the shutdown bench with the VDDL ramp.
+     - Not yet run. Build step 6 brings the shutdown bench with the VDDL ramp.
    * - R10
      - medium
      - A bias generator that rests at zero current leaves the output held at VDD/2 by the load. The enable run then never leaves the band of a final value that is wrong as well, and it prints 0. In the ac bench, a phase of -190° wraps to +170° and reads as a margin of 350°.
      - The enable bench prints 4 µs when the enabled operating point lies more than 10 mV from its target or when the output never leaves the band. The ac bench reads the unwrapped phase, and a missing unity-gain crossing is an error (the lerailsizer architecture, Benches).
-     - The measurement lines of the input bench on a transconductor of known gm and on a dead transconductor (``tests/test_bench_input.py``), and those of the restart bench on loads of known current (``tests/test_bench_restart.py``). The ac and enable stand-ins come with build steps 3 and 4.
+     - The measurement lines of the input bench on a transconductor of known gm and on a dead transconductor (``tests/test_bench_input.py``), and those of the restart bench on loads of known current (``tests/test_bench_restart.py``). The ac and enable stand-ins come with build steps 5 and 6.
    * - R11
      - medium
      - The kit fits the 5 V devices in bins of width and length, and vth0 moves by tens of millivolts from bin to bin. At ss_cold a handover predicted 12 mV to 20 mV off shifts the predicted supply current by the whole locked 5% tolerance.
@@ -70,12 +70,12 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
    * - C1
      - high
      - The current switches and their 1:3 mirrors form a positive loop that could latch at high current. The case to watch is ss_cold with pd low and a mid-range common mode while VDD ramps up or dips.
-     - A restart bench, benches/input_restart.sp, runs the input stage alone with both inputs at VDD/2 and a bias current that follows the supply. The supply ramps from 0 V in 20 µs, holds, dips to half and recovers. The own row input_restart_current holds restart.idd_ua to at most 120 µA at every corner. The suggested blocking circuit was not added, because the case did not show. The whole amplifier with its own bias generator is not built yet, and the same ramp belongs in its benches (build step 4).
+     - A restart bench, benches/input_restart.sp, runs the input stage alone with both inputs at VDD/2 and a bias current that follows the supply. The supply ramps from 0 V in 20 µs, holds, dips to half and recovers. The own row input_restart_current holds restart.idd_ua to at most 120 µA at every corner. The suggested blocking circuit was not added, because the case did not show. The whole amplifier with its own bias generator is not built yet, and the same ramp belongs in its benches (build step 3).
      - In the clean-clone CI run of 2026-12-24, on the extracted netlist, the current after the ramp and after the dip was 89.0 µA to 91.0 µA at the seven corners. That equals the operating point at full supply, so no latch was seen. The study in runs/input_restart_sweep.md (ss_cold, fs_cold and ss_hot, a 200 µs ramp, Vcm from 1.2 V to 1.8 V, dips to 2.2 V, 2.4 V and 2.6 V) ended every one of its 45 runs at the operating-point current, equal to it within the 0.1 µA that the study prints. An exploratory run that is not committed, made on an earlier sizing, sized the stage with its references forced so that the handovers overlap (centres 0.08 V to 0.28 V apart at the 3.0 V corners, gm ratio up to 1.76) and ran the restart bench on it. The currents after the ramp and after the dip still equalled each other, at most 122 µA at ss_hot, so the loop did not latch there either.
    * - C2
      - medium
      - Only the light load (1 pF with 20 kΩ) is sized and judged. A heavy load of 5 pF with 10 kΩ, which must keep at least 60° of phase margin, is neither sized nor signed off.
-     - Not built yet. designs/rropamp/design.toml holds the load as a design input (cload_pf and rload_kohm, at 1 pF and 20 kΩ). The amplifier sizing, prediction and benches that must read it come with build step 3. The locked limits hold no heavy-load row.
+     - Not built yet. designs/rropamp/design.toml holds the load as a design input (cload_pf and rload_kohm, at 1 pF and 20 kΩ). The amplifier sizing, prediction and benches that must read it come with build step 5. The locked limits hold no heavy-load row.
      - Not yet run. The amplifier rows stay on signoff/pending until the ac bench exists.
    * - V1
      - high
@@ -91,7 +91,7 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - medium
      - At ss_cold the earlier design broke the gm ratio row when the bias current rose 13% to 17% above Inom (1.41 at 35 µA). The sizer judged Inom alone.
      - As V1. With the resized stage, the predicted gm ratio at 1.2 Inom is at most 1.252, at ss_hot, and 1.175 at ss_cold.
-     - The bias-current table in the sizing report (the clean-clone CI run of 2026-12-24). The bias generator is not built yet, so its own current at each corner is not predicted (build step 4).
+     - The bias-current table in the sizing report (the clean-clone CI run of 2026-12-24). The bias generator is not built yet, so its own current at each corner is not predicted (build step 3).
    * - V4
      - low
      - Vref_p at fs_cold lies outside the window that the architecture gives (Input stage), now at 1.734 V against 1.20 V to 1.66 V.

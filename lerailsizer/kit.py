@@ -11,9 +11,11 @@ DEVICES = {
     "pfet_g5v0d10v5": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "polarity": "p", "lmin": 0.5, "wmin": 0.42},
 }
 
-# High-resistance poly comes in fixed body widths, each its own model (urpm rules, Magic's extraction)
+# High-resistance poly comes in fixed body widths, each its own model (urpm rules, Magic's extraction).
+# Magic's rules take the body as the marker less 0.08 um at each end and hold it to 0.35 um (poly.1a),
+# so the least marker length is 0.51 um.
 RESISTORS = {
-    f"res_xhigh_po_{label}": {"model": f"sky130_fd_pr__res_xhigh_po_{label}", "w": width}
+    f"res_xhigh_po_{label}": {"model": f"sky130_fd_pr__res_xhigh_po_{label}", "w": width, "lmin": 0.51}
     for label, width in (("0p35", 0.35), ("0p69", 0.69), ("1p41", 1.41), ("2p85", 2.85), ("5p73", 5.73))
 }
 

@@ -57,7 +57,8 @@ def test_r7_two_folders_give_equal_files(tmp_path):
         home = tmp_path / place / "home"
         home.mkdir()
         script = ("from lerailsizer import views; print(views.__file__); "
-                  "views.write_views('tests/cases/input_stage_sample.json', '.', 'build')")
+                  "views.write_views('tests/cases/input_stage_sample.json', '.', 'build'); "
+                  "views.write_views('tests/cases/views/passives_top.json', '.', 'build')")
         environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
         environment["HOME"] = str(home)
         print(f"building the views in {copy}")
@@ -68,14 +69,15 @@ def test_r7_two_folders_give_equal_files(tmp_path):
         assert (home / ".xschem").is_dir()
         outputs.append(copy / "build/cells")
 
-    for suffix in (".spice", ".sch", ".sym"):
-        first = (outputs[0] / f"input_stage{suffix}").read_bytes()
-        second = (outputs[1] / f"input_stage{suffix}").read_bytes()
-        print(f"comparing input_stage{suffix}: {len(first)} and {len(second)} bytes")
-        assert first == second
-    text = (outputs[0] / "input_stage.spice").read_text()
-    assert str(tmp_path) not in text
-    assert "** sch_path: build/cells/input_stage.sch\n" in text
+    for name in ("input_stage", "pair", "passives", "top"):
+        for suffix in (".spice", ".sch", ".sym"):
+            first = (outputs[0] / f"{name}{suffix}").read_bytes()
+            second = (outputs[1] / f"{name}{suffix}").read_bytes()
+            print(f"comparing {name}{suffix}: {len(first)} and {len(second)} bytes")
+            assert first == second
+        text = (outputs[0] / f"{name}.spice").read_text()
+        assert str(tmp_path) not in text
+        assert f"** sch_path: build/cells/{name}.sch\n" in text
 
 
 def test_empty_home_gets_a_folder_under_build(tmp_path, monkeypatch):
@@ -237,3 +239,310 @@ def test_changed_netlist_fails(sample_views, old, new):
     views.compare(cell, text, [])
     with pytest.raises(LerailError):
         views.compare(cell, text.replace(old, new, 1), [])
+
+
+# Passives and a top cell that instantiates the project's own cells
+
+HIERARCHY = ROOT / "tests/cases/views/passives_top.json"
+
+
+def hierarchy_table():
+    return json.loads(HIERARCHY.read_text())
+
+
+def changed_hierarchy(tmp_path, change):
+    """A copy of the hierarchy sample, its cells by name handed to `change`."""
+    table = hierarchy_table()
+    change({cell["name"]: cell for cell in table["cells"]})
+    path = tmp_path / "changed.json"
+    path.write_text(json.dumps(table))
+    return path
+
+
+@pytest.fixture(scope="module")
+def hierarchy_views(tmp_path_factory):
+    root = tmp_path_factory.mktemp("hierarchy")
+    written = build(root, HIERARCHY)
+    return {path.name: path for path in written}
+
+
+def netlist_body(views_written, name):
+    """A netlist as xschem wrote it, without the generator's line."""
+    return views_written[f"{name}.spice"].read_text().split("\n", 1)[1]
+
+
+def instance_lines(views_written, name):
+    return [line for line in views_written[f"{name}.spice"].read_text().splitlines() if line.startswith("X")]
+
+
+def test_input_stage_json_is_written_as_before(tmp_path):
+    cells = circuit.read(SAMPLE)
+    path = tmp_path / "again.json"
+    circuit.write(list(cells.values()), path)
+    print(f"wrote {path.stat().st_size} bytes")
+    assert json.loads(path.read_text()) == sample_table()
+    assert circuit.read(path) == cells
+
+
+def test_hierarchy_json_round_trips(tmp_path):
+    cells = circuit.read(HIERARCHY)
+    path = tmp_path / "again.json"
+    circuit.write(list(cells.values()), path)
+    again = circuit.read(path)
+    assert again == cells
+    written = {cell["name"]: cell for cell in json.loads(path.read_text())["cells"]}
+    print({name: sorted(cell) for name, cell in written.items()})
+    assert written["passives"]["resistors"][0] == {"name": "RZ", "device": "res_xhigh_po_1p41", "segments": 3,
+                                                   "l": 5.0, "a": "a", "b": "b", "body": "vss"}
+    assert written["passives"]["capacitors"][0] == {"name": "CC", "device": "cap_mim_m3_1", "w": 10.0, "l": 12.0,
+                                                    "top": "b", "bottom": "vss"}
+    assert written["top"]["instances"][1] == {"name": "load", "cell": "passives", "nets": ["vdd", "out", "vss"]}
+    assert "resistors" not in written["pair"] and "instances" not in written["passives"]
+
+
+def test_cell_keeps_its_positional_form():
+    group = circuit.Group("MA", "nfet_g5v0d10v5", 1.0, 2.0, 1, "iin", "iin", "vss", "vss", "mirror")
+    cell = circuit.Cell("pair", ["iin", "vss"], [group], "test")
+    assert cell.groups == [group] and cell.group("MA") is group
+    assert cell.nets() == ["iin", "vss"]
+    assert cell.matched() == {"mirror": [group]}
+    assert cell.resistors == [] and cell.capacitors == [] and cell.instances == []
+
+
+def test_nets_include_inner_resistor_nets():
+    cell = circuit.read(HIERARCHY)["passives"]
+    print(cell.nets())
+    assert cell.nets() == ["a", "b", "vss", "RZ_n1", "RZ_n2"]
+    assert cell.resistors[0].chain() == [("a", "RZ_n1"), ("RZ_n1", "RZ_n2"), ("RZ_n2", "b")]
+    assert cell.resistors[0].w == 1.41
+
+
+@pytest.mark.parametrize("message, change", [
+    ("body", lambda cells: cells["passives"]["resistors"][0].pop("body")),
+    ("plate", lambda cells: cells["passives"]["capacitors"][0].update({"plate": "b"})),
+    ("resistors of cell passives is not a list", lambda cells: cells["passives"].update({"resistors": {"RZ": 1}})),
+    ("nets", lambda cells: cells["top"]["instances"][0].pop("nets")),
+    ("more than one cell called top", lambda cells: cells["pair"].update({"name": "TOP"})),
+    ("whose name is not text", lambda cells: cells["pair"].update({"name": 7})),
+], ids=["no body", "unknown key", "resistors not a list", "instance without nets", "cell name twice",
+        "cell name a number"])
+def test_garbled_passive_json_fails(tmp_path, message, change):
+    with pytest.raises(LerailError, match=message) as error:
+        circuit.read(changed_hierarchy(tmp_path, change))
+    print(error.value)
+
+
+def test_sub_cells_are_written_first(hierarchy_views):
+    names = list(hierarchy_views)
+    print(names)
+    assert names == [f"{cell}{suffix}" for cell in ("pair", "passives", "top")
+                     for suffix in (".sch", ".sym", ".spice")]
+
+
+def test_top_netlist_calls_the_sub_cells_only(hierarchy_views):
+    lines = hierarchy_views["top.spice"].read_text().splitlines()
+    print("\n".join(lines))
+    assert [line for line in lines if line.startswith(".subckt")] == [".subckt top vdd vss iin out"]
+    assert instance_lines(hierarchy_views, "top") == ["Xmirror iin out vss pair", "Xload vdd out vss passives"]
+    assert not any("=" in line for line in instance_lines(hierarchy_views, "top"))
+
+
+def test_resistor_segments_in_series(hierarchy_views):
+    lines = [line for line in instance_lines(hierarchy_views, "passives") if line.startswith("XRZ")]
+    assert lines == ["XRZ_1 a RZ_n1 vss sky130_fd_pr__res_xhigh_po_1p41 L=5.0 mult=1 m=1",
+                     "XRZ_2 RZ_n1 RZ_n2 vss sky130_fd_pr__res_xhigh_po_1p41 L=5.0 mult=1 m=1",
+                     "XRZ_3 RZ_n2 b vss sky130_fd_pr__res_xhigh_po_1p41 L=5.0 mult=1 m=1"]
+
+
+def test_mim_top_plate_first(hierarchy_views):
+    lines = [line for line in instance_lines(hierarchy_views, "passives") if line.startswith("XCC")]
+    assert lines == ["XCC b vss sky130_fd_pr__cap_mim_m3_1 W=10.0 L=12.0 m=1"]
+
+
+def test_passive_symbols_come_from_the_kit(hierarchy_views):
+    text = hierarchy_views["passives.sch"].read_text()
+    assert "C {sky130_fd_pr/res_xhigh_po_1p41.sym} " in text
+    assert "C {sky130_fd_pr/cap_mim_m3_1.sym} " in text
+    assert "C {pair.sym} " in hierarchy_views["top.sch"].read_text()
+
+
+def test_hierarchy_parses_in_ngspice(hierarchy_views, tmp_path):
+    deck = "\n".join([
+        "hierarchy netlist check",
+        f".lib {kit.combined_library()} tt",
+        *(f".include {hierarchy_views[name + '.spice']}" for name in ("pair", "passives", "top")),
+        "vdd vdd 0 3.3", "vss vss 0 0", "iin vdd iin 10u",
+        "x1 vdd vss iin out top",
+        ".control", "op", "let drop = v(vdd) - v(out)", "print drop", ".endc", ".end", ""])
+    print("running the operating point in ngspice")
+    figures = dict(spice.figures(spice.run(deck, folder=tmp_path)))
+    print(figures)
+
+    # About 20 uA through some 21 kOhm of poly
+    assert 0.2 < figures["drop"] < 1.0
+
+
+def test_passives_at_the_limits_pass(tmp_path):
+    def change(cells):
+        cells["passives"]["resistors"][0].update({"segments": 1, "l": 0.51})
+        cells["passives"]["capacitors"][0].update({"w": 1.0, "l": 1.0})
+
+    written = {path.name: path for path in build(tmp_path, changed_hierarchy(tmp_path, change))}
+    assert instance_lines(written, "passives") == [
+        "XRZ_1 a b vss sky130_fd_pr__res_xhigh_po_1p41 L=0.51 mult=1 m=1",
+        "XCC b vss sky130_fd_pr__cap_mim_m3_1 W=1.0 L=1.0 m=1"]
+
+
+# Passives and instances that must fail
+
+def resistor(cells):
+    return cells["passives"]["resistors"][0]
+
+
+def capacitor(cells):
+    return cells["passives"]["capacitors"][0]
+
+
+def instance(cells):
+    return cells["top"]["instances"][0]
+
+
+def shadow_a_pin_symbol(cells):
+    cells["passives"]["name"] = "ipin"
+    cells["top"]["instances"][1]["cell"] = "ipin"
+
+
+def instantiate_the_top(cells):
+    cells["pair"]["instances"] = [{"name": "back", "cell": "top", "nets": ["vss", "vss", "iin", "iout"]}]
+
+
+REFUSED = {
+    "unknown resistor": ("unknown resistor res_xhigh_po_9p99",
+                         lambda cells: resistor(cells).update({"device": "res_xhigh_po_9p99"})),
+    "MOS as resistor": ("unknown resistor nfet", lambda cells: resistor(cells).update({"device": "nfet_g5v0d10v5"})),
+    "unknown capacitor": ("unknown capacitor", lambda cells: capacitor(cells).update({"device": "cap_mim_m9_1"})),
+    "no segments": ("segments must be", lambda cells: resistor(cells).update({"segments": 0})),
+    "segments as a float": ("segments must be", lambda cells: resistor(cells).update({"segments": 3.0})),
+    "segments as true": ("segments must be", lambda cells: resistor(cells).update({"segments": True})),
+    "resistor just short": ("l = 0.5 um is below", lambda cells: resistor(cells).update({"l": 0.5})),
+    "resistor length as text": ("l is not a number", lambda cells: resistor(cells).update({"l": "5"})),
+    "resistor length infinite": ("l is not a number", lambda cells: resistor(cells).update({"l": float("inf")})),
+    "resistor length not a number": ("l is not a number", lambda cells: resistor(cells).update({"l": float("nan")})),
+    "capacitor just narrow": ("w = 0.99 um is below", lambda cells: capacitor(cells).update({"w": 0.99})),
+    "capacitor just short": ("l = 0.99 um is below", lambda cells: capacitor(cells).update({"l": 0.99})),
+    "capacitor width missing": ("w is not a number", lambda cells: capacitor(cells).update({"w": None})),
+    "unknown cell": ("no cell mirror", lambda cells: instance(cells).update({"cell": "mirror"})),
+    "one net too few": ("2 nets for the 3 ports", lambda cells: instance(cells)["nets"].pop()),
+    "one net too many": ("4 nets for the 3 ports", lambda cells: instance(cells)["nets"].append("vdd")),
+    "nets as text": ("nets is not a list", lambda cells: instance(cells).update({"nets": "iin out vss"})),
+    "cell name not plain": ("'pair.sym' is not a plain", lambda cells: instance(cells).update({"cell": "pair.sym"})),
+    "net with a dash": ("'a-b' on a is not", lambda cells: resistor(cells).update({"a": "a-b"})),
+    "net with a digit first": ("'1b' on top is not", lambda cells: capacitor(cells).update({"top": "1b"})),
+    "empty net": ("'' on iout is not", lambda cells: instance(cells)["nets"].__setitem__(1, "")),
+    "net as a number": ("0 on body is not", lambda cells: resistor(cells).update({"body": 0})),
+    "resistor and capacitor share a name": ("used twice", lambda cells: capacitor(cells).update({"name": "rz"})),
+    "instances share a name": ("used twice", lambda cells: cells["top"]["instances"][1].update({"name": "MIRROR"})),
+    "inner net is a port": ("inner net RZ_n2", lambda cells: cells["passives"]["ports"].__setitem__(1, "RZ_n2")),
+    "inner net on a capacitor": ("inner net RZ_n1", lambda cells: capacitor(cells).update({"bottom": "rz_n1"})),
+    "netlist names collide": ("netlist name XRZ_1", lambda cells: capacitor(cells).update({"name": "RZ_1"})),
+    "cell instantiates itself": ("top instantiates top", lambda cells: instance(cells).update(
+        {"cell": "top", "nets": ["vdd", "vss", "iin", "out"]})),
+    "cells instantiate each other": ("pair instantiates top", instantiate_the_top),
+    "cell shadows a pin symbol": ("shadow xschem's own ipin.sym", shadow_a_pin_symbol),
+    "cell with nothing in it": ("has no devices",
+                                lambda cells: cells["passives"].update({"resistors": [], "capacitors": []})),
+}
+
+
+@pytest.mark.parametrize("message, change", REFUSED.values(), ids=REFUSED.keys())
+def test_garbled_passive_or_instance_fails(tmp_path, message, change):
+    path = changed_hierarchy(tmp_path, change)
+    with pytest.raises(LerailError) as error:
+        build(tmp_path, path)
+    print(error.value)
+    assert message in str(error.value)
+    assert not (tmp_path / "build/cells").exists()
+
+
+def test_instance_check_needs_the_other_cells():
+    cells = circuit.read(HIERARCHY)
+    views.check(cells["pair"])
+    views.check(cells["passives"])
+    views.check(cells["top"], cells)
+    with pytest.raises(LerailError, match="were not given"):
+        views.check(cells["top"])
+
+
+def test_loop_of_cells_fails_in_order():
+    cells = circuit.read(HIERARCHY)
+    cells["pair"].instances = [circuit.Instance("back", "top", ["vss", "vss", "iin", "iout"])]
+    with pytest.raises(LerailError, match="loop"):
+        views.order(cells)
+
+
+def test_top_without_the_cells_folder_fails(hierarchy_views):
+    cells = circuit.read(HIERARCHY)
+    schematic_path = hierarchy_views["top.sch"]
+    build_folder = schematic_path.parent.parent
+    print(f"netlisting {schematic_path} without its cells folder")
+    with pytest.raises(LerailError, match="IS MISSING"):
+        views.netlist(cells["top"], schematic_path, build_folder.parent, build_folder)
+
+
+def test_library_folder_with_a_colon_fails():
+    with pytest.raises(LerailError, match="library path"):
+        views.command_line("top.sch", "/tmp", library="/tmp/a:b")
+
+
+# Comparison of each form of line
+
+@pytest.mark.parametrize("name", ["pair", "passives", "top"])
+def test_each_form_passes(hierarchy_views, name):
+    cell = circuit.read(HIERARCHY)[name]
+    views.compare(cell, netlist_body(hierarchy_views, name), [])
+
+
+CHANGED = [
+    ("pair", "L=1.0 W=2.0 nf=1 m=1\nXMB_1", "L=1.1 W=2.0 nf=1 m=1\nXMB_1"),
+    ("pair", "XMB_2 iout iin vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=2.0",
+     "XMB_2 iout iin vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=2.5"),
+    ("pair", "XMA_1 iin iin vss vss sky130_fd_pr__nfet", "XMA_1 iin iin vss vss sky130_fd_pr__pfet"),
+    ("pair", "XMB_1 iout iin vss", "XMB_1 iin iout vss"),
+    ("pair", ".ends", "XMB_3 iout iin vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=2.0 nf=1 m=1\n.ends"),
+    ("pair", "XMB_2 iout iin vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=2.0 nf=1 m=1\n", ""),
+    ("passives", "XRZ_2 RZ_n1 RZ_n2 vss sky130_fd_pr__res_xhigh_po_1p41 L=5.0",
+     "XRZ_2 RZ_n1 RZ_n2 vss sky130_fd_pr__res_xhigh_po_1p41 L=5.5"),
+    ("passives", "XRZ_1 a RZ_n1 vss sky130_fd_pr__res_xhigh_po_1p41",
+     "XRZ_1 a RZ_n1 vss sky130_fd_pr__res_xhigh_po_0p69"),
+    ("passives", "XRZ_1 a RZ_n1 vss", "XRZ_1 RZ_n1 a vss"),
+    ("passives", "XRZ_3 RZ_n2 b vss", "XRZ_3 RZ_n2 b b"),
+    ("passives", "XCC b vss", "XRZ_4 RZ_n3 b vss sky130_fd_pr__res_xhigh_po_1p41 L=5.0 mult=1 m=1\nXCC b vss"),
+    ("passives", "XRZ_3 RZ_n2 b vss sky130_fd_pr__res_xhigh_po_1p41 L=5.0 mult=1 m=1\n", ""),
+    ("passives", "XRZ_2 RZ_n1 RZ_n2 vss sky130_fd_pr__res_xhigh_po_1p41 L=5.0 mult=1 m=1",
+     "XRZ_2 RZ_n1 RZ_n2 vss sky130_fd_pr__res_xhigh_po_1p41 L=5.0 mult=2 m=2"),
+    ("passives", "W=10.0 L=12.0 m=1", "W=10.0 L=12.5 m=1"),
+    ("passives", "W=10.0 L=12.0 m=1", "W=12.0 L=10.0 m=1"),
+    ("passives", "XCC b vss", "XCC vss b"),
+    ("passives", "cap_mim_m3_1 W=10.0", "cap_mim_m3_2 W=10.0"),
+    ("passives", "W=10.0 L=12.0 m=1", "W=10.0 L=12.0 MF=1 m=1"),
+    ("passives", "XCC b vss sky130_fd_pr__cap_mim_m3_1 W=10.0 L=12.0 m=1\n", ""),
+    ("top", "Xmirror iin out vss pair", "Xmirror iin out vss passives"),
+    ("top", "Xmirror iin out vss pair", "Xmirror iin out pair"),
+    ("top", "Xmirror iin out vss pair", "Xmirror iin out vss vdd pair"),
+    ("top", "Xmirror iin out vss pair", "Xmirror out iin vss pair"),
+    ("top", "Xload vdd out vss passives", "Xload vdd out vss passives m=1"),
+    ("top", "Xload vdd out vss passives\n", ""),
+    ("top", ".ends", "Xload2 vdd out vss passives\n.ends"),
+    ("top", ".ends", "R1 vdd out 1k\n.ends"),
+    ("top", ".ends", ".ends\n\n* expanding   symbol:  pair.sym # of pins=3\n.subckt pair iin iout vss\n.ends"),
+]
+
+
+@pytest.mark.parametrize("name, old, new", CHANGED)
+def test_changed_line_fails(hierarchy_views, name, old, new):
+    cell = circuit.read(HIERARCHY)[name]
+    text = netlist_body(hierarchy_views, name)
+    assert old in text
+    with pytest.raises(LerailError) as error:
+        views.compare(cell, text.replace(old, new, 1), [])
+    print(error.value)

@@ -35,7 +35,7 @@ def load(path, name):
         if name not in found:
             raise LayoutError(f"{path} holds no cell {name}")
         cell = found[name]
-        views.check(cell)
+        views.check(cell, found)
     except LayoutError:
         raise
     except LerailError as error:
