@@ -1,6 +1,7 @@
 # gm/ID tables
 
 import copy
+import os
 from pathlib import Path
 
 import numpy as np
@@ -9,13 +10,13 @@ import pytest
 from lerailsizer import kit as kits
 from lerailsizer import spec, spice
 from lerailsizer.errors import AxisError, KitError, LerailError, SpiceError
-from lerailsizer.gmid import sweep
-from lerailsizer.gmid.table import AXES, QUANTITIES, Table
+from lerailsizer.gmid import catalogue, library, sweep
+from lerailsizer.gmid.table import AXES, QUANTITIES, StorageError, Table, stored
 
 ROOT = spec.ROOT
 UNITS = sorted(spec.load().choices["unit"])
 CORNERS = ("tt", "ss_cold")
-STEP = sweep.GATE[0][2]
+STEP = catalogue.GATE[0][2]
 
 # Slope factor times thermal voltage of the synthetic device, in volts
 SLOPE = 0.04
@@ -136,14 +137,19 @@ def tables(design, tmp_path_factory):
     subset = copy.copy(design)
     subset.limits = dict(design.limits, corner=[entry for entry in design.limits["corner"]
                                                 if entry["name"] in CORNERS])
-    plans = sweep.plans(subset, ROOT / "build")
-    if all(plan.current() for plan in plans):
+    plans = catalogue.plans(subset, ROOT / "build")
+    try:
+        found = {(plan.unit, plan.corner.name): stored(plan) for plan in plans}
+    except LerailError as error:
+        print(f"build/tables holds a refused table: {error}")
+        found = {}
+    if found and all(table is not None for table in found.values()):
         print(f"reusing {len(plans)} current tables from build/tables")
-    else:
-        folder = tmp_path_factory.mktemp("gmid")
-        print(f"build/tables is missing or stale, sweeping {len(plans)} tables into {folder}")
-        plans = sweep.build(subset, folder, jobs=2)
-    return {(plan.unit, plan.corner.name): Table.read(plan.stem) for plan in plans}
+        return found
+    folder = tmp_path_factory.mktemp("gmid")
+    print(f"build/tables is missing or stale, sweeping {len(plans)} tables into {folder}")
+    plans = sweep.build(subset, folder, jobs=2)
+    return {(plan.unit, plan.corner.name): Table.read(plan.stem, plan) for plan in plans}
 
 
 def bias_points(table):
@@ -163,7 +169,7 @@ def operating_points(facts, l, w, corner, points):
     n = facts["polarity"] == "n"
     instance = "xn" if n else "xp"
     inner = kits.INNER.format(instance=instance, model=model)
-    geometry = sweep.GEOMETRY.format(a=f"{0.29 * w:.6g}", p=f"{2 * (w + 0.29):.6g}", r=f"{0.29 / w:.6g}")
+    geometry = catalogue.GEOMETRY.format(a=f"{0.29 * w:.6g}", p=f"{2 * (w + 0.29):.6g}", r=f"{0.29 / w:.6g}")
 
     # Hang the p-channel source from a 3.6 V rail, unlike the sweep, so a sign slip in either shows
     if n:
@@ -203,7 +209,7 @@ def disagreements(table, points, measured, tolerance=TOLERANCE):
 @pytest.mark.parametrize("corner_name", CORNERS)
 @pytest.mark.parametrize("unit", UNITS)
 def test_table_matches_an_operating_point(design, tables, unit, corner_name):
-    device, facts, l, w = sweep.units(design)[unit]
+    device, facts, l, w = catalogue.units(design)[unit]
     corner = design.corner(corner_name)
     table = tables[unit, corner_name]
     print(f"{unit} ({device}, L = {l:g} um, W = {w:g} um) at {corner_name}")
@@ -274,7 +280,8 @@ def test_missing_kit_is_refused(design, folder):
 @pytest.fixture
 def plan(design, folder):
     """The short p-channel sweep at tt, storing into the test's own folder."""
-    chosen = [plan for plan in sweep.plans(design, folder.parent) if plan.unit == "p_bias" and plan.corner.name == "tt"]
+    chosen = [plan for plan in catalogue.plans(design, folder.parent)
+              if plan.unit == "p_bias" and plan.corner.name == "tt"]
     assert len(chosen) == 1
     return chosen[0]
 
@@ -295,7 +302,7 @@ def test_missing_ngspice_is_refused(design, plan, folder, tmp_path, monkeypatch)
 def raw(design, tmp_path_factory):
     """Raw bytes of a real p_bias sweep at tt."""
     work = tmp_path_factory.mktemp("raw")
-    chosen = [plan for plan in sweep.plans(design, work) if plan.unit == "p_bias" and plan.corner.name == "tt"][0]
+    chosen = [plan for plan in catalogue.plans(design, work) if plan.unit == "p_bias" and plan.corner.name == "tt"][0]
     print("sweeping p_bias at tt for its raw file")
     spice.run(chosen.deck, folder=work, name="table")
     return (work / "table.raw").read_bytes()
@@ -464,3 +471,261 @@ def test_unreadable_stored_table_is_refused(tmp_path, spoil):
     spoil(stem)
     with pytest.raises(LerailError, match="cannot be read"):
         Table.read(stem)
+
+
+# Values that are not numbers
+
+@pytest.mark.parametrize("value", [np.nan, np.inf, -np.inf])
+@pytest.mark.parametrize("quantity", ["id", "cgg"])
+def test_table_with_a_value_that_is_not_a_number_is_refused(quantity, value):
+    print(f"{quantity} set to {value} at one point")
+    table = synthetic()
+    spoiled = table.data[quantity].copy()
+    spoiled[3, 4, 1] = value
+    with pytest.raises(LerailError, match=rf"table synthetic at tt: {quantity} is not a finite number at 1 of"):
+        Table(table.axes, dict(table.data, **{quantity: spoiled}), table.meta)
+
+
+def test_table_with_every_value_a_number_is_taken():
+    print("the same table without a spoiled point")
+    table = synthetic()
+    assert Table(table.axes, dict(table.data), table.meta).lookup("id", 1.0, 1.0, 0.0) > 0
+
+
+def test_stored_table_with_a_value_that_is_not_a_number_is_refused(tmp_path):
+    print("stored table with one gds value set to NaN")
+    stem = tmp_path / "table"
+    synthetic().save(stem)
+
+    def spoil(arrays):
+        values = arrays["gds"].copy()
+        values[0, 0, 0] = np.nan
+        arrays["gds"] = values
+
+    rewrite(stem, spoil)
+    with pytest.raises(LerailError, match="synthetic at tt: gds is not a finite number"):
+        Table.read(stem)
+
+
+def test_stored_axis_that_is_not_a_number_is_refused(tmp_path):
+    print("stored table with one vds axis value set to NaN")
+    stem = tmp_path / "table"
+    synthetic().save(stem)
+
+    def spoil(arrays):
+        grid = arrays["axis_vds"].copy()
+        grid[5] = np.nan
+        arrays["axis_vds"] = grid
+
+    rewrite(stem, spoil)
+    with pytest.raises(LerailError, match="axis vds is not a rising"):
+        Table.read(stem)
+
+
+def test_stored_array_of_text_is_refused(tmp_path):
+    print("stored table whose vth is an array of text")
+    stem = tmp_path / "table"
+    synthetic().save(stem)
+    rewrite(stem, lambda arrays: arrays.update(vth=arrays["vth"].astype(str)))
+    with pytest.raises(LerailError, match="vth is not an array of numbers"):
+        Table.read(stem)
+
+
+# Stored tables against their plans
+
+@pytest.fixture
+def small(design):
+    """The design cut down to p_bias at tt, so that it has exactly one gm/ID plan."""
+    changed = copy.copy(design)
+    changed.choices = dict(design.choices, unit={"p_bias": design.choices["unit"]["p_bias"]})
+    changed.limits = dict(design.limits, corner=[entry for entry in design.limits["corner"] if entry["name"] == "tt"])
+    return changed
+
+
+@pytest.fixture
+def small_plan(small, folder):
+    found = catalogue.plans(small, folder.parent)
+    assert [plan.label for plan in found] == ["p_bias tt"]
+    return found[0]
+
+
+def plant(plan, **changes):
+    """A synthetic table stored for a plan, with the plan's own meta except where changed."""
+    table = synthetic()
+    table.meta = {**table.meta, **plan.expected(), **changes}
+    plan.stem.parent.mkdir(parents=True, exist_ok=True)
+    table.save(plan.stem)
+    return table
+
+
+def test_planted_table_matches_its_plan(small_plan):
+    print("synthetic table stored with the plan's meta")
+    plant(small_plan)
+    assert stored(small_plan) is not None
+    assert Table.read(small_plan.stem, small_plan).meta["unit"] == "p_bias"
+
+
+@pytest.mark.parametrize("name, value", [
+    ("unit", "n_bias"), ("corner", "ss_cold"), ("device", "nfet_g5v0d10v5"), ("l", 2.505), ("w", 19.995),
+])
+def test_stored_table_that_disagrees_with_its_plan_is_refused(small, small_plan, folder, name, value):
+    print(f"stored table of p_bias at tt with {name} = {value!r}")
+    plant(small_plan, **{name: value})
+    with pytest.raises(LerailError, match=rf"disagrees with its plan in {name} \(stored {name} {value!r}\)"):
+        Table.read(small_plan.stem, small_plan)
+    with pytest.raises(LerailError, match=f"disagrees with its plan in {name}"):
+        library.load(small, folder.parent)
+
+
+def test_stored_table_under_another_key_is_refused(small, small_plan, folder):
+    print("stored table of p_bias at tt whose key names another deck")
+    plant(small_plan, key=dict(small_plan.key, deck="0" * 64))
+    with pytest.raises(LerailError, match=r"disagrees with its plan in key$"):
+        Table.read(small_plan.stem, small_plan)
+    assert not small_plan.current() and stored(small_plan) is None
+    with pytest.raises(LerailError, match="missing or out of date; run `python -m lerailsizer characterise`"):
+        library.load(small, folder.parent)
+
+
+def test_missing_table_is_refused_on_load(small, folder):
+    print("no stored table")
+    with pytest.raises(LerailError, match="p_bias at tt is missing or out of date; run `python -m lerailsizer "
+                                          "characterise`"):
+        library.load(small, folder.parent)
+    assert empty(folder)
+
+
+def test_stored_value_that_is_not_a_number_is_refused_on_load(small, small_plan, folder):
+    print("current stored table with one NaN, which load refuses without sweeping")
+    plant(small_plan)
+    rewrite(small_plan.stem, lambda arrays: arrays["gm"].__setitem__((0, 0, 0), np.nan))
+    before = small_plan.stem.with_suffix(".npz").read_bytes()
+    with pytest.raises(LerailError, match="p_bias at tt: gm is not a finite number"):
+        library.load(small, folder.parent)
+    assert small_plan.stem.with_suffix(".npz").read_bytes() == before
+
+
+# Damaged tables
+
+def not_a_zip(stem):
+    stem.with_suffix(".npz").write_bytes(b"not a zip archive\n" * 20)
+
+
+def gm_dropped(stem):
+    rewrite(stem, lambda arrays: arrays.pop("gm"))
+
+
+@pytest.mark.parametrize("spoil", [half_npz, not_a_zip, gm_dropped, garbled_json])
+def test_damaged_table_is_refused_as_damaged(small_plan, spoil):
+    print(f"stored table spoiled by {spoil.__name__}")
+    plant(small_plan)
+    spoil(small_plan.stem)
+    with pytest.raises(StorageError, match="cannot be read"):
+        stored(small_plan)
+
+
+def real(table):
+    return np.array_equal(table.axes["vgs"], catalogue.gate_grid()) and table.axes["vsb"].tolist() == [0.0]
+
+
+@pytest.mark.parametrize("spoil", [half_npz, not_a_zip, gm_dropped, garbled_json])
+def test_damaged_table_is_swept_again_on_load(small, small_plan, folder, capsys, spoil):
+    print(f"load with the stored table spoiled by {spoil.__name__}")
+    plant(small_plan)
+    spoil(small_plan.stem)
+    tables = library.load(small, folder.parent)
+    printed = capsys.readouterr().out
+    assert "gm/ID table p_bias tt is damaged, sweeping it again" in printed
+    assert real(tables["p_bias", "tt"])
+    assert real(Table.read(small_plan.stem, small_plan))
+
+
+@pytest.mark.parametrize("spoil", [half_npz, "nan"])
+def test_characterise_sweeps_a_refused_table_again(small, small_plan, folder, capsys, spoil):
+    print(f"characterise with the stored table spoiled by {getattr(spoil, '__name__', spoil)}")
+    plant(small_plan)
+    if spoil == "nan":
+        rewrite(small_plan.stem, lambda arrays: arrays["cgg"].__setitem__((1, 1, 1), np.nan))
+    else:
+        spoil(small_plan.stem)
+    sweep.build(small, folder.parent, jobs=1)
+    printed = capsys.readouterr().out
+    assert "p_bias tt is refused and will be swept again" in printed
+    assert "0 of 1 gm/ID tables" in printed
+    assert real(stored(small_plan))
+
+
+# Crash during save
+
+def test_characterise_removes_what_a_killed_save_left(small, small_plan, folder, capsys):
+    print("characterise with a .part file that a killed save left beside a current table")
+    plant(small_plan)
+    leftover = small_plan.stem.with_name(f".{small_plan.stem.name}.npz.4242.0badcafe.part")
+    leftover.write_bytes(b"PK\x03\x04")
+    sweep.build(small, folder.parent, jobs=1)
+    assert "removing" in capsys.readouterr().out
+    assert not leftover.exists()
+    assert stored(small_plan).meta["unit"] == "p_bias"
+
+
+def crash_in_arrays(monkeypatch):
+    def savez(stream, **arrays):
+        stream.write(b"PK\x03\x04 half an archive")
+        raise OSError("no space left on device")
+    monkeypatch.setattr(np, "savez", savez)
+    return OSError
+
+
+def interrupt_in_arrays(monkeypatch):
+    def savez(stream, **arrays):
+        stream.write(b"PK\x03\x04")
+        raise KeyboardInterrupt
+    monkeypatch.setattr(np, "savez", savez)
+    return KeyboardInterrupt
+
+
+def replace_failing(suffix):
+    def patch(monkeypatch):
+        original = os.replace
+
+        def replace(source, target):
+            if str(target).endswith(suffix):
+                raise OSError(f"cannot move into {target}")
+            return original(source, target)
+
+        monkeypatch.setattr(os, "replace", replace)
+        return OSError
+    patch.__name__ = f"move_of_{suffix.strip('.')}_failing"
+    return patch
+
+
+def meta_not_serialisable(monkeypatch):
+    return TypeError
+
+
+@pytest.mark.parametrize("crash", [crash_in_arrays, interrupt_in_arrays, replace_failing(".npz"),
+                                   replace_failing(".json"), meta_not_serialisable])
+@pytest.mark.parametrize("earlier", [True, False])
+def test_crash_during_save_leaves_the_earlier_table_or_none(tmp_path, monkeypatch, crash, earlier):
+    print(f"save interrupted by {crash.__name__}, {'over an earlier table' if earlier else 'into an empty folder'}")
+    stem = tmp_path / "table"
+    old = synthetic()
+    if earlier:
+        old.save(stem)
+    new = synthetic()
+    new.data = {name: 2 * values for name, values in new.data.items()}
+    if crash is meta_not_serialisable:
+        new.meta["unit"] = object()
+    error = crash(monkeypatch)
+    with pytest.raises(error):
+        new.save(stem)
+    monkeypatch.undo()
+
+    names = sorted(path.name for path in tmp_path.iterdir())
+    print(f"  left: {names}")
+    assert not [name for name in names if "part" in name]
+    assert not ("table.json" in names and "table.npz" not in names)
+    if "table.json" in names:
+        again = Table.read(stem)
+        assert earlier
+        assert all(np.array_equal(again.data[name], old.data[name].astype(np.float32)) for name in QUANTITIES)

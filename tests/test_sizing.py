@@ -13,7 +13,7 @@ import pytest
 from lerailsizer import spec, spice
 from lerailsizer.cli import main
 from lerailsizer.errors import SizingError
-from lerailsizer.gmid.table import load
+from lerailsizer.gmid.library import load
 from lerailsizer.cells.input_stage.model import InputStage, overlap
 from lerailsizer.cells.input_stage.size import Sizing, check_overlap, check_separation
 from lerailsizer.sizing.numeric import grid

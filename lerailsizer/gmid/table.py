@@ -1,6 +1,8 @@
 # gm/ID table look-up
 
 import json
+import os
+import secrets
 import zipfile
 from pathlib import Path
 
@@ -27,20 +29,26 @@ class Table:
     """
 
     def __init__(self, axes, data, meta):
+        self.meta = dict(meta)
         self.axes = {name: np.asarray(axes[name], dtype=float) for name in AXES}
         shape = tuple(len(self.axes[name]) for name in AXES)
         for name, grid in self.axes.items():
-            if grid.ndim != 1 or len(grid) == 0 or np.any(np.diff(grid) <= 0):
-                raise LerailError(f"table axis {name} is not a rising list of voltages")
+            if grid.ndim != 1 or len(grid) == 0 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
+                raise LerailError(f"table {self.name}: axis {name} is not a rising list of voltages")
         self.data = {}
         for quantity in QUANTITIES:
             if quantity not in data:
-                raise LerailError(f"table lacks {quantity}")
+                raise LerailError(f"table {self.name} lacks {quantity}")
             values = np.asarray(data[quantity])
+            if values.dtype.kind != "f":
+                raise LerailError(f"table {self.name}: {quantity} is not an array of numbers")
             if values.shape != shape:
-                raise LerailError(f"table {quantity} has shape {values.shape}, axes give {shape}")
+                raise LerailError(f"table {self.name}: {quantity} has shape {values.shape}, axes give {shape}")
+            bad = ~np.isfinite(values)
+            if np.any(bad):
+                raise LerailError(f"table {self.name}: {quantity} is not a finite number at "
+                                  f"{np.count_nonzero(bad)} of {bad.size} points")
             self.data[quantity] = values
-        self.meta = dict(meta)
 
     @property
     def name(self):
@@ -53,27 +61,39 @@ class Table:
     # Storage
 
     def save(self, stem):
+        """Store the arrays, then the meta that makes them current; a failure leaves the earlier table or none."""
         stem = Path(stem)
         arrays = {f"axis_{name}": grid for name, grid in self.axes.items()}
         arrays.update({name: values.astype(np.float32) for name, values in self.data.items()})
-        stem.with_suffix(".json").unlink(missing_ok=True)
-        partial = stem.with_name(stem.name + ".part.npz")
-        np.savez(partial, **arrays)
-        partial.replace(stem.with_suffix(".npz"))
         text = json.dumps(self.meta, indent=1, sort_keys=True) + "\n"
-        stem.with_suffix(".json").write_text(text)
+
+        # Drop the meta first, so the stored pair is never a new array file beside old meta
+        stem.with_suffix(".json").unlink(missing_ok=True)
+        write_file(stem.with_suffix(".npz"), lambda stream: np.savez(stream, **arrays))
+        write_file(stem.with_suffix(".json"), lambda stream: stream.write(text.encode()))
 
     @classmethod
-    def read(cls, stem):
+    def read(cls, stem, plan=None):
+        """A stored table; with a plan, its meta must match the plan's unit, corner, device, l, w and key."""
         stem = Path(stem)
         try:
             meta = json.loads(stem.with_suffix(".json").read_text())
+            if not isinstance(meta, dict):
+                raise ValueError("the meta file holds no table of facts")
             with np.load(stem.with_suffix(".npz")) as stored:
                 axes = {name: stored[f"axis_{name}"] for name in AXES}
                 data = {name: stored[name] for name in QUANTITIES}
         except (OSError, KeyError, ValueError, EOFError, zipfile.BadZipFile) as error:
-            raise LerailError(f"table {stem} cannot be read: {error}") from error
-        return cls(axes, data, meta)
+            raise StorageError(f"table {stem} cannot be read: {error}") from error
+        table = cls(axes, data, meta)
+        if plan is not None:
+            expected = plan.expected()
+            wrong = [name for name, value in expected.items() if meta.get(name) != value]
+            if wrong:
+                found = ", ".join(f"{name} {meta.get(name)!r}" for name in wrong if name != "key")
+                raise LerailError(f"table {stem} disagrees with its plan in {', '.join(wrong)}"
+                                  + (f" (stored {found})" if found else ""))
+        return table
 
     # Look-up
 
@@ -176,14 +196,38 @@ def _blend(low, high, fraction, logarithmic):
     return np.where(positive, logs, linear)
 
 
-def load(design, build_folder, kit="sky130A"):
-    """Every table of the design, keyed by (unit name, corner name); stale or missing tables are an error."""
-    from lerailsizer.gmid import sweep
+class StorageError(LerailError):
+    """A stored table whose files cannot be read back, which characterise sweeps again."""
 
-    tables = {}
-    for plan in sweep.plans(design, build_folder, kit):
-        if not plan.current():
-            raise LerailError(f"table for {plan.unit} at {plan.corner.name} is missing or out of date; "
-                              "run `python -m lerailsizer characterise`")
-        tables[plan.unit, plan.corner.name] = Table.read(plan.stem)
-    return tables
+
+def write_file(path, write):
+    """Write through a temporary file beside path and move it into place, removing it on any failure."""
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.{secrets.token_hex(4)}.part")
+    try:
+        with open(temporary, "xb") as stream:
+            write(stream)
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
+
+
+def stored(plan):
+    """The stored table of a plan, or None when it is missing or out of date.
+
+    Damaged files raise StorageError, and a table that disagrees with its plan or holds values that are not
+    numbers raises LerailError.
+    """
+    meta = plan.stem.with_suffix(".json")
+    if not meta.is_file() or not plan.stem.with_suffix(".npz").is_file():
+        return None
+    try:
+        found = json.loads(meta.read_text())
+    except (OSError, ValueError) as error:
+        raise StorageError(f"table {plan.stem} cannot be read: {error}") from error
+    if not isinstance(found, dict):
+        raise StorageError(f"table {plan.stem} cannot be read: the meta file holds no table of facts")
+    if found.get("key") != plan.key:
+        return None
+    return Table.read(plan.stem, plan)

@@ -17,7 +17,7 @@ def options(parser):
 
 
 def load_tables(design, build):
-    from lerailsizer.gmid.table import load
+    from lerailsizer.gmid.library import load
     return load(design, build)
 
 
