@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 DESIGN ?= rropamp
 TOOL = $(PY) -m lerailsizer --design $(DESIGN) --jobs $(JOBS)
 
-.PHONY: all tables size views layout verify pytest signoff test clean
+.PHONY: all tables size views layout resistors verify pytest signoff test clean
 
 all: views layout
 
@@ -38,6 +38,9 @@ views: $(SIZED)
 layout: $(SIZED)
 	$(TOOL) layout
 
+resistors: views layout
+	$(TOOL) resistors
+
 verify: views
 	$(TOOL) verify
 
@@ -48,7 +51,7 @@ signoff: views layout
 	signoff run signoff/$(DESIGN).toml
 
 # The build first, so the tests can read its tables and views, then verify and the sign-off run, each stage timed
-STAGES := tables size views layout pytest verify signoff
+STAGES := tables size views layout resistors pytest verify signoff
 test: $(PY)
 	@for stage in $(STAGES); do \
 		start=$$(date +%s); \

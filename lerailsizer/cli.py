@@ -13,6 +13,7 @@ COMMANDS = {
     "views": ("lerailsizer.views", "write schematics, symbols and netlists"),
     "layout": ("lerailsizer.layout.build", "draw the layouts"),
     "verify": ("lerailsizer.verify", "compare predictions with ngspice on the schematic"),
+    "resistors": ("lerailsizer.resistors", "compare drawn resistor bodies with the schematics"),
 }
 
 

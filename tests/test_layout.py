@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from lerailsizer import kit
+from lerailsizer import kit, resistors
 from lerailsizer.errors import KitError
 from lerailsizer.cells.input_stage import layout as input_stage
 from lerailsizer.layout import build, devices, latchup, layers
@@ -243,6 +243,25 @@ def test_devices_cell_labels_every_port_on_metal():
     print(f"{len(found)} labels for {len(ports)} ports")
     assert {text for _, text in found} == set(ports)
     assert ("met1", "vss") in found and ("met1", "vdd") in found
+
+
+def test_devices_cell_resistor_bodies_match_its_schematic(tmp_path):
+    layout, top = drawn(devices.generate, "devices")
+    path = tmp_path / "devices.gds"
+    layout.write(str(path))
+    line = resistors.check("devices", path, DEVICES_SCHEMATIC)
+    print(line)
+    assert line.startswith("resistors: devices: 3 resistors match")
+
+
+def test_devices_cell_capacitor_plate_is_the_schematic_size():
+    layout, top = drawn(devices.generate, "devices")
+    plates = list(db.Region(top.begin_shapes_rec(layout.layer(*layers.CAPM))).merged().each())
+    sizes = [line.split()[-2:] for line in DEVICES_SCHEMATIC.read_text().splitlines() if "cap_mim_m3_1" in line]
+    print("plates", [plate.bbox() for plate in plates], "schematic", sizes)
+    assert len(plates) == 1 and plates[0].is_box()
+    assert (plates[0].bbox().width(), plates[0].bbox().height()) == (10000, 10000)
+    assert sizes == [["W=10", "L=10"]]
 
 
 def test_devices_schematic_is_hand_written():

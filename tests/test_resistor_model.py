@@ -3,11 +3,13 @@
 import copy
 import json
 
+import klayout.db as db
 import numpy as np
 import pytest
 
 from lerailsizer import kit as kits
-from lerailsizer import spec, spice
+from lerailsizer import resistors, spec, spice
+from lerailsizer.layout import devices
 from lerailsizer.errors import AxisError, LerailError, SpiceError
 from lerailsizer.gmid import resistor, sweep
 from lerailsizer.gmid.resistor import GRID, LENGTHS, RESIDUAL, Resistor, SegmentTable
@@ -80,11 +82,17 @@ def test_fit_is_close_at_every_corner(model):
 
 def direct(corner, segments, length):
     """Resistance of segments in series in ngspice, with 10 mV across each and the substrate at 0 V."""
+    return direct_lengths(corner, [length] * segments)
+
+
+def direct_lengths(corner, lengths):
+    """Resistance of segments of the given lengths in series in ngspice."""
+    segments = len(lengths)
     bias = 0.01 * segments
     nodes = ["a", *[f"m{index}" for index in range(1, segments)], "0"]
     instances = [f"xr{index} {nodes[index]} {nodes[index + 1]} 0 {MODEL} l={length:g} mult=1 m=1"
-                 for index in range(segments)]
-    deck = "\n".join([f"* {segments} segments of {MODEL} L={length:g} in series at {corner.name}",
+                 for index, length in enumerate(lengths)]
+    deck = "\n".join([f"* {segments} segments of {MODEL} in series at {corner.name}",
                       *kits.model_lines(corner.process, corner.res, corner.cap), f".temp {corner.temp:g}",
                       f"vin a 0 dc {bias:g}", *instances,
                       ".control", "op", "let current = i(vin)", "print current", ".endc", ".end", ""])
@@ -112,6 +120,26 @@ def test_three_segments_of_five_microns_match_ngspice(design, model):
     for fault, value in planted.items():
         print(f"  {fault}: {value:.2f} ohm, {(value - measured) / measured:.2e} apart")
         assert value != pytest.approx(measured, rel=DIRECT_TOLERANCE), fault
+
+
+def test_drawn_segments_of_the_devices_cell_match_the_model(design, model, tmp_path):
+    print("devices cell drawn, its resistor bodies read back from the GDS and run in series in ngspice")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    devices.generate(layout)
+    path = tmp_path / "devices.gds"
+    layout.write(str(path))
+    drawn = resistors.bodies(path, "devices")
+    widths = {float(body.width) for body in drawn}
+    lengths = [float(body.length) for body in drawn]
+    print(f"  {len(drawn)} bodies, widths {widths} um, lengths {lengths} um")
+    assert widths == {kits.RESISTORS["res_xhigh_po_1p41"]["w"]}
+    corner = design.corner("tt")
+    measured = direct_lengths(corner, lengths)
+    found = model.value(corner, len(lengths), lengths[0])
+    print(f"  tt: model {found:.2f} ohm, ngspice on the drawn segments {measured:.2f} ohm")
+    assert len(set(lengths)) == 1
+    assert found == pytest.approx(measured, rel=DIRECT_TOLERANCE)
 
 
 # Inverse

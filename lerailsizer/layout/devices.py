@@ -3,16 +3,21 @@
 import klayout.db as db
 
 from lerailsizer.layout import layers
+from lerailsizer.layout.passives import mim_capacitor, poly_resistor
 from lerailsizer.layout.primitives import (
     HVI_CLEAR, Part, mos_group, mos_row, pattern, pin_on, tap_strip, via_stack)
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
+RESISTOR = "res_xhigh_po_1p41"
+
+# Space kept between the passives and the transistor groups
+PASSIVE_CLEAR = 2000
 
 
 def generate(layout, args=None):
     """One of each primitive: n-channel rows in a substrate ring, p-channel rows in an n-well ring,
-    a substrate tap strip, a via stack and the pins."""
+    a substrate tap strip, a via stack, a poly resistor, a MIM capacitor and the pins."""
     top = layout.create_cell("devices")
 
     # n-channel pair and 1:1 mirror, inside a substrate ring
@@ -50,6 +55,16 @@ def generate(layout, args=None):
     cell.add(stack)
     y = ring.outer.center().y
     cell.add_box(layers.MET1, db.Box(ring_right.left, y - 145, stack.bbox().center().x, y + 145))
+
+    # Place a resistor of three segments on the substrate left of the groups, and the capacitor above it
+    right = cell.bbox().left - PASSIVE_CLEAR
+    resistor = poly_resistor(RESISTOR, 3, 5.0, "ra", "rb", "vss")
+    box = resistor.bbox()
+    resistor = resistor.moved(right - box.right, n_box.bottom - box.bottom)
+    capacitor = mim_capacitor(10.0, 10.0, "ctop", "cbot")
+    box = capacitor.bbox()
+    capacitor = capacitor.moved(right - box.right, resistor.bbox().top + PASSIVE_CLEAR - box.bottom)
+    cell.add(resistor).add(capacitor)
 
     # Pins of every net, on met1, and vss again on met4
     for net in cell.nets():

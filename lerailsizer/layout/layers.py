@@ -11,6 +11,8 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 HVI = (75, 20)
 HVNTM = (125, 20)
+URPM = (79, 20)
+POLYRES = (66, 13)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
@@ -20,6 +22,7 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+CAPM = (89, 44)
 
 # Pin shapes and label texts of the routing layers
 PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -34,4 +37,5 @@ NAMES = {
     NWELL: "nwell", DIFF: "diff", TAP: "tap", POLY: "poly", LICON: "licon", NPC: "npc",
     NSDM: "nsdm", PSDM: "psdm", HVI: "hvi", HVNTM: "hvntm", LI: "li", MCON: "mcon",
     MET1: "met1", VIA1: "via1", MET2: "met2", VIA2: "via2", MET3: "met3", VIA3: "via3", MET4: "met4",
+    URPM: "urpm", POLYRES: "poly resistor", CAPM: "capm",
 }

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates .venv, installs the package into it with its test extras, and builds the default design, designs/rropamp. The build measures the tables, sizes the devices, writes the views and draws the layout. `make test` runs the build stages, then pytest, `lerailsizer verify` and `signoff run signoff/rropamp.toml`, and prints the time that each stage took. The tests come after the build because some of them read its tables, sizing and views. The sizing runs again only when design.toml, the limits or the sizing code change. The Makefile starts as many ngspice runs as the machine has cores, so set JOBS to use fewer (for example `make JOBS=2 test`).
+`make` creates .venv, installs the package into it with its test extras, and builds the default design, designs/rropamp. The build measures the tables, sizes the devices, writes the views and draws the layout. `make test` runs the build stages and the resistor check, then pytest, `lerailsizer verify` and `signoff run signoff/rropamp.toml`, and prints the time that each stage took. The tests come after the build because some of them read its tables, sizing and views. The sizing runs again only when design.toml, the limits or the sizing code change. The Makefile starts as many ngspice runs as the machine has cores, so set JOBS to use fewer (for example `make JOBS=2 test`).
 
 CI runs `bash .ci/run`. The script installs the apt packages make, patch, git and python3-venv, checks that every tool below is on PATH and that the kit is under PDK_ROOT, and then runs `make test`. It also passes with an empty HOME, because the views step gives xschem a folder under build/. The script prints the number of cores when it starts, and signoff/pending and the time of each stage at its end.
 
@@ -23,11 +23,12 @@ The tool runs as `python -m lerailsizer`, or as `lerailsizer` from .venv/bin. Th
 
 | subcommand | what it does |
 |---|---|
-| characterise | sweeps each unit finger in ngspice at every corner and writes the gm/ID tables to build/tables |
-| size | sizes the devices from the tables, predicts the figures and writes the sizing report to build/sizing |
+| characterise | sweeps each unit finger in ngspice at every corner and writes the gm/ID tables to build/tables, and runs each resistor unit's segment at every corner into build/tables/resistor |
+| size | sizes every cell of the design in its order, predicts the figures, and writes the sized cells (build/sizing/rropamp.json), one report per cell (build/sizing/CELL_report.md), the predictions and the bench parameters (build/sizing/params.spice) |
 | views | writes the xschem schematic, symbol and netlist of each sized cell to build/cells |
-| layout | draws the layout of each cell to build/gds |
-| verify | runs the benches on the schematic netlist in ngspice and compares the results point by point with the prediction, within the locked tolerances |
+| layout | draws the devices cell and the layout of each cell of the design to build/gds |
+| resistors | reads every resistor body from the GDS of the devices cell and of each design cell and compares its width and length with the schematic, within 1% |
+| verify | runs a bench on the schematic netlist in ngspice and compares the results point by point with the prediction, within the locked tolerances; known misses are listed in designs/rropamp/verify_misses.toml |
 
 | option | default | meaning |
 |---|---|---|
@@ -37,6 +38,22 @@ The tool runs as `python -m lerailsizer`, or as `lerailsizer` from .venv/bin. Th
 | --jobs | the number of cores | parallel ngspice runs |
 
 Each subcommand lists its own options with `--help`.
+
+## Cells and their packages
+
+Each cell of a design has a package of its own under lerailsizer/cells/, which holds its sizing and prediction (size.py), its model from the tables (model.py) and its floorplan (layout.py). The registry in lerailsizer/cells/__init__.py names each cell's package and benches, and the top-level `cells` list of design.toml gives the cells of the design in the order in which they are sized. A later cell can read what an earlier one gave. The placement and routing that every floorplan uses are shared in lerailsizer/layout/: place.py arranges the unit fingers of each matched set into rows, rings each group of rows in its taps and stacks the groups, and route.py joins each net with a met2 column, adds the supply rails and puts a labelled pin on every port. primitives.py draws the transistor rows, taps, guard rings, via stacks and pins, passives.py the poly resistor and the MIM capacitor, and devices.py the devices cell.
+
+To add a cell, you write its package, add it to the registry and to the `cells` list. Its views come from lerailsizer/views.py, which writes MOS devices, resistors, MIM capacitors and instances of other cells of the project.
+
+The design's currents and other choices are set once, in design.toml (the bias current is `inom_ua` in its [bias] table). The benches never repeat them. `lerailsizer size` writes the parameters that the benches need to build/sizing/params.spice, a copy of it is committed as benches/params.spice, and each bench includes it. A `[[rebuilt]]` entry holds the committed copy to the one just built, so after a change of the design you copy the new file over the committed one.
+
+### Passive primitives
+
+The resistor is `sky130_fd_pr__res_xhigh_po_1p41`, drawn as equal straight segments of the kit's 1.41 um body width side by side, joined in series alternately at their heads on li and met1, so a value is a segment count and a segment length. Its body terminal is the substrate under it. The shortest body is 0.51 um, because Magic takes the body as the resistor marker less 0.08 um at each end and holds it to 0.35 um. The model card gives each head 188.2/(w − 0.056 + 1.41) Ω, which is 68.09 Ω at tt, and an ngspice run of one 5 um segment at tt on 2026-12-25 read 68.09 Ω across each head. The value of a segment at each corner comes from `lerailsizer characterise`, which runs one segment of each resistor unit at lengths from 0.5 um to 100 um with 10 mV across it, in the model sections that signoff loads. In a characterise run of 2026-12-25 the fit gave 1477 Ω/um at the typical corner, 1699 Ω/um at the high corner and 1256 Ω/um at the low corner, and a 1.41 um by 20 um resistor came to 29.6 kΩ, 34.0 kΩ and 25.1 kΩ. The value holds for small voltages across a segment, because the model has a voltage coefficient.
+
+The capacitor is `sky130_fd_pr__cap_mim_m3_1`, with its capm top plate over a met3 bottom plate. The top plate is taken through via3 to met4 and down beside the capacitor, the bottom plate down through via2 and via1, and no other met3 comes near its plates. Both plates reach met1.
+
+signoff's LVS compares the length of series resistors only after it has merged them, so a resistor whose segments are drawn unequal but add up to the right length passes it. `lerailsizer resistors` closes that gap. It pairs every drawn body with a schematic line by size and fails on a difference over 1%, and the fault resistor_body_short proves it.
 
 ## Tools
 
@@ -66,13 +83,14 @@ The corners, rows and limits (signoff/rropamp.limits.toml) and the prediction to
 |---|---|---|
 | build/ | tables, sizing report, views as built, GDS and sign-off results | never |
 | cells/ | generated views, each beginning with a line that names its generator | yes |
-| benches/ | ngspice bench decks that `signoff` runs | yes |
+| benches/ | ngspice bench decks that `signoff` runs, and params.spice, the bench parameters that `lerailsizer size` writes | yes |
 | runs/ | short reports of named runs, such as the input-stage prediction | yes |
+| designs/rropamp/verify_misses.toml | the points of `lerailsizer verify` that are outside their tolerance and kept, each with its reason | yes |
 | tests/cases | test inputs written for this project | yes |
 | tests/fixtures | test inputs taken from elsewhere | yes |
 | tests/faults | the deliberate bug patches of the `[[fault]]` entries | yes |
 
-cells/devices.spice is the exception in cells/. It is written by hand and holds one of each layout primitive, so that DRC and LVS check the primitives on their own.
+cells/devices.spice is the exception in cells/. It is written by hand and holds one of each layout primitive (transistor rows of both kinds, a three-segment resistor and a MIM capacitor), so that DRC and LVS check the primitives on their own.
 
 ## State of the block
 
