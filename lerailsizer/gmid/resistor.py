@@ -15,7 +15,8 @@ from lerailsizer import kit as kits
 from lerailsizer import spec, spice
 from lerailsizer.errors import AxisError, LerailError, SpiceError
 from lerailsizer.gmid.catalogue import key, models
-from lerailsizer.gmid.table import StorageError, write_file
+from lerailsizer.gmid.table import StorageError, stored_key, write_file
+from lerailsizer.gmid.table import fresh as table_fresh
 
 FORMAT = 1
 
@@ -240,25 +241,13 @@ def stored(plan):
     """The stored table of a plan, or None when it is missing or out of date; damage and disagreement raise."""
     if not plan.path.is_file():
         return None
-    try:
-        found = json.loads(plan.path.read_text())
-    except (OSError, ValueError) as error:
-        raise StorageError(f"resistor table {plan.path} cannot be read: {error}") from error
-    if not isinstance(found, dict):
-        raise StorageError(f"resistor table {plan.path} cannot be read: the file holds no table of facts")
-    if found.get("key") != plan.key:
+    if stored_key(plan.path, f"resistor table {plan.path}") != plan.key:
         return None
     return SegmentTable.read(plan.path, plan)
 
 
 def fresh(plan):
-    """Whether the stored table of a plan is current and reads back whole; prints why it is not."""
-    try:
-        table = stored(plan)
-    except LerailError as error:
-        print(f"characterise: {plan.label} is refused and will be run again: {error}", flush=True)
-        return False
-    return table is not None
+    return table_fresh(plan, stored, "run again")
 
 
 # Every corner

@@ -11,10 +11,11 @@ import numpy as np
 
 from lerailsizer import kit as kits
 from lerailsizer import spec, spice
-from lerailsizer.errors import LerailError, SpiceError
+from lerailsizer.errors import SpiceError
 from lerailsizer.gmid import resistor
 from lerailsizer.gmid.catalogue import DRAIN, PARAMETERS, body_grid, drain_grid, gate_grid, plans
 from lerailsizer.gmid.table import QUANTITIES, Table, stored
+from lerailsizer.gmid.table import fresh as table_fresh
 
 VECTOR = re.compile(r"@([^\[\s]+)\[(\w+)\]")
 
@@ -165,13 +166,7 @@ def measure(plan):
 
 
 def fresh(plan):
-    """Whether the stored table of a plan is current and reads back whole; prints why it is not."""
-    try:
-        table = stored(plan)
-    except LerailError as error:
-        print(f"characterise: {plan.label} is refused and will be swept again: {error}", flush=True)
-        return False
-    return table is not None
+    return table_fresh(plan, stored)
 
 
 def build(design, build_folder, jobs=1, kit="sky130A", force=False):

@@ -222,12 +222,27 @@ def stored(plan):
     meta = plan.stem.with_suffix(".json")
     if not meta.is_file() or not plan.stem.with_suffix(".npz").is_file():
         return None
-    try:
-        found = json.loads(meta.read_text())
-    except (OSError, ValueError) as error:
-        raise StorageError(f"table {plan.stem} cannot be read: {error}") from error
-    if not isinstance(found, dict):
-        raise StorageError(f"table {plan.stem} cannot be read: the meta file holds no table of facts")
-    if found.get("key") != plan.key:
+    if stored_key(meta, f"table {plan.stem}") != plan.key:
         return None
     return Table.read(plan.stem, plan)
+
+
+def stored_key(path, what):
+    """The key recorded in a stored JSON file of facts; a file that does not parse raises StorageError."""
+    try:
+        found = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise StorageError(f"{what} cannot be read: {error}") from error
+    if not isinstance(found, dict):
+        raise StorageError(f"{what} cannot be read: the file holds no table of facts")
+    return found.get("key")
+
+
+def fresh(plan, read, again="swept again"):
+    """Whether the stored table of a plan is current and reads back whole; prints why it is not."""
+    try:
+        table = read(plan)
+    except LerailError as error:
+        print(f"characterise: {plan.label} is refused and will be {again}: {error}", flush=True)
+        return False
+    return table is not None
