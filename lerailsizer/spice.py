@@ -10,7 +10,8 @@ from pathlib import Path
 from lerailsizer.errors import SpiceError
 
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-INCLUDE = re.compile(r"^\s*(\.inc\w*)\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
+INCLUDE = re.compile(r"^\s*(\.inc\w*|\.lib)\s+['\"]?([^'\"\s]+)['\"]?(\s+\w+)?\s*(?:[;$].*)?$", re.I)
+LOADS = re.compile(r"^\s*\.(inc\w*|lib)\b", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -53,13 +54,16 @@ def read_deck(path):
     if not path.is_file():
         raise SpiceError(f"deck {path} is missing")
     lines = []
-    for line in path.read_text().splitlines():
-        match = INCLUDE.match(line)
-        if match and not Path(match[2]).is_absolute():
-            included = (path.parent / match[2]).resolve()
-            if not included.is_file():
-                raise SpiceError(f"{path} includes {match[2]}, which is missing")
-            line = f"{match[1]} {included}"
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if LOADS.match(line):
+            match = INCLUDE.match(line)
+            if not match:
+                raise SpiceError(f"{path}, line {number}: cannot read the file that '{line}' loads")
+            if not Path(match[2]).is_absolute():
+                included = (path.parent / match[2]).resolve()
+                if not included.is_file():
+                    raise SpiceError(f"{path} includes {match[2]}, which is missing")
+                line = f"{match[1]} {included}{match[3] or ''}"
         lines.append(line)
     return "\n".join(lines) + "\n"
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from lerailsizer import cells, kit, spec, spice
 from lerailsizer.errors import LerailError
+from lerailsizer.sizing.run import PARAMS
 
 MISSES = "verify_misses.toml"
 
@@ -74,15 +75,45 @@ def compare(predicted, measured, tolerances):
     return misses
 
 
-def known_misses(path):
+MISS_KEYS = {"bench", "corner", "figure", "reason", "vcm"}
+FIGURES = ("gm_us", "idd_ua", "gm_ratio")
+
+
+def known_misses(path, corners=None, benches=None):
+    """Listed misses keyed by (bench, corner, figure, vcm); a miss that names no such bench or corner is refused."""
     table = spec.read_toml(path)
     found = {}
-    for entry in table.get("miss", []):
+    for number, entry in enumerate(table.get("miss", []), 1):
+        where = f"{path}: miss {number}"
         for key in ("bench", "corner", "figure", "reason"):
             if key not in entry:
-                raise LerailError(f"{path}: a miss lacks {key}")
-        found[(entry["bench"], entry["corner"], entry["figure"], entry.get("vcm"))] = entry["reason"]
+                raise LerailError(f"{where} lacks {key}")
+        unknown = sorted(set(entry) - MISS_KEYS)
+        if unknown:
+            raise LerailError(f"{where} has unknown keys {', '.join(unknown)}")
+        if benches is not None and entry["bench"] not in benches:
+            raise LerailError(f"{where} names bench {entry['bench']}, which the sizer does not predict")
+        if corners is not None and entry["corner"] not in corners:
+            raise LerailError(f"{where} names corner {entry['corner']}, which the limits do not hold")
+        if entry["figure"] not in FIGURES:
+            raise LerailError(f"{where} names figure {entry['figure']}; known: {', '.join(FIGURES)}")
+        key = (entry["bench"], entry["corner"], entry["figure"], entry.get("vcm"))
+        if key in found:
+            raise LerailError(f"{where} lists {key} a second time")
+        found[key] = entry["reason"]
     return found
+
+
+def fresh_params(root, build):
+    """Refuse a run whose committed bench parameters are not the ones that the sizer just wrote."""
+    committed = Path(root) / "benches" / PARAMS
+    built = Path(root) / build / "sizing" / PARAMS
+    for path in (committed, built):
+        if not path.is_file():
+            raise LerailError(f"{path} is missing; run 'lerailsizer size' first")
+    if committed.read_text() != built.read_text():
+        raise LerailError(f"benches/{PARAMS} differs from {build}/sizing/{PARAMS}, so the benches would run at "
+                          f"parameters that the sizer did not choose; copy the built file over the committed one")
 
 
 def judge(bench, results, listed):
@@ -123,7 +154,10 @@ def command(args):
     corners = [corner for corner in design.corners if not args.corner or corner.name in args.corner]
     if not corners:
         raise LerailError("no corner was selected")
-    listed = known_misses(root / (args.misses or Path("designs") / args.design / MISSES))
+    fresh_params(root, args.build)
+    benches = {name for found in cells.REGISTRY.values() for name in found.predicted}
+    listed = known_misses(root / (args.misses or Path("designs") / args.design / MISSES),
+                          {corner.name for corner in design.corners}, benches)
 
     folder = root / args.build / "verify" / args.bench
     jobs = [(text, corner, str(netlist), str(folder / corner.name)) for corner in corners]

@@ -90,3 +90,21 @@ def test_deck_with_a_missing_include_fails(tmp_path):
     deck.write_text("* bench\n.include absent.spice\n.end\n")
     with pytest.raises(SpiceError, match="absent.spice"):
         spice.read_deck(deck)
+
+
+@pytest.mark.parametrize("line", [".include params.spice ; bench parameters", ".inc params.spice $ again",
+                                  ".INCLUDE 'params.spice'", ".lib params.spice tt"])
+def test_relative_include_in_any_form_is_made_absolute(tmp_path, line):
+    (tmp_path / "params.spice").write_text(".param fold = 0.35\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(f"* bench\n{line}\n.end\n")
+    text = spice.read_deck(deck)
+    print(text.splitlines()[1])
+    assert str(tmp_path / "params.spice") in text.splitlines()[1]
+
+
+def test_include_line_that_cannot_be_read_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\n.include\n.end\n")
+    with pytest.raises(SpiceError, match="cannot read"):
+        spice.read_deck(deck)

@@ -1,6 +1,8 @@
 # gm/ID tables
 
 import copy
+import hashlib
+import json
 import os
 from pathlib import Path
 
@@ -11,7 +13,7 @@ from lerailsizer import kit as kits
 from lerailsizer import spec, spice
 from lerailsizer.errors import AxisError, KitError, LerailError, SpiceError
 from lerailsizer.gmid import catalogue, library, sweep
-from lerailsizer.gmid.table import AXES, QUANTITIES, StorageError, Table, stored
+from lerailsizer.gmid.table import AXES, DIGEST, QUANTITIES, StorageError, Table, stored
 
 ROOT = spec.ROOT
 UNITS = sorted(spec.load().choices["unit"])
@@ -399,10 +401,14 @@ def test_real_table_round_trips_through_storage(tables, tmp_path):
 
 
 def rewrite(stem, change):
+    """Change the stored arrays and record their new digest, so that the read reaches the arrays' own checks."""
     with np.load(stem.with_suffix(".npz")) as stored:
         arrays = dict(stored)
     change(arrays)
     np.savez(stem.with_suffix(".npz"), **arrays)
+    meta = json.loads(stem.with_suffix(".json").read_text())
+    meta[DIGEST] = hashlib.sha256(stem.with_suffix(".npz").read_bytes()).hexdigest()
+    stem.with_suffix(".json").write_text(json.dumps(meta))
 
 
 @pytest.mark.parametrize("name", ["gds", "cgg", "axis_vsb"])
@@ -729,3 +735,17 @@ def test_crash_during_save_leaves_the_earlier_table_or_none(tmp_path, monkeypatc
         again = Table.read(stem)
         assert earlier
         assert all(np.array_equal(again.data[name], old.data[name].astype(np.float32)) for name in QUANTITIES)
+
+
+# Arrays of another table
+
+def test_arrays_swapped_in_from_another_table_are_refused(tmp_path):
+    print("the arrays of one stored table copied over those of another")
+    first, second = synthetic(), synthetic()
+    second.data = {name: 2 * values for name, values in second.data.items()}
+    first.save(tmp_path / "first")
+    second.save(tmp_path / "second")
+    Table.read(tmp_path / "first")
+    (tmp_path / "first.npz").write_bytes((tmp_path / "second.npz").read_bytes())
+    with pytest.raises(StorageError, match="not the one that its meta records"):
+        Table.read(tmp_path / "first")

@@ -594,3 +594,35 @@ def test_finger_too_wide_for_the_tap_bars_is_refused(tmp_path):
     with pytest.raises(LayoutError, match="latch-up"):
         build.command(args)
     assert not (tmp_path / "build/gds/input_stage.gds").exists()
+
+
+# Elements that a floorplan must place
+
+@pytest.mark.parametrize("extra", ["resistor", "capacitor", "instance"])
+def test_a_sized_element_left_out_of_the_layout_is_refused(tmp_path, extra):
+    table = sample_table()
+    cell = table["cells"][0]
+    if extra == "resistor":
+        cell["resistors"] = [{"name": "RX", "device": "res_xhigh_po_1p41", "segments": 2, "l": 5.0,
+                              "a": "ibias", "b": "n3g", "body": "vss"}]
+    elif extra == "capacitor":
+        cell["capacitors"] = [{"name": "CX", "device": "cap_mim_m3_1", "w": 5.0, "l": 5.0, "top": "n3g", "bottom": "vss"}]
+    else:
+        table["cells"].insert(0, {"name": "load", "ports": ["a", "b"], "generator": "test",
+                                  "groups": [], "resistors": [{"name": "RL", "device": "res_xhigh_po_1p41",
+                                                               "segments": 1, "l": 5.0, "a": "a", "b": "b",
+                                                               "body": "b"}]})
+        cell["instances"] = [{"name": "xload", "cell": "load", "nets": ["n3g", "vss"]}]
+    path = write_table(tmp_path, table)
+    print(f"the input stage with a {extra} that its floorplan does not place")
+    args = argparse.Namespace(root=str(ROOT), build=str(tmp_path / "build"), design="rropamp", cells=str(path),
+                              cell=["input_stage"])
+    with pytest.raises(LayoutError, match=f"{'resistor bodies' if extra == 'resistor' else 'MIM top plates' if extra == 'capacitor' else 'no instance of load'}"):
+        build.command(args)
+
+
+def test_element_counts_of_the_devices_cell():
+    layout, top = drawn(devices.generate, "devices")
+    print("devices cell: resistor bodies and MIM plates")
+    assert build.count(top, layers.POLYRES, layers.POLY) == 3
+    assert build.count(top, layers.CAPM) == 1

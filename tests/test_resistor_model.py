@@ -66,7 +66,7 @@ def test_twenty_micron_resistor_matches_the_architecture(widened, model, corner)
     expected = ARCHITECTURE[res]
     table = model.table(corner)
     found = model.value(corner, 1, 20.0)
-    print(f"{corner} ({res}): head {table.head / 2:.2f} ohm per end, body {table.per_um:.3f} ohm/um, "
+    print(f"{corner} ({res}): offset {table.offset:.2f} ohm, body {table.per_um:.3f} ohm/um, "
           f"1.41 um x 20 um {found:.1f} ohm against {expected:.0f} ohm")
     assert found == pytest.approx(expected, rel=0.01)
 
@@ -155,7 +155,7 @@ def test_inverse_lies_within_one_grid_step(model, ohms, corners):
     print(f"{ohms:g} ohm at {corners}: {segments} x {length:g} um gives {value:.2f} ohm, grid step {step:.2f} ohm")
     assert abs(value - ohms) <= step
     assert abs(length / GRID - round(length / GRID)) < 1e-6
-    assert LENGTHS[0] <= length <= longest
+    assert kits.RESISTORS["res_xhigh_po_1p41"]["lmin"] <= length <= longest
 
     # Check that one segment fewer at the longest length falls short
     if segments > 1:
@@ -171,11 +171,14 @@ def test_inverse_adds_a_segment_just_past_the_longest(model):
 
 
 def test_inverse_refuses_a_value_below_the_shortest_segment(model):
-    shortest = model.value("tt", 1, LENGTHS[0])
-    print(f"one 0.5 um segment at tt is {shortest:.3f} ohm")
-    assert model.segments_for("tt", shortest, 20.0) == (1, LENGTHS[0])
-    with pytest.raises(LerailError, match="shorter than the shortest characterised length"):
-        model.segments_for("tt", shortest - 20.0, 20.0)
+    least = kits.RESISTORS["res_xhigh_po_1p41"]["lmin"]
+    shortest = model.value("tt", 1, least)
+    just_under = model.value("tt", 1, least - GRID)
+    print(f"one {least} um segment at tt is {shortest:.3f} ohm, one {least - GRID:g} um segment {just_under:.3f} ohm")
+    assert model.segments_for("tt", shortest, 20.0) == (1, least)
+    for ohms in (just_under, model.value("tt", 1, LENGTHS[0])):
+        with pytest.raises(LerailError, match="shorter than the shortest drawable and characterised length"):
+            model.segments_for("tt", ohms, 20.0)
 
 
 @pytest.mark.parametrize("ohms", [0.0, -1.0, float("nan"), float("inf")])
@@ -193,7 +196,10 @@ def test_length_at_and_just_past_each_end(model, length, taken):
     print(f"length {length} um")
     if taken:
         assert model.value("tt", 1, length) > 0
-        assert model.segments_for("tt", 3 * model.value("tt", 1, length), length) == (3, length)
+
+        # The inverse draws nothing shorter than the kit allows, which is longer than the table's first point
+        drawable = max(length, kits.RESISTORS["res_xhigh_po_1p41"]["lmin"])
+        assert model.segments_for("tt", 3 * model.value("tt", 1, drawable), drawable) == (3, drawable)
     else:
         with pytest.raises(AxisError, match=f"length = {length:g} um is outside the lengths"):
             model.value("tt", 1, length)
@@ -229,7 +235,8 @@ def line(head, per_um, lengths=LENGTHS):
 
 
 def synthetic(name, lengths=LENGTHS, head=50.0, per_um=1500.0):
-    return SegmentTable(lengths, line(head, per_um, lengths), {"unit": "synthetic", "corner": name})
+    return SegmentTable(lengths, line(head, per_um, lengths),
+                        {"unit": "synthetic", "corner": name, "device": "res_xhigh_po_1p41"})
 
 
 @pytest.mark.parametrize("order", [("wide", "narrow"), ("narrow", "wide")])
@@ -239,7 +246,7 @@ def test_inverse_over_corners_keeps_to_the_lengths_of_every_corner(order):
     assert model.segments_for(list(order), 1e4, 50.0)[0] == 1
     with pytest.raises(AxisError, match="run from 1 um to 50 um"):
         model.segments_for(list(order), 1e4, 50.005)
-    with pytest.raises(LerailError, match="shorter than the shortest characterised length of 1 um"):
+    with pytest.raises(LerailError, match="shorter than the shortest drawable and characterised length of 1 um"):
         model.segments_for(list(order), 900.0, 50.0)
 
 
@@ -367,7 +374,7 @@ def test_stored_fit_that_disagrees_with_its_points_fails(stored_tt):
     changed, plan, build = stored_tt
     print("stored body per um raised by 1 %")
     edit(plan.path, lambda stored: stored.update(body_ohms_per_um=stored["body_ohms_per_um"] * 1.01))
-    with pytest.raises(LerailError, match="stored head and body disagree with its points"):
+    with pytest.raises(LerailError, match="stored offset and body disagree with its points"):
         resistor.load(changed, build)
 
 
@@ -479,4 +486,4 @@ def test_readable_ngspice_output_writes_the_table(stored_tt, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda deck, folder=None, timeout=600, name="run": printed(GOOD))
     resistor.measure(plan)
     table = resistor.stored(plan)
-    assert table.head == pytest.approx(50.0, rel=1e-9) and table.per_um == pytest.approx(1500.0, rel=1e-12)
+    assert table.offset == pytest.approx(50.0, rel=1e-9) and table.per_um == pytest.approx(1500.0, rel=1e-12)

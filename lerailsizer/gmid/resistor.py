@@ -18,7 +18,7 @@ from lerailsizer.gmid.catalogue import key, models
 from lerailsizer.gmid.table import StorageError, stored_key, write_file
 from lerailsizer.gmid.table import fresh as table_fresh
 
-FORMAT = 1
+FORMAT = 2
 
 # Body lengths of the characterised segment, in um
 LENGTHS = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0)
@@ -112,7 +112,11 @@ def plans(design, build_folder, kit="sky130A"):
 # One corner
 
 class SegmentTable:
-    """Resistance of one segment against its body length at one corner, fitted as a head plus a body per um."""
+    """Resistance of one segment against its body length at one corner, fitted as an offset plus a body per um.
+
+    The offset is the fit's value at zero drawn length: both heads, less the body that the model's
+    length offset takes off. It is not the contact resistance of a head.
+    """
 
     def __init__(self, lengths, ohms, meta):
         self.meta = dict(meta)
@@ -131,8 +135,8 @@ class SegmentTable:
             raise LerailError(f"resistor table {self.name}: a segment measures {self.ohms.min():.6g} ohm")
 
         # Fit a straight line and refuse it where any segment departs from it
-        self.per_um, self.head = (float(value) for value in np.polyfit(self.lengths, self.ohms, 1))
-        departure = np.abs(self.head + self.per_um * self.lengths - self.ohms) / self.ohms
+        self.per_um, self.offset = (float(value) for value in np.polyfit(self.lengths, self.ohms, 1))
+        departure = np.abs(self.offset + self.per_um * self.lengths - self.ohms) / self.ohms
         worst = int(np.argmax(departure))
         self.residual = float(departure[worst])
         if not self.residual <= RESIDUAL:
@@ -161,14 +165,14 @@ class SegmentTable:
         if not (self.shortest - SLACK <= length <= self.longest + SLACK):
             raise AxisError(f"length = {length:g} um is outside the lengths of resistor {self.name}, "
                             f"which run from {self.shortest:g} um to {self.longest:g} um")
-        return int(segments) * (self.head + self.per_um * length)
+        return int(segments) * (self.offset + self.per_um * length)
 
     # Storage
 
     def save(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        stored = dict(self.meta, lengths_um=self.lengths.tolist(), ohms=self.ohms.tolist(), head_ohms=self.head,
+        stored = dict(self.meta, lengths_um=self.lengths.tolist(), ohms=self.ohms.tolist(), offset_ohms=self.offset,
                       body_ohms_per_um=self.per_um, residual=self.residual)
         text = json.dumps(stored, indent=1, sort_keys=True) + "\n"
         write_file(path, lambda stream: stream.write(text.encode()))
@@ -182,7 +186,7 @@ class SegmentTable:
             if not isinstance(stored, dict):
                 raise ValueError("the file holds no table of facts")
             lengths, ohms = stored.pop("lengths_um"), stored.pop("ohms")
-            fit = stored.pop("head_ohms"), stored.pop("body_ohms_per_um")
+            fit = stored.pop("offset_ohms"), stored.pop("body_ohms_per_um")
             stored.pop("residual")
         except (OSError, KeyError, ValueError) as error:
             raise StorageError(f"resistor table {path} cannot be read: {error}") from error
@@ -193,8 +197,8 @@ class SegmentTable:
 
         # Check the stored fit against the points, to catch an edit of one without the other
         if not all(isinstance(value, (int, float)) and math.isclose(value, found, rel_tol=1e-9)
-                   for value, found in zip(fit, (table.head, table.per_um))):
-            raise LerailError(f"resistor table {path}: the stored head and body disagree with its points")
+                   for value, found in zip(fit, (table.offset, table.per_um))):
+            raise LerailError(f"resistor table {path}: the stored offset and body disagree with its points")
         if plan is not None:
             wrong = [name for name, value in plan.expected().items() if stored.get(name) != value]
             if wrong:
@@ -284,9 +288,14 @@ class Resistor:
         ohms = float(ohms)
         if not (math.isfinite(ohms) and ohms > 0):
             raise LerailError(f"resistor {self.unit}: {ohms:g} ohm is not a resistance to draw")
-        head = float(np.mean([table.head for table in tables]))
+        offset = float(np.mean([table.offset for table in tables]))
         per_um = float(np.mean([table.per_um for table in tables]))
-        shortest = max(table.shortest for table in tables)
+
+        # Hold the length to what the kit lets the primitive draw as well as to the characterised range
+        if any("device" not in table.meta for table in tables):
+            raise LerailError(f"resistor {self.unit}: a table does not name its device, so its least length is unknown")
+        least = max(kits.resistor(table.meta["device"])[1]["lmin"] for table in tables)
+        shortest = max(max(table.shortest for table in tables), least)
         longest = min(table.longest for table in tables)
         if not (shortest - SLACK <= float(longest_um) <= longest + SLACK):
             raise AxisError(f"length = {float(longest_um):g} um is outside the lengths of resistor {self.unit}, "
@@ -294,12 +303,12 @@ class Resistor:
 
         # Count the segments at the longest length on the grid, then share the value among them
         top = math.floor(float(longest_um) / GRID + SLACK) * GRID
-        segments = max(1, math.ceil(ohms / (head + per_um * top) * (1 - SLACK)))
-        length = round(round((ohms / segments - head) / per_um / GRID) * GRID, 6)
+        segments = max(1, math.ceil(ohms / (offset + per_um * top) * (1 - SLACK)))
+        length = round(round((ohms / segments - offset) / per_um / GRID) * GRID, 6)
         length = min(length, round(top, 6))
         if length < shortest - SLACK:
             raise LerailError(f"resistor {self.unit}: {ohms:g} ohm needs one segment of {length:g} um, "
-                              f"shorter than the shortest characterised length of {shortest:g} um")
+                              f"shorter than the shortest drawable and characterised length of {shortest:g} um")
         return segments, length
 
 

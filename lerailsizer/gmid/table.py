@@ -1,5 +1,7 @@
 # gm/ID table look-up
 
+import hashlib
+import io
 import json
 import os
 import secrets
@@ -9,6 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from lerailsizer.errors import AxisError, LerailError
+
+# Meta entry that holds the digest of the stored array file
+DIGEST = "arrays_sha256"
 
 AXES = ("vgs", "vds", "vsb")
 QUANTITIES = ("id", "isub", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "cdb", "csb")
@@ -65,11 +70,17 @@ class Table:
         stem = Path(stem)
         arrays = {f"axis_{name}": grid for name, grid in self.axes.items()}
         arrays.update({name: values.astype(np.float32) for name, values in self.data.items()})
-        text = json.dumps(self.meta, indent=1, sort_keys=True) + "\n"
+        buffer = io.BytesIO()
+        np.savez(buffer, **arrays)
+        packed = buffer.getvalue()
+
+        # Record the arrays' digest in the meta, so arrays swapped in from another table are refused
+        meta = dict(self.meta, **{DIGEST: hashlib.sha256(packed).hexdigest()})
+        text = json.dumps(meta, indent=1, sort_keys=True) + "\n"
 
         # Drop the meta first, so the stored pair is never a new array file beside old meta
         stem.with_suffix(".json").unlink(missing_ok=True)
-        write_file(stem.with_suffix(".npz"), lambda stream: np.savez(stream, **arrays))
+        write_file(stem.with_suffix(".npz"), lambda stream: stream.write(packed))
         write_file(stem.with_suffix(".json"), lambda stream: stream.write(text.encode()))
 
     @classmethod
@@ -80,6 +91,9 @@ class Table:
             meta = json.loads(stem.with_suffix(".json").read_text())
             if not isinstance(meta, dict):
                 raise ValueError("the meta file holds no table of facts")
+            digest = hashlib.sha256(stem.with_suffix(".npz").read_bytes()).hexdigest()
+            if meta.pop(DIGEST, None) != digest:
+                raise ValueError("the array file is not the one that its meta records")
             with np.load(stem.with_suffix(".npz")) as stored:
                 axes = {name: stored[f"axis_{name}"] for name in AXES}
                 data = {name: stored[name] for name in QUANTITIES}

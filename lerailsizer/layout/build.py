@@ -6,7 +6,7 @@ import klayout.db as db
 
 from lerailsizer import cells, circuit, spec, views
 from lerailsizer.errors import LerailError
-from lerailsizer.layout import devices, latchup
+from lerailsizer.layout import devices, latchup, layers
 from lerailsizer.layout.primitives import LayoutError
 
 # The primitives' own cell, drawn apart from the design
@@ -43,13 +43,47 @@ def load(path, name):
     return cell
 
 
+def count(top, *layer_pairs):
+    """Merged polygons where every given layer is drawn, through the hierarchy."""
+    layout = top.layout()
+    found = None
+    for layer in layer_pairs:
+        index = layout.find_layer(*layer)
+        region = db.Region(top.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+        found = region if found is None else found & region
+    return found.count()
+
+
+def placed(cell, top):
+    """Refuse a layout that leaves out a resistor segment, a capacitor or an instance of the sized cell."""
+    segments = sum(resistor.segments for resistor in cell.resistors)
+    bodies = count(top, layers.POLYRES, layers.POLY)
+    if bodies != segments:
+        raise LayoutError(f"the layout of {cell.name} draws {bodies} resistor bodies where its "
+                          f"{len(cell.resistors)} resistors have {segments} segments")
+    plates = count(top, layers.CAPM)
+    if plates != len(cell.capacitors):
+        raise LayoutError(f"the layout of {cell.name} draws {plates} MIM top plates where it has "
+                          f"{len(cell.capacitors)} capacitors")
+    children = {top.layout().cell(index).name for index in top.called_cells()}
+    missing = sorted({instance.cell for instance in cell.instances} - children)
+    if missing:
+        raise LayoutError(f"the layout of {cell.name} places no instance of {', '.join(missing)}")
+
+
 def generators(args):
     """Cell name -> function(layout) that draws the cell and returns its top cell, devices first."""
     found = {DEVICES: lambda layout: devices.generate(layout)}
     choices = spec.read_toml(Path(args.root) / "designs" / args.design / "design.toml")
     for entry in cells.of_design(choices, args.design):
-        found[entry.name] = lambda layout, entry=entry: entry.draw(layout, load(cells_path(args), entry.name))
+        found[entry.name] = lambda layout, entry=entry: draw(entry, layout, load(cells_path(args), entry.name))
     return found
+
+
+def draw(entry, layout, cell):
+    top = entry.draw(layout, cell)
+    placed(cell, top)
+    return top
 
 
 def command(args):

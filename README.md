@@ -49,7 +49,7 @@ The design's currents and other choices are set once, in design.toml (the bias c
 
 ### Passive primitives
 
-The resistor is `sky130_fd_pr__res_xhigh_po_1p41`, drawn as equal straight segments of the kit's 1.41 um body width side by side, joined in series alternately at their heads on li and met1, so a value is a segment count and a segment length. Its body terminal is the substrate under it. The shortest body is 0.51 um, because Magic takes the body as the resistor marker less 0.08 um at each end and holds it to 0.35 um. The model card gives each head 188.2/(w − 0.056 + 1.41) Ω, which is 68.09 Ω at tt, and an ngspice run of one 5 um segment at tt on 2026-12-25 read 68.09 Ω across each head. The value of a segment at each corner comes from `lerailsizer characterise`, which runs one segment of each resistor unit at lengths from 0.5 um to 100 um with 10 mV across it, in the model sections that signoff loads. In a characterise run of 2026-12-25 the fit gave 1477 Ω/um at the typical corner, 1699 Ω/um at the high corner and 1256 Ω/um at the low corner, and a 1.41 um by 20 um resistor came to 29.6 kΩ, 34.0 kΩ and 25.1 kΩ. The value holds for small voltages across a segment, because the model has a voltage coefficient.
+The resistor is `sky130_fd_pr__res_xhigh_po_1p41`, drawn as equal straight segments of the kit's 1.41 um body width side by side, joined in series alternately at their heads on li and met1, so a value is a segment count and a segment length. Its body terminal is the substrate under it. The shortest body is 0.51 um, because Magic takes the body as the resistor marker less 0.08 um at each end and holds it to 0.35 um. The model card gives each head 188.2/(w − 0.056 + 1.41) Ω, which is 68.09 Ω at tt, and an ngspice run of one 5 um segment at tt on 2026-12-25 read 68.09 Ω across each head. The value of a segment at each corner comes from `lerailsizer characterise`, which runs one segment of each resistor unit at lengths from 0.5 um to 100 um with 10 mV across it, in the model sections that signoff loads. In a characterise run of 2026-12-25 the fit gave 1477 Ω/um at the typical corner, 1699 Ω/um at the high corner and 1256 Ω/um at the low corner, and a 1.41 um by 20 um resistor came to 29.6 kΩ, 34.0 kΩ and 25.1 kΩ. The fit's offset at zero drawn length (48.6 Ω at tt) is both heads less the body that the model's 0.0592 um length offset takes off, so it is not the resistance of a head. The sizer draws no segment shorter than 0.51 um. The value holds for small voltages across a segment, because the model has a voltage coefficient.
 
 The capacitor is `sky130_fd_pr__cap_mim_m3_1`, with its capm top plate over a met3 bottom plate. The top plate is taken through via3 to met4 and down beside the capacitor, the bottom plate down through via2 and via1, and no other met3 comes near its plates. Both plates reach met1.
 
