@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the rropamp plan reported eleven findings, R1 to R11, which are set out in the design review of the rropamp plan. A second review of the plan added two cases, C1 and C2. An independent review of the input stage as built, after the sizing changes that this project made to the plan, added the cases V1 to V7. The table gives the failing case of each finding and case, its severity as the review gave it, the fix, and the test or run that covers it in this project. Each figure in the last column names the run that produced it. A row that is not yet run waits for the build step named there (the lerailsizer architecture, Build order).
+The review of the rropamp plan reported eleven findings, R1 to R11, which are set out in the design review of the rropamp plan. A second review of the plan added two cases, C1 and C2. An independent review of the input stage as built, after the sizing changes that this project made to the plan, added the cases V1 to V7. A review of the passive primitives and the package of build step 2, by a reviewer with no part in them who ran each case, added Q1 to Q9. The table gives the failing case of each finding and case, its severity as the review gave it, the fix, and the test or run that covers it in this project. Each figure in the last column names the run that produced it. A row that is not yet run waits for the build step named there (the lerailsizer architecture, Build order).
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,48 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - The restart row is judged at Vcm = VDD/2 only, and its 120 µA limit cannot be carried to the rails, where the stage draws about 200 µA in normal operation.
      - None yet. No second operating state was found: a 1 mA kick into n3g and p3g at every 0.1 V of common mode left the supply current unchanged at all seven corners (the review's run, not committed), and the restart study in runs/input_restart_sweep.md covers 1.2 V to 1.8 V.
      - The restart row and runs/input_restart_sweep.md.
+   * - Q1
+     - high
+     - Licons and li carried from each head 1 µm into a 1.41 µm by 5 µm body, or one licon in the middle of a 10 µm body tied to vss, passed ``lerailsizer resistors``, both DRC decks and LVS. Magic still extracted l=5 and l=10, yet in silicon the first is about 40% low and the second is shorted at its midpoint.
+     - The check refuses any licon that overlaps a body (the marker over poly), naming the body's place.
+     - ``tests/test_passives.py`` (a licon just inside a body's end refused, just outside taken) and the ``[[fault]]`` resistor_contact_in_body, which DRC and LVS pass and the check must fail.
+   * - Q2
+     - medium
+     - The schematic held RA, one 1.02 µm segment, and RB, two 0.51 µm segments in series. The layout drew them the other way round. The check, which paired bodies by sorted length, and LVS, which merges series resistors, both passed, while the extracted netlist gave R(a-b) 3.1% high and R(c-d) 3.0% low from the extra and missing heads.
+     - The check traces series chains, through the heads' contacts and metal in the layout and through nets that reach exactly two resistor ends in the schematic, pairs the chains by the pins at their ends, and compares segment counts and lengths. Two chains that end on the same pins, or both on inner nets, are paired by shape and length alone, which leaves the case open for them. No design cell holds such chains yet.
+     - ``tests/test_passives.py`` (the swapped case refused in both orders, a correct pair of chains taken in both orders, a segment 1% off taken and 1.1% off refused, tapped chains on both sides).
+   * - Q3
+     - medium
+     - A sized cell that holds a resistor and a MIM capacitor beside the input stage's devices was drawn by ``lerailsizer layout`` without either, and the command exited 0. The floorplan places MOS groups only, and the views step accepts passives and instances.
+     - The layout step counts the resistor bodies, the MIM top plates and the placed sub-cells of each design cell against the sized cell, and refuses the layout when they differ.
+     - ``tests/test_layout.py::test_a_sized_element_left_out_of_the_layout_is_refused`` (a resistor, a capacitor and an instance) and ``test_element_counts_of_the_devices_cell``.
+   * - Q4
+     - low
+     - ``segments_for`` gave a single segment of 0.5 µm or 0.505 µm for about 790 Ω at tt. The primitive refuses both, and Magic's DRC flags them (P+poly.1a), because the characterised lengths start at 0.5 µm while the kit's least drawable length is 0.51 µm.
+     - ``segments_for`` holds the length to the larger of the characterised range and the device's least length in the kit facts.
+     - ``tests/test_resistor_model.py::test_inverse_refuses_a_value_below_the_shortest_segment`` (0.51 µm taken, 0.505 µm and 0.5 µm refused).
+   * - Q5
+     - low
+     - With fold_headroom_v changed to 0.45 V and the design sized again, ``lerailsizer verify`` passed while its deck still included benches/params.spice with the old fold. Only the ``[[rebuilt]]`` check of a whole sign-off run would have shown it.
+     - verify refuses to run when benches/params.spice is missing or differs from build/sizing/params.spice.
+     - ``tests/test_verify.py::test_bench_parameters_must_be_the_ones_just_sized``.
+   * - Q6
+     - low
+     - A known miss with a mistyped corner (ss_cld) or bench (inptu) was never judged, so it could stand for ever.
+     - The misses file refuses a bench that the sizer does not predict, a corner that the limits do not hold, an unknown figure, an unknown key and a miss listed twice.
+     - ``tests/test_verify.py::test_a_miss_that_names_nothing_known_is_refused`` and ``test_a_miss_with_an_unknown_key_or_listed_twice_is_refused``.
+   * - Q7
+     - low
+     - ``spice.read_deck`` left an include with an inline comment (``.include params.spice ; bench parameters``) relative, so a deck that ngspice reads from its own folder failed in verify's run folder.
+     - Include and .lib lines are read with an optional section and a trailing comment, and a line that loads a file in any other form is refused.
+     - ``tests/test_bench_input.py::test_relative_include_in_any_form_is_made_absolute`` and ``test_include_line_that_cannot_be_read_fails``.
+   * - Q8
+     - low
+     - The array file of n_fast at ff_hot copied over that of n_fast at tt was read as the tt table, because only the meta file carried the key.
+     - The meta of every stored gm/ID table records the sha256 of its array file, and a read refuses arrays that differ, so the table is swept again.
+     - ``tests/test_gmid.py::test_arrays_swapped_in_from_another_table_are_refused``.
+   * - Q9
+     - low
+     - The resistor tables stored the straight-line intercept as head_ohms (48.6 Ω at tt), which includes the model's 0.0592 µm length offset. Read as two heads it is 2.8 times lower than the model card's 68.09 Ω per head.
+     - The figure is named the fit's offset, in the code, the stored table and the README.
+     - ``tests/test_resistor_model.py`` reads it as ``offset``.

@@ -1,0 +1,6 @@
+* XRB of two 0.51 um segments in series and XRA of one 1.02 um segment, a case of tests/test_passives.py
+.subckt swap a b c d vss
+XRB1 c n vss sky130_fd_pr__res_xhigh_po_1p41 L=0.51
+XRB2 n d vss sky130_fd_pr__res_xhigh_po_1p41 L=0.51
+XRA a b vss sky130_fd_pr__res_xhigh_po_1p41 L=1.02
+.ends swap

@@ -27,7 +27,7 @@ The tool runs as `python -m lerailsizer`, or as `lerailsizer` from .venv/bin. Th
 | size | sizes every cell of the design in its order, predicts the figures, and writes the sized cells (build/sizing/rropamp.json), one report per cell (build/sizing/CELL_report.md), the predictions and the bench parameters (build/sizing/params.spice) |
 | views | writes the xschem schematic, symbol and netlist of each sized cell to build/cells |
 | layout | draws the devices cell and the layout of each cell of the design to build/gds |
-| resistors | reads every resistor body from the GDS of the devices cell and of each design cell and compares its width and length with the schematic, within 1% |
+| resistors | reads every resistor body of the devices cell and of each design cell from its GDS, refuses a contact inside a body, and compares each series chain of bodies with the schematic's chain of segments between the same pins: count, width and length, within 1% |
 | verify | runs a bench on the schematic netlist in ngspice and compares the results point by point with the prediction, within the locked tolerances; known misses are listed in designs/rropamp/verify_misses.toml |
 
 | option | default | meaning |
@@ -53,7 +53,7 @@ The resistor is `sky130_fd_pr__res_xhigh_po_1p41`, drawn as equal straight segme
 
 The capacitor is `sky130_fd_pr__cap_mim_m3_1`, with its capm top plate over a met3 bottom plate. The top plate is taken through via3 to met4 and down beside the capacitor, the bottom plate down through via2 and via1, and no other met3 comes near its plates. Both plates reach met1.
 
-signoff's LVS compares the length of series resistors only after it has merged them, so a resistor whose segments are drawn unequal but add up to the right length passes it. `lerailsizer resistors` closes that gap. It pairs every drawn body with a schematic line by size and fails on a difference over 1%, and the fault resistor_body_short proves it.
+signoff's LVS compares the length of series resistors only after it has merged them, and Magic takes a body's length from its marker, so three kinds of error pass it: segments drawn unequal that add up to the right length, two resistors that swap segment counts, and a contact inside a body that shorts part of it. `lerailsizer resistors` closes these gaps. It refuses a licon inside any body, traces the series chains of bodies through their heads in the layout and through the inner nets in the schematic, pairs the chains by the pins at their ends, and fails on a different segment count or a length more than 1% off. The faults resistor_body_short and resistor_contact_in_body must fail it, while DRC and LVS pass them. Two chains that both end on inner nets, or on the same pins, are paired by their shape and lengths alone.
 
 ## Tools
 
