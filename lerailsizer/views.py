@@ -141,6 +141,8 @@ def check(cell, cells=None):
             raise KitError(f"{where}: the kit facts give no least length for {resistor.device}")
         length(resistor.l, facts["lmin"], where, "l")
         wired([("a", resistor.a), ("b", resistor.b), ("body", resistor.body)], where)
+        if str(resistor.a).lower() == str(resistor.b).lower():
+            raise LerailError(f"{where}: both ends are on net {resistor.a}")
     for capacitor in cell.capacitors:
         where = f"cell {cell.name}, capacitor {capacitor.name}"
         if not isinstance(capacitor.device, str):
@@ -149,6 +151,8 @@ def check(cell, cells=None):
         for key in ("w", "l"):
             length(getattr(capacitor, key), facts["wmin"], where, key)
         wired([("top", capacitor.top), ("bottom", capacitor.bottom)], where)
+        if str(capacitor.top).lower() == str(capacitor.bottom).lower():
+            raise LerailError(f"{where}: both plates are on net {capacitor.top}")
     for instance in cell.instances:
         check_instance(cell, instance, cells)
 

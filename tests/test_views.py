@@ -449,6 +449,9 @@ REFUSED = {
         {"cell": "top", "nets": ["vdd", "vss", "iin", "out"]})),
     "cells instantiate each other": ("pair instantiates top", instantiate_the_top),
     "cell shadows a pin symbol": ("shadow xschem's own ipin.sym", shadow_a_pin_symbol),
+    "resistor ends on one net": ("both ends are on net", lambda cells: resistor(cells).update({"b": resistor(cells)["a"]})),
+    "capacitor plates on one net": ("both plates are on net",
+                                    lambda cells: capacitor(cells).update({"bottom": capacitor(cells)["top"]})),
     "cell with nothing in it": ("has no devices",
                                 lambda cells: cells["passives"].update({"resistors": [], "capacitors": []})),
 }
