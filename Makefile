@@ -42,7 +42,8 @@ resistors: views layout
 	$(TOOL) resistors
 
 verify: views
-	$(TOOL) verify
+	$(TOOL) verify --bench input
+	$(TOOL) verify --bench bias
 
 pytest: $(PY)
 	$(PY) -m pytest -q

@@ -1,12 +1,17 @@
 * input stage bench: gm over the common-mode range, 0 V to VDD
 
-* Inom and the fold, as sized
+* The fold, as sized
 .include params.spice
 
 .csparam top = {vdd}
 
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {inom}
+
+* The bias cell on a supply of its own, its input-stage output through a meter so that idd_ua
+* counts it; the outputs for later stages are held at their rails
+Vddb vddb 0 {vdd}
+Xbias vddb 0 0 ib_input 0 vddb vddb vddb bias
+Vmb ib_input ibias 0
 
 * Pair drains held at the folding-node voltages of the summation stage
 Vn1 n1d 0 {vdd - fold}
@@ -33,7 +38,7 @@ while index < count
   end
   alter Vcm dc = $&vcm
   op
-  let idd = -i(Vdd) * 1e6
+  let idd = (i(Vmb) - i(Vdd)) * 1e6
   echo "vcm_v = $&vcm"
   echo "idd_ua = $&idd"
   ac lin 1 1k 1k

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the rropamp plan reported eleven findings, R1 to R11, which are set out in the design review of the rropamp plan. A second review of the plan added two cases, C1 and C2. An independent review of the input stage as built, after the sizing changes that this project made to the plan, added the cases V1 to V7. A review of the passive primitives and the package of build step 2, by a reviewer with no part in them who ran each case, added Q1 to Q9. The table gives the failing case of each finding and case, its severity as the review gave it, the fix, and the test or run that covers it in this project. Each figure in the last column names the run that produced it. A row that is not yet run waits for the build step named there (the lerailsizer architecture, Build order).
+The review of the rropamp plan reported eleven findings, R1 to R11, which are set out in the design review of the rropamp plan. A second review of the plan added two cases, C1 and C2. An independent review of the input stage as built, after the sizing changes that this project made to the plan, added the cases V1 to V7. A review of the passive primitives and the package of build step 2, by a reviewer with no part in them who ran each case, added Q1 to Q9. The second round of the review of the plan, on the input stage as built, reported R12 to R16. The table gives the failing case of each finding and case, its severity as the review gave it, the fix, and the test or run that covers it in this project. Each figure in the last column names the run that produced it. A row that is not yet run waits for the build step named there (the lerailsizer architecture, Build order).
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - high
      - At ff_hot with the input at a rail, the poly resistor is 15% low and mobility drops at 85 °C. A strong-inversion β-multiplier then gives about 1.6 times the typical current, and the supply current comes near 590 µA.
      - The β-multiplier works in weak inversion, where its current rises only about 1.4 times at ff_hot. The copy branches run at half current with doubled output ratios, and the sizing must predict at most 620 µA at ff_hot (the lerailsizer architecture, Supply current).
-     - Not yet run. Build step 3 brings the bias generator alone at tt and ff_hot.
+     - ``tests/test_budget.py::test_r3_generator_current_at_ff_hot_matches_the_bias_bench`` runs the bias bench at ff_hot on the schematic and holds every delivered current to the prediction within the locked 5%, and ``test_r3_whole_supply_at_ff_hot_stays_under_620_ua`` holds the predicted whole-amplifier current there under 620 µA. The sizer itself refuses a design over supply_limit_ua = 620 µA at any corner and rail, with the summation stage and the output stage still at their plan shares (``tests/test_budget.py``, a hand case and a case 0.05 µA either side of the limit). In the ``lerailsizer size`` run of 2026-12-25 in main the generator gave 1.450 times its typical current at ff_hot, and the greatest predicted whole current was 535.7 µA, at ff_hot at the upper extreme (build/sizing/budget_report.md). In the ``lerailsizer verify --bench bias`` run of the same day (runs/bias_prediction.md), ib_input was 5.438 µA predicted and 5.433 µA simulated at ff_hot. The ac bench's supply current at ff_hot waits for build step 5.
    * - R4
      - high
      - Each handover is centred about 0.1 V inside its reference, toward mid-range. With references 0.16 V apart at ss_cold, both tails are half steered near Vcm = 1.4 V and gm climbs to about 1.41 times its mid-range value. The locked gm ratio row with samples is judged at tt only and would not show it.
      - The rule is placed on the predicted handover centres, which must lie at least 0.2 V apart at every corner, and the references sit toward the outer edges of their windows. The lock holds gm_ratio at every corner without samples and mismatch_gm_ratio with them (the lerailsizer architecture, Input stage).
-     - The sizer refuses predicted centres closer than centre_separation_v = 0.2 V at any corner (``tests/test_sizing.py::test_r4_centres_0_15_v_apart_at_ss_cold_are_refused`` and the check_separation cases in ``tests/test_sizing.py``). In the ``lerailsizer size`` run of the clean-clone CI run of 2026-12-24, the least predicted separation was 0.345 V, at ss_cold. The own row input_gm_ratio is judged at all seven corners by ``signoff run signoff/rropamp.toml``. In its part of the clean-clone CI run of 2026-12-24, on the extracted netlist, the worst input_gm_ratio was 1.225 at ss_hot against the limit of 1.3, and the worst mismatch_input_gm_ratio was 1.167 over 30 samples at tt. The locked amplifier rows gm_ratio and mismatch_gm_ratio are not yet run (build steps 5 and 7).
+     - The sizer refuses predicted centres closer than centre_separation_v = 0.2 V at any corner (``tests/test_sizing.py::test_r4_centres_just_under_0_2_v_apart_at_ss_cold_are_refused``, ``test_centres_far_under_0_2_v_apart_at_ss_cold_are_refused`` and the check_separation cases). Since the references run at Inom/8, no replica count gives centres 0.15 V apart at ss_cold: with one-finger replicas the sizer's centres lie 0.185 V apart with switches of 24 and 32 fingers, and about 0.02 V apart with switches of 32 and 48 fingers, where the two handovers pull each other together (with switches of 32 and 40 fingers, one switch hands over twice and the sizer refuses that instead). The tests take those two cases. In the ``lerailsizer size`` run of 2026-12-25 in main, the least predicted separation was 0.522 V, at ss_cold. The own row input_gm_ratio is judged at all seven corners. In the ``signoff run signoff/rropamp.toml`` of 2026-12-25 in main, on the extracted netlists, the worst input_gm_ratio was 1.256 at ff_hot against the limit of 1.3, and the worst mismatch_input_gm_ratio was 1.179 over 30 samples at tt. The locked amplifier rows gm_ratio and mismatch_gm_ratio are not yet run (build steps 5 and 7).
    * - R5
      - high
      - On a 2-core machine the ac sweep at seven corners, its 30 mismatch samples, the faults, verify and the tables add up to about 80 CPU-minutes, well past the 45-minute budget.
@@ -51,7 +51,7 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - medium
      - The mirror fault sets the mirror ratio to 1. A sizer that picks the inversion level of the pairs from gm((1+r)·I)/gm(I) would push the pairs toward weak inversion, where 1:1 steering is nearly constant gm anyway, or would stop. In either case the fault is not caught.
      - The inversion level of the pairs is a design entry of its own, and the mirror ratio enters only the mirror units and the compensation currents (the lerailsizer architecture, Input stage).
-     - ``tests/test_sizing.py::test_r8_one_to_one_mirrors_keep_the_pairs``, and the ``[[fault]]`` mirror_one_to_one. In the clean-clone CI run of 2026-12-24, input_gm_ratio caught the fault with 1.455 at ss_hot.
+     - ``tests/test_sizing.py::test_r8_one_to_one_mirrors_keep_the_pairs``, and the ``[[fault]]`` mirror_one_to_one. In the ``signoff run signoff/rropamp.toml`` of 2026-12-25 in main, on the extracted netlists, input_gm_ratio caught the fault with 1.514 at ff_hot.
    * - R9
      - medium
      - At sf_cold, if VDDL falls to 0 V while the block runs with pd low, both pull-downs of the latch turn off and the latch holds the enabled state. The block keeps drawing several hundred µA, and an operating point in the shutdown bench has no history to show it.
@@ -61,17 +61,42 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - medium
      - A bias generator that rests at zero current leaves the output held at VDD/2 by the load. The enable run then never leaves the band of a final value that is wrong as well, and it prints 0. In the ac bench, a phase of -190° wraps to +170° and reads as a margin of 350°.
      - The enable bench prints 4 µs when the enabled operating point lies more than 10 mV from its target or when the output never leaves the band. The ac bench reads the unwrapped phase, and a missing unity-gain crossing is an error (the lerailsizer architecture, Benches).
-     - The measurement lines of the input bench on a transconductor of known gm and on a dead transconductor (``tests/test_bench_input.py``), and those of the restart bench on loads of known current (``tests/test_bench_restart.py``). The ac and enable stand-ins come with build steps 5 and 6.
+     - The measurement lines of the input bench on a transconductor of known gm and on a dead transconductor (``tests/test_bench_input.py``), those of the restart bench on loads of known current (``tests/test_bench_restart.py``), and those of the bias bench on current sources that step at known times, settle with a known time constant, rest at zero, rest just under and just over a tenth of the branch current, or still move at the end of their window (``tests/test_bench_bias.py``). A bias output that rests below a tenth of the branch current stops the bias bench with an ngspice error, so the start-up row fails at that corner and prints no time. The ac and enable stand-ins come with build steps 5 and 6.
    * - R11
      - medium
      - The kit fits the 5 V devices in bins of width and length, and vth0 moves by tens of millivolts from bin to bin. At ss_cold a handover predicted 12 mV to 20 mV off shifts the predicted supply current by the whole locked 5% tolerance.
      - Every matched group is drawn from unit fingers of one width, the tables are keyed by finger width and length, and weak-inversion look-ups interpolate log ID (the lerailsizer architecture, Input stage and Characterisation).
      - Every matched group is drawn from unit fingers of one width, as in the fix, and each table is keyed by its unit (length and finger width). ``tests/test_gmid.py::test_table_matches_an_operating_point`` compares the table of each unit with a direct ngspice operating point in weak and strong inversion. ``tests/test_sizing.py::test_predicted_centre_holds_on_the_schematic`` runs ngspice operating points on the schematic 10 mV either side of each predicted centre at ss_cold and ff_hot, and requires the switch to carry more than half of its tail on the outer side and less on the inner side. It passed in the clean-clone CI run of 2026-12-24. The verify run also compares gm at every 50 mV point.
+   * - R12
+     - high
+     - The input stage was sized and checked at 30 µA only, which the bias generator gives at no corner but tt. At 42 µA at ff_hot the input bench printed a gm ratio of 1.2474 against 1.2128 at 30 µA.
+     - The bias cell (build step 3) is sized first, and its model predicts the current that it delivers into the input stage's diode NB at every corner. The input stage is sized and checked at that current, with the spread of 0.8 to 1.2 taken about it, and the input and restart benches take their bias from the bias cell.
+     - ``lerailsizer verify --bench input`` and ``--bench bias`` on the schematics, and the own rows in signoff on the extracted netlists. In the ``lerailsizer size`` run of 2026-12-25 in main, ib_input was predicted at 0.659 (ss_cold) to 1.450 (ff_hot) times its typical 3.75 µA. In the verify runs of that day every point lay within the locked tolerances, with gm within 0.3% and the delivered currents within 0.3%. In the ``signoff run signoff/rropamp.toml`` of 2026-12-25 in main, on the extracted netlists, input_gm_ratio was at most 1.256, at ff_hot, against 1.225 at ss_hot in the clean-clone CI run of 2026-12-24 at 30 µA. The margin to 1.3 shrank from 0.075 to 0.044, at ff_hot. mismatch_input_gm_ratio went from 1.167 to 1.179, and input_restart_current was at most 65.8 µA.
+   * - R13
+     - high
+     - A fold of 0.35 V leaves the folding sources barely saturated at ff_hot at 42 µA. gm at the summation node fell 7.6% at Vcm = 3.6 V in a trial stage, and the first stage's gain at Vcm = 0 V was 57.8 dB.
+     - Every folding and compensation source and both pairs keep at least 0.15 V beyond saturation at both rails at every corner, at the generator's current there (the lerailsizer architecture, Summation stage and second compensation network).
+     - Not yet run. The summation stage and the first_stage bench come with build step 4.
+   * - R14
+     - high
+     - The frequency plan counted no pole inside the first stage. A trial stage's transconductance lagged 21.4° at 30 MHz from the mirror node and the folding nodes.
+     - The summation sizing keeps the first stage's lag at the highest unity-gain frequency to at most 10°, and the phase-margin prediction includes it.
+     - Not yet run. The first_stage bench prints the lag with build step 4, and the ac bench's phase margin comes with build step 5.
+   * - R15
+     - medium
+     - At ff_hot at Vcm = 3.6 V a 0.5 V differential step steers 168 µA through the active pair, where one folding branch gives about 58 µA, so a cascode cuts off and its folding node leaves its bias point.
+     - The claim that every cascode keeps conducting in a slew is withdrawn. The enable prediction counts the recovery of a cut-off cascode, and the enable bench runs at both rails.
+     - Not yet run. The enable bench comes with build step 6.
+   * - R16
+     - medium
+     - The supply budget left out the input stage's own bias and reference branches, about 2·Inom.
+     - The input stage's bias and reference branches (NB, NP, PB, NR and PR) now run at Inom/8, one finger each of the bias unit, and the tails at eight fingers. The input stage's prediction counts every one of its branches in its supply current, and the sizer holds the whole amplifier to 620 µA at every corner and rail, with the cells not built yet at their plan shares (R3).
+     - Partly run. In the ``lerailsizer verify --bench input`` run of 2026-12-25 in main, the input stage's supply current lay within 0.9% of its prediction at every point and corner. The summation stage's own branches and the first_stage bench's supply current at ff_hot wait for build step 4.
    * - C1
      - high
      - The current switches and their 1:3 mirrors form a positive loop that could latch at high current. The case to watch is ss_cold with pd low and a mid-range common mode while VDD ramps up or dips.
-     - A restart bench, benches/input_restart.sp, runs the input stage alone with both inputs at VDD/2 and a bias current that follows the supply. The supply ramps from 0 V in 20 µs, holds, dips to half and recovers. The own row input_restart_current holds restart.idd_ua to at most 120 µA at every corner. The suggested blocking circuit was not added, because the case did not show. The whole amplifier with its own bias generator is not built yet, and the same ramp belongs in its benches (build step 3).
-     - In the clean-clone CI run of 2026-12-24, on the extracted netlist, the current after the ramp and after the dip was 89.0 µA to 91.0 µA at the seven corners. That equals the operating point at full supply, so no latch was seen. The study in runs/input_restart_sweep.md (ss_cold, fs_cold and ss_hot, a 200 µs ramp, Vcm from 1.2 V to 1.8 V, dips to 2.2 V, 2.4 V and 2.6 V) ended every one of its 45 runs at the operating-point current, equal to it within the 0.1 µA that the study prints. An exploratory run that is not committed, made on an earlier sizing, sized the stage with its references forced so that the handovers overlap (centres 0.08 V to 0.28 V apart at the 3.0 V corners, gm ratio up to 1.76) and ran the restart bench on it. The currents after the ramp and after the dip still equalled each other, at most 122 µA at ss_hot, so the loop did not latch there either.
+     - A restart bench, benches/input_restart.sp, runs the input stage alone with both inputs at VDD/2 and a bias current that follows the supply. The supply ramps from 0 V in 20 µs, holds, dips to half and recovers. The own row input_restart_current holds restart.idd_ua to at most 120 µA at every corner. The suggested blocking circuit was not added, because the case did not show. Since build step 3 the bias cell on the same supply waveform feeds the input stage in this bench.
+     - In the ``signoff run signoff/rropamp.toml`` of 2026-12-25 in main, on the extracted netlists, with the bias cell in the bench, the current after the ramp and after the dip was 28.5 µA to 65.8 µA over the seven corners (the stage's branches now run at Inom/8 and the tails at each corner's current), equal after the ramp and after the dip at each corner, so the bias cell restarted after the dip and no latch was seen. The clean-clone CI run of 2026-12-24, with an ideal bias current, gave 89.0 µA to 91.0 µA. The study in runs/input_restart_sweep.md (ss_cold, fs_cold and ss_hot, a 200 µs ramp, Vcm from 1.2 V to 1.8 V, dips to 2.2 V, 2.4 V and 2.6 V) ended every one of its 45 runs at the operating-point current, equal to it within the 0.1 µA that the study prints. An exploratory run that is not committed, made on an earlier sizing, sized the stage with its references forced so that the handovers overlap (centres 0.08 V to 0.28 V apart at the 3.0 V corners, gm ratio up to 1.76) and ran the restart bench on it. The currents after the ramp and after the dip still equalled each other, at most 122 µA at ss_hot, so the loop did not latch there either.
    * - C2
      - medium
      - Only the light load (1 pF with 20 kΩ) is sized and judged. A heavy load of 5 pF with 10 kΩ, which must keep at least 60° of phase margin, is neither sized nor signed off.
@@ -81,7 +106,7 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - high
      - The separation rule alone does not protect the gm ratio. With Inom at 33 µA or 34 µA, the earlier sizer kept the centres 0.229 V and 0.212 V apart at ss_cold and accepted both designs, whose gm ratios there were 1.36 and 1.64 on the schematic.
      - The sizer now also predicts the share of each tail that both switches steer at one common mode, at every corner and with the bias current at 0.8, 1 and 1.2 times Inom (design entries handover_overlap = 10% and bias_spread = 0.2), and refuses a design over that share.
-     - ``tests/test_sizing.py::test_bias_current_a_tenth_high_is_refused`` (Inom = 33 µA, refused at ss_cold with 1.2 Inom) and the check_overlap cases in ``tests/test_sizing.py``. In the clean-clone CI run of 2026-12-24, the greatest overlap was 6.4%, at ss_cold with 1.2 Inom.
+     - The check_overlap cases in ``tests/test_sizing.py``, and ``test_overlap_limit_just_under_the_sized_overlap_is_refused``, which sizes the design with handover_overlap 0.1% under the greatest predicted overlap and requires the refusal at the same corner and bias. Since build step 3 the spread is taken about each corner's predicted generator current. In the ``lerailsizer size`` run of 2026-12-25 in main, the greatest overlap was 1.5%, at ss_hot with 1.2 times its bias current. The earlier test at Inom = 33 µA no longer applies, because the current at ss_cold is now 0.66 times the typical one.
    * - V2
      - medium
      - Each handover spans 0.22 V to 0.24 V from 90% to 10% at the cold corners and 0.31 V to 0.33 V at the hot ones, about twice the ±0.08 V that the architecture assumes (Input stage). With the earlier sizing, both switches steered up to 7% of their tails at one common mode at ss_cold.
@@ -91,7 +116,7 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - medium
      - At ss_cold the earlier design broke the gm ratio row when the bias current rose 13% to 17% above Inom (1.41 at 35 µA). The sizer judged Inom alone.
      - As V1. With the resized stage, the predicted gm ratio at 1.2 Inom is at most 1.252, at ss_hot, and 1.175 at ss_cold.
-     - The bias-current table in the sizing report (the clean-clone CI run of 2026-12-24). The bias generator is not built yet, so its own current at each corner is not predicted (build step 3).
+     - The bias-current table in the sizing report. Since build step 3 the stage is sized and checked at the bias cell's predicted current at each corner (R12).
    * - V4
      - low
      - Vref_p at fs_cold lies outside the window that the architecture gives (Input stage), now at 1.734 V against 1.20 V to 1.66 V.

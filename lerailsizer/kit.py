@@ -105,3 +105,20 @@ def model_files(kit="sky130A"):
     """Every file that the combined library can load, for table keys."""
     folder = combined_library(kit).parent
     return sorted(path for path in folder.rglob("*.spice") if path.is_file())
+
+
+def mim_capacitance(w, l, cap="typ", kit="sky130A"):
+    """Capacitance in farads of a cap_mim_m3_1 of w by l um, from the kit's parameters of the capacitor corner."""
+    name = {"typ": "nom"}.get(cap, cap)
+    path = combined_library(kit).parent / "continuous" / f"parameters_cap_{name}.spice"
+    if not path.is_file():
+        raise KitError(f"the kit has no capacitor parameters {path.name}")
+    text = path.read_text()
+    found = {}
+    for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(rf"^\.param {key} = \{{([-+0-9.e]+)\+corner_factor\*([-+0-9.e]+)\}}", text, re.M)
+        if not match:
+            raise KitError(f"{path.name} gives no {key} in a form that can be read")
+        found[key] = float(match[1]) + float(match[2])
+    widen = found["sw_cap_mim_dw"] * 1e6
+    return found["sw_cap_mim_ca"] * (w + widen) * (l + widen)

@@ -18,6 +18,7 @@ def options(parser):
     parser.add_argument("--corner", action="append", help="only these corners (default: every corner)")
     parser.add_argument("--misses", help=f"known misses, relative to the root (default designs/<design>/{MISSES})")
     parser.add_argument("--netlist", help="netlist to simulate (default build/cells/<cell>.spice)")
+    parser.add_argument("--runs", default="runs", help="folder of the short reports, relative to the root")
 
 
 def header(corner):
@@ -27,9 +28,13 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def deck(bench_text, corner, netlist):
+def deck(bench_text, corner, netlists):
+    """The bench with the corner's header and every cell netlist included after its title."""
     title, _, body = bench_text.partition("\n")
-    return f"{title}\n{header(corner)}.include {netlist}\n{body}"
+    if isinstance(netlists, (str, Path)):
+        netlists = [netlists]
+    includes = "".join(f".include {netlist}\n" for netlist in netlists)
+    return f"{title}\n{header(corner)}{includes}{body}"
 
 
 def read_points(output, names=("vcm_v", "idd_ua", "gm_us")):
@@ -75,8 +80,75 @@ def compare(predicted, measured, tolerances):
     return misses
 
 
+# Bias bench: outputs by the name that the bench prints, and the tolerance of each kind of figure
+OUTPUTS = ("input", "ncas", "psrc", "pcas", "out")
+PHASES = 2
+TOLERANCE_OF = {"current": "idd_ua", "startup_us": "settle_us"}
+
+
+def read_bias(output):
+    """The bias bench's figures: each output's currents and start-up times by phase, and its supply currents."""
+    found = {}
+    for name, value in spice.figures(output):
+        found.setdefault(name, []).append(value)
+    figures = {"current": {}, "startup_us": {}}
+    startups = found.get("startup_us", [])
+    if len(startups) != PHASES * len(OUTPUTS):
+        raise LerailError(f"the bias bench printed {len(startups)} start-up times where {PHASES * len(OUTPUTS)} "
+                          "were expected")
+    for index, name in enumerate(OUTPUTS):
+        currents = found.get(f"i_{name}_ua", [])
+        if len(currents) != PHASES:
+            raise LerailError(f"the bias bench printed {len(currents)} currents of output {name}, not {PHASES}")
+        figures["current"][name] = currents
+        figures["startup_us"][name] = startups[PHASES * index:PHASES * (index + 1)]
+    for name in ("idd_ua", "idd_pd_na"):
+        if len(found.get(name, [])) != 1:
+            raise LerailError(f"the bias bench printed {name} {len(found.get(name, []))} times, not once")
+        figures[name] = found[name][0]
+    values = [figures["idd_ua"], figures["idd_pd_na"]]
+    for group in ("current", "startup_us"):
+        for series in figures[group].values():
+            values += series
+    if not all(math.isfinite(value) for value in values):
+        raise LerailError("the bias bench printed a figure that is not a number")
+    return figures
+
+
+def within(guess, value, tolerance):
+    allowed = tolerance.get("absolute", 0.0) + tolerance.get("relative", 0.0) * abs(value)
+    return abs(guess - value) <= allowed, allowed
+
+
+def compare_bias(predicted, measured, tolerances):
+    """Every figure of the bias bench outside its tolerance, as (figure, phase, predicted, measured, allowed) rows.
+
+    Delivered currents are judged after both the ramp and the restart, the supply current once and the
+    start-up time after pd falls, which is the one that the estimate models.
+    """
+    misses = []
+    current = tolerances[TOLERANCE_OF["current"]]
+    for name in OUTPUTS:
+        guess = predicted["outputs"][f"ib_{name}"]["ua"]
+        for phase, value in enumerate(measured["current"][name]):
+            good, allowed = within(guess, value, current)
+            if not good:
+                misses.append((f"i_{name}_ua", phase, guess, value, allowed))
+    good, allowed = within(predicted["idd_ua"], measured["idd_ua"], current)
+    if not good:
+        misses.append(("idd_ua", None, predicted["idd_ua"], measured["idd_ua"], allowed))
+    settle = tolerances[TOLERANCE_OF["startup_us"]]
+    for name in OUTPUTS:
+        value = measured["startup_us"][name][1]
+        good, allowed = within(predicted["startup_us"], value, settle)
+        if not good:
+            misses.append((f"startup_us_{name}", 1, predicted["startup_us"], value, allowed))
+    return misses
+
+
 MISS_KEYS = {"bench", "corner", "figure", "reason", "vcm"}
-FIGURES = ("gm_us", "idd_ua", "gm_ratio")
+FIGURES = ("gm_us", "idd_ua", "gm_ratio", *(f"i_{name}_ua" for name in OUTPUTS),
+           *(f"startup_us_{name}" for name in OUTPUTS))
 
 
 def known_misses(path, corners=None, benches=None):
@@ -132,18 +204,86 @@ def judge(bench, results, listed):
     return unlisted, passing
 
 
+def netlists(root, build, design, cell, given=None):
+    """The bench's own cell first (or the netlist given for it), then every other cell of the design."""
+    found = [Path(given).resolve() if given else (root / build / "cells" / f"{cell}.spice").resolve()]
+    choices = spec.read_toml(root / "designs" / design / "design.toml")
+    found += [(root / build / "cells" / f"{entry.name}.spice").resolve()
+              for entry in cells.of_design(choices, design) if entry.name != cell]
+    for path in found:
+        if not path.is_file():
+            raise LerailError(f"{path} is missing; run 'lerailsizer views' first")
+    return found
+
+
+def input_rows(name, predicted, output, tolerances):
+    measured = read_points(output)
+    misses = compare(predicted, measured, tolerances)
+    ratio = measured[1]["gm_ratio"]
+    worst_gm = max(abs(g - m) / m for g, m in zip(predicted["gm_us"], measured[0]["gm_us"]))
+    worst_idd = max(abs(g - m) / m for g, m in zip(predicted["idd_ua"], measured[0]["idd_ua"]))
+    line = (f"| {name} | {predicted['gm_ratio']:.3f} | {ratio:.3f} | {worst_gm:.1%} | {worst_idd:.1%} | "
+            f"{len(misses)} |")
+    said = f"gm ratio {predicted['gm_ratio']:.3f} predicted, {ratio:.3f} simulated"
+    return misses, line, said
+
+
+def bias_rows(name, predicted, output, tolerances):
+    measured = read_bias(output)
+    misses = compare_bias(predicted, measured, tolerances)
+    simulated = measured["current"]["input"][1]
+    worst = max(abs(predicted["outputs"][f"ib_{port}"]["ua"] - value) / value
+                for port in OUTPUTS for value in measured["current"][port])
+    startup = max(measured["startup_us"][port][1] for port in OUTPUTS)
+    ramp = max(measured["startup_us"][port][0] for port in OUTPUTS)
+    line = (f"| {name} | {predicted['outputs']['ib_input']['ua']:.3f} | {simulated:.3f} | {worst:.1%} | "
+            f"{predicted['idd_ua']:.2f} | {measured['idd_ua']:.2f} | {predicted['startup_us']:.3f} | {startup:.3f} | "
+            f"{ramp:.3f} | {measured['idd_pd_na']:.3f} | {len(misses)} |")
+    said = (f"ib_input {predicted['outputs']['ib_input']['ua']:.3f} uA predicted, {simulated:.3f} uA simulated; "
+            f"start-up {predicted['startup_us']:.3f} us estimated, {startup:.3f} us simulated")
+    return misses, line, said
+
+
+BENCHES = {
+    "input": (input_rows, "| corner | gm ratio predicted | gm ratio simulated | worst gm error | "
+                          "worst supply current error | points outside tolerance |", 6),
+    "bias": (bias_rows, "| corner | ib_input predicted (uA) | ib_input simulated (uA) | worst output current error | "
+                        "supply predicted (uA) | supply simulated (uA) | start-up estimated (us) | "
+                        "start-up simulated, slowest output (us) | after the ramp (us) | pd asserted (nA) | "
+                        "figures outside tolerance |", 11),
+}
+
+
+# Benches whose comparison is also kept as a short report of the run
+RUN_REPORTS = {"bias": "bias_prediction.md"}
+
+
+def run_report(args, shown, lines, columns, heading, unlisted):
+    """The bias bench's prediction against ngspice, as a report that names its run."""
+    text = [f"<!-- generated by lerailsizer verify --bench {args.bench} -->", "",
+            "# Bias cell: prediction against ngspice", "",
+            f"The sizer's prediction of the bias cell, against `lerailsizer verify --bench {args.bench}` on {shown} "
+            f"(the schematic netlists) at every corner, run on {time.strftime('%Y-%m-%d')}. Currents are the "
+            "ib_input output into its diode load after pd falls; the worst output error is over all five outputs "
+            "and both phases. The start-up time is the slowest output's after pd falls, against the sizer's "
+            "estimate; the time after the ramp is counted from the moment VDD reaches its final value.", "",
+            heading, "|---" * columns + "|", *lines, ""]
+    text.append(f"{len(unlisted)} figures lay outside the locked tolerances (5% for currents, 30% for the "
+                "start-up time) and were not listed as known misses." if unlisted else
+                "Every figure lay within the locked tolerances: 5% for the currents and 30% for the start-up time.")
+    return "\n".join(text) + "\n"
+
+
 def command(args):
     started = time.time()
     root = Path(args.root)
     design = spec.load(args.design, root)
     entry, bench_path = cells.bench(args.bench)
-    if args.bench not in entry.predicted:
+    if args.bench not in entry.predicted or args.bench not in BENCHES:
         raise LerailError(f"the sizer predicts no figure of bench {args.bench}")
     cell = entry.name
     text = spice.read_deck(root / bench_path)
-    netlist = Path(args.netlist or root / args.build / "cells" / f"{cell}.spice").resolve()
-    if not netlist.is_file():
-        raise LerailError(f"{netlist} is missing; run 'lerailsizer views' first")
+    included = netlists(root, args.build, args.design, cell, args.netlist)
     prediction_file = root / args.build / "sizing" / "prediction.json"
     if not prediction_file.is_file():
         raise LerailError(f"{prediction_file} is missing; run 'lerailsizer size' first")
@@ -159,31 +299,34 @@ def command(args):
     listed = known_misses(root / (args.misses or Path("designs") / args.design / MISSES),
                           {corner.name for corner in design.corners}, benches)
 
+    rows, heading, columns = BENCHES[args.bench]
     folder = root / args.build / "verify" / args.bench
-    jobs = [(text, corner, str(netlist), str(folder / corner.name)) for corner in corners]
+    jobs = [(text, corner, [str(path) for path in included], str(folder / corner.name)) for corner in corners]
     results, lines = {}, []
     with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, len(jobs)))) as pool:
         for name, output in pool.map(simulate, jobs):
-            measured = read_points(output)
-            results[name] = compare(prediction[name], measured, design.tolerances)
-            ratio = measured[1]["gm_ratio"]
-            worst_gm = max(abs(g - m) / m for g, m in zip(prediction[name]["gm_us"], measured[0]["gm_us"]))
-            worst_idd = max(abs(g - m) / m for g, m in zip(prediction[name]["idd_ua"], measured[0]["idd_ua"]))
-            lines.append(f"| {name} | {prediction[name]['gm_ratio']:.3f} | {ratio:.3f} | {worst_gm:.1%} | {worst_idd:.1%} | {len(results[name])} |")
-            print(f"verify: {name}: gm ratio {prediction[name]['gm_ratio']:.3f} predicted, {ratio:.3f} simulated; "
-                  f"{len(results[name])} points outside tolerance", flush=True)
+            if name not in prediction:
+                raise LerailError(f"{prediction_file} holds no prediction of bench {args.bench} at {name}")
+            results[name], line, said = rows(name, prediction[name], output, design.tolerances)
+            lines.append(line)
+            print(f"verify: {name}: {said}; {len(results[name])} figures outside tolerance", flush=True)
 
     unlisted, passing = judge(args.bench, results, listed)
+    shown = ", ".join(path.name for path in included)
     report = [f"# Prediction against ngspice: {args.bench} bench", "",
-              f"`lerailsizer verify` on {netlist.name}, {time.time() - started:.0f} s.", "",
-              "| corner | gm ratio predicted | gm ratio simulated | worst gm error | worst supply current error | points outside tolerance |",
-              "|---|---|---|---|---|---|", *lines, ""]
+              f"`lerailsizer verify --bench {args.bench}` on {shown}, {time.time() - started:.0f} s.", "",
+              heading, "|---" * columns + "|", *lines, ""]
     for corner, figure, vcm, guess, value, allowed in unlisted:
-        report.append(f"- unlisted miss: {corner} {figure} at {vcm} V: predicted {guess:.4g}, simulated {value:.4g}, allowed {allowed:.3g}")
+        report.append(f"- unlisted miss: {corner} {figure} at {vcm}: predicted {guess:.4g}, simulated {value:.4g}, "
+                      f"allowed {allowed:.3g}")
     for key, reason in passing:
         report.append(f"- listed miss now passes: {key} ({reason})")
     (root / args.build / "verify").mkdir(parents=True, exist_ok=True)
     (root / args.build / "verify" / f"{args.bench}.md").write_text("\n".join(report) + "\n")
+    if args.bench in RUN_REPORTS:
+        runs = root / args.runs
+        runs.mkdir(parents=True, exist_ok=True)
+        (runs / RUN_REPORTS[args.bench]).write_text(run_report(args, shown, lines, columns, heading, unlisted))
     for line in report[6:]:
         print(f"verify: {line}")
     if unlisted or passing:

@@ -10,7 +10,8 @@ from lerailsizer.errors import SpiceError
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "input_restart.sp"
 
-# A load of known current: a resistor across the supply, another on the bias input, and a step after the dip
+# A load of known current: a resistor across the supply, the bias cell's 5 uA into the bias input, and a
+# step after the dip
 STAND_IN = """
 .subckt input_stage vdd vss ibias inp inn n1d n2d p1d p2d n3g p3g
 Rload vdd vss {load}
@@ -22,6 +23,11 @@ Rp1 p1d vss 1meg
 Rp2 p2d vss 1meg
 Rn3 n3g vss 1meg
 Rp3 p3g vss 1meg
+.ends
+
+* A bias cell whose input-stage output is a fixed 5 uA from its own supply
+.subckt bias vdd vss pd ib_input ib_ncas ib_psrc ib_pcas ib_out
+Iinput vdd ib_input 5u
 .ends
 """
 
@@ -38,7 +44,7 @@ def run_stand_in(tmp_path, vdd=3.3, load="33k", step="0", circuit=None):
 def test_current_of_a_known_load(tmp_path, vdd):
     print(f"restart bench on 33 kOhm at {vdd} V")
     after_ramp, after_dip = run_stand_in(tmp_path, vdd=vdd)
-    expected = vdd / 33e3 * 1e6 + 30.0
+    expected = vdd / 33e3 * 1e6 + 5.0
     assert after_ramp == pytest.approx(expected, rel=1e-3)
     assert after_dip == pytest.approx(expected, rel=1e-3)
 
@@ -46,8 +52,8 @@ def test_current_of_a_known_load(tmp_path, vdd):
 def test_dip_window_comes_after_the_dip(tmp_path):
     print("restart bench on a load that draws 50 uA more after the dip")
     after_ramp, after_dip = run_stand_in(tmp_path, step="50u")
-    assert after_ramp == pytest.approx(100.0 + 30.0, rel=1e-3)
-    assert after_dip == pytest.approx(150.0 + 30.0, rel=1e-3)
+    assert after_ramp == pytest.approx(100.0 + 5.0, rel=1e-3)
+    assert after_dip == pytest.approx(150.0 + 5.0, rel=1e-3)
 
 
 def test_missing_cell_is_an_error(tmp_path):

@@ -18,7 +18,8 @@ def test_design_lists_its_cells_in_order():
     names = [entry.name for entry in cells.of_design(design.choices, design.name)]
     print("cells of rropamp:", names)
     assert names == design.choices["cells"]
-    assert names[0] == "input_stage"
+    # The input stage is sized at the bias cell's current, so the bias cell comes first
+    assert names.index("bias") < names.index("input_stage")
 
 
 @pytest.mark.parametrize("choices", [{}, {"cells": []}, {"cells": "input_stage"}, {"cells": [3]},

@@ -45,6 +45,11 @@ def choices_with(tmp_path, **entries):
     return path
 
 
+def sized_cell(path, name="input_stage"):
+    cells = {cell["name"]: cell for cell in json.loads(Path(path).read_text())["cells"]}
+    return cells[name]
+
+
 def size(build, choices, tmp_path):
     return main(["--root", str(ROOT), "--build", str(build), "size", "--choices", str(choices),
                  "--runs", str(tmp_path / "runs")])
@@ -92,14 +97,14 @@ def test_overlap_just_under_the_limit_passes():
 
 
 def test_overlap_just_over_the_limit_is_refused():
-    with pytest.raises(SizingError, match=r"at ss_cold with 1\.2 Inom both switches steer 10\.0% .* 1\.400 V"):
+    with pytest.raises(SizingError, match=r"at ss_cold with 1\.2 times the bias current both switches steer 10\.0% .* 1\.400 V"):
         check_overlap({("tt", 1.0): (0.0, 1.5), ("ss_cold", 1.2): (0.1001, 1.4)}, 0.1)
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_overlap_refusal_names_its_corner_in_either_order(order):
     entries = [(("ss_hot", 0.8), (0.02, 1.6)), (("fs_cold", 1.2), (0.3, 1.5))]
-    with pytest.raises(SizingError, match="at fs_cold with 1.2 Inom"):
+    with pytest.raises(SizingError, match="at fs_cold with 1.2 times the bias current"):
         check_overlap(dict(entries if order == 0 else entries[::-1]), 0.1)
 
 
@@ -117,7 +122,7 @@ def test_report_gives_the_greatest_overlap_in_either_order(order):
     sizing.choices = {"handover_overlap": 0.1}
     sizing.record = []
     sizing.check_overlap({key: overlaps[key] for key in sorted(overlaps, key=lambda key: order.index(key[0]))})
-    assert sizing.record[-1][2] == "greatest 5.0%, at ff_hot with 1.2 Inom, Vcm 1.900 V"
+    assert sizing.record[-1][2] == "greatest 5.0%, at ff_hot with 1.2 times its bias current, Vcm 1.900 V"
 
 
 def test_overlap_of_crossing_ramps_by_hand():
@@ -189,32 +194,35 @@ def test_dead_tail_is_refused():
 
 # The sizer on forced references
 
-def test_r4_centres_0_15_v_apart_at_ss_cold_are_refused(build, tmp_path, capsys):
-    print("sizing with replicas that put the ss_cold centres about 0.15 V apart")
-    assert size(build, choices_with(tmp_path, ref_fingers_n=5, ref_fingers_p=2), tmp_path) == 1
+def test_r4_centres_just_under_0_2_v_apart_at_ss_cold_are_refused(build, tmp_path, capsys):
+    # One-finger replicas and switches of 24 and 32 fingers put the ss_cold centres about 0.185 V apart.
+    # Larger switches let the two handovers pull each other together, to about 0.02 V.
+    print("sizing with replicas and switches that put the ss_cold centres about 0.185 V apart")
+    choices = choices_with(tmp_path, ref_fingers_n=1, ref_fingers_p=1, switch_density=0.38)
+    assert size(build, choices, tmp_path) == 1
     error = capsys.readouterr().err
     gap = float(re.search(r"at ss_cold the predicted handover centres .* lie ([\d.]+) V apart, closer than 0\.2 V",
                           error)[1])
-    assert 0.13 <= gap <= 0.17
+    assert 0.17 <= gap < 0.2
     assert not (build / "sizing" / "rropamp.json").exists()
     assert not (tmp_path / "runs").exists()
 
 
-def test_centres_0_17_v_apart_at_ss_cold_are_refused(build, tmp_path, capsys):
-    print("sizing with replicas that put the ss_cold centres about 0.17 V apart")
-    assert size(build, choices_with(tmp_path, ref_fingers_n=3, ref_fingers_p=3), tmp_path) == 1
+def test_centres_far_under_0_2_v_apart_at_ss_cold_are_refused(build, tmp_path, capsys):
+    print("sizing with replicas and switches that put the ss_cold centres about 0.02 V apart")
+    choices = choices_with(tmp_path, ref_fingers_n=1, ref_fingers_p=1, switch_density=0.25)
+    assert size(build, choices, tmp_path) == 1
     gap = float(re.search(r"at ss_cold .* lie ([\d.]+) V apart", capsys.readouterr().err)[1])
-    assert 0.16 <= gap < 0.2
+    assert gap < 0.1
 
 
 def test_r8_one_to_one_mirrors_keep_the_pairs(build, tmp_path):
     print("sizing the 1:1 mirror variant against the pairs of the design")
     design = spec.load("rropamp", ROOT)
-    clean = Sizing(design, load(design, ROOT / "build"))
+    clean = Sizing(design, load(design, ROOT / "build"), {corner.name: 3.75e-6 for corner in design.corners})
     clean.size_pairs()
     assert size(build, choices_with(tmp_path, mirror_ratio=1), tmp_path) == 0
-    groups = {group["name"]: group for group in
-              json.loads((build / "sizing" / "rropamp.json").read_text())["cells"][0]["groups"]}
+    groups = {group["name"]: group for group in sized_cell(build / "sizing" / "rropamp.json")["groups"]}
     for name in ("N1", "N2", "P1", "P2"):
         assert groups[name]["fingers"] == clean.fingers[name]
         assert groups[name]["w"] == design.choices["unit"][groups[name]["role"]]["w"]
@@ -223,12 +231,19 @@ def test_r8_one_to_one_mirrors_keep_the_pairs(build, tmp_path):
     assert prediction["tt"]["gm_ratio"] >= 1.35
 
 
-def test_bias_current_a_tenth_high_is_refused(build, tmp_path, capsys):
-    print("sizing at Inom = 33 uA, whose handovers overlap at ss_cold with the bias spread")
-    assert size(build, choices_with(tmp_path, inom_ua=33.0), tmp_path) == 1
+def test_overlap_limit_just_under_the_sized_overlap_is_refused(build, tmp_path, capsys):
+    prediction = json.loads((ROOT / "build" / "sizing" / "prediction.json").read_text())["input_stage"]["input"]
+    greatest = max((figures["overlap"], name, scale) for name, entry in prediction.items()
+                   for scale, figures in entry["bias_spread"].items())
+    limit = greatest[0] - 0.001
+    print(f"sizing with handover_overlap {limit:.4f}, just under the greatest overlap {greatest[0]:.4f} "
+          f"at {greatest[1]} with {greatest[2]} times its bias current")
+    assert size(build, choices_with(tmp_path, handover_overlap=round(limit, 6)), tmp_path) == 1
     error = capsys.readouterr().err
-    share = float(re.search(r"at ss_cold with 1\.2 Inom both switches steer ([\d.]+)% of their tails", error)[1])
-    assert share > 10.0
+    found = re.search(r"at (\w+) with ([\d.]+) times the bias current both switches steer ([\d.]+)% of their tails",
+                      error)
+    assert (found[1], float(found[2])) == (greatest[1], float(greatest[2]))
+    assert float(found[3]) == pytest.approx(100 * greatest[0], abs=0.06)
     assert not (build / "sizing" / "rropamp.json").exists()
 
 
@@ -237,7 +252,7 @@ def test_bias_current_a_tenth_high_is_refused(build, tmp_path, capsys):
 PROBE = """
 .include {params}
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {{inom}}
+Xbias vdd 0 0 ibias 0 vdd vdd vdd bias
 Vn1 n1d 0 {{{vdd} - fold}}
 Vn2 n2d 0 {{{vdd} - fold}}
 Vp1 p1d 0 {{fold}}
@@ -257,7 +272,7 @@ def switch_share(corner, vcm_values, side):
     netlist = ROOT / "build" / "cells" / "input_stage.spice"
     assert netlist.is_file(), "build the views first (make views)"
     groups = {group["name"]: group["fingers"] for group in
-              json.loads((ROOT / "build" / "sizing" / "rropamp.json").read_text())["cells"][0]["groups"]}
+              sized_cell(ROOT / "build" / "sizing" / "rropamp.json")["groups"]}
     switch, pair, device = (("swn", "n1", "nfet_g5v0d10v5") if side == "n" else ("swp", "p1", "pfet_g5v0d10v5"))
     lines = []
     for index, vcm in enumerate(vcm_values):
@@ -265,7 +280,8 @@ def switch_share(corner, vcm_values, side):
                   f"let sw{index} = abs({INNER.format(name=switch, device=device)}) * {groups[switch.upper()]}",
                   f"let pair{index} = abs({INNER.format(name=pair, device=device)}) * {2 * groups[pair.upper()]}",
                   f"let share{index} = sw{index} / (sw{index} + pair{index})", f"print share{index}"]
-    deck = (f"* handover probe at {corner.name}\n{header(corner)}.include {netlist}\n"
+    bias = ROOT / "build" / "cells" / "bias.spice"
+    deck = (f"* handover probe at {corner.name}\n{header(corner)}.include {netlist}\n.include {bias}\n"
             + PROBE.format(vdd=corner.vdd, params=ROOT / "benches" / "params.spice", points="\n".join(lines)))
     figures = dict(spice.figures(spice.run(deck, name="probe")))
     return [figures[f"share{index}"] for index in range(len(vcm_values))]

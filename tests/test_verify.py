@@ -6,7 +6,7 @@ import pytest
 
 from lerailsizer import spec
 from lerailsizer.errors import LerailError
-from lerailsizer.verify import compare, fresh_params, judge, known_misses, read_points
+from lerailsizer.verify import compare, compare_bias, fresh_params, judge, known_misses, read_bias, read_points
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -149,3 +149,69 @@ def test_bench_parameters_must_be_the_ones_just_sized(tmp_path, state):
     else:
         with pytest.raises(LerailError, match="differs|missing"):
             fresh_params(tmp_path, "build")
+
+
+# Bias bench
+
+BIAS_TOLERANCES = {"idd_ua": {"relative": 0.05}, "settle_us": {"relative": 0.30}}
+OUTPUTS = ("input", "ncas", "psrc", "pcas", "out")
+
+
+def bias_output(currents=None, startups=None, idd=30.0, idd_pd=0.3):
+    currents = currents or {name: (3.75, 3.75) for name in OUTPUTS}
+    startups = startups or {name: (0.02, 0.27) for name in OUTPUTS}
+    lines = [f"idd_ua = {idd}", f"idd_pd_na = {idd_pd}"]
+    for name in OUTPUTS:
+        for phase in range(2):
+            lines += [f"i_{name}_ua = {currents[name][phase]}", f"startup_us = {startups[name][phase]}"]
+    return "\n".join(lines)
+
+
+def bias_prediction(current=3.75, idd=30.0, startup=0.27):
+    return {"outputs": {f"ib_{name}": {"ua": current} for name in OUTPUTS}, "idd_ua": idd, "startup_us": startup}
+
+
+def test_bias_inside_every_tolerance_passes():
+    measured = read_bias(bias_output())
+    assert compare_bias(bias_prediction(3.75 * 1.049, 30 * 0.951, 0.27 * 1.29), measured, BIAS_TOLERANCES) == []
+
+
+@pytest.mark.parametrize("changes, figure", [
+    ({"current": 3.75 * 1.051}, "i_input_ua"),
+    ({"current": 3.75 * 0.949}, "i_input_ua"),
+    ({"idd": 30 * 1.051}, "idd_ua"),
+    ({"startup": 0.27 * 1.31}, "startup_us_input"),
+    ({"startup": 0.27 * 0.69}, "startup_us_input"),
+])
+def test_bias_just_past_each_tolerance_is_a_miss(changes, figure):
+    misses = compare_bias(bias_prediction(**changes), read_bias(bias_output()), BIAS_TOLERANCES)
+    print(f"{figure} just past its tolerance: {[miss[0] for miss in misses]}")
+    assert figure in [miss[0] for miss in misses]
+
+
+@pytest.mark.parametrize("order", [("psrc", "out"), ("out", "psrc")])
+def test_bias_miss_names_its_output_and_phase(order):
+    first, second = order
+    currents = {name: (3.75, 3.75) for name in OUTPUTS}
+    currents[first] = (3.0, 3.75)
+    currents[second] = (3.75, 4.5)
+    misses = compare_bias(bias_prediction(), read_bias(bias_output(currents=currents)), BIAS_TOLERANCES)
+    assert sorted((miss[0], miss[1]) for miss in misses) == sorted([(f"i_{first}_ua", 0), (f"i_{second}_ua", 1)])
+
+
+def test_bias_start_up_is_judged_after_pd_falls_only():
+    startups = {name: (3.0, 0.27) for name in OUTPUTS}
+    assert compare_bias(bias_prediction(), read_bias(bias_output(startups=startups)), BIAS_TOLERANCES) == []
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "idd_ua = 30\nidd_pd_na = 0.3",
+    bias_output().replace("idd_pd_na = 0.3\n", ""),
+    bias_output() + "\nidd_ua = 31",
+    bias_output().replace("i_out_ua = 3.75\n", "", 1),
+    bias_output().rsplit("\n", 1)[0],
+])
+def test_garbled_or_missing_bias_figures_fail(text):
+    with pytest.raises(LerailError):
+        read_bias(text)

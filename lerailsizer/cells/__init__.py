@@ -36,6 +36,7 @@ class Sized:
 
 
 REGISTRY = {
+    "bias": Entry("bias", "lerailsizer.cells.bias", {"bias": "benches/bias.sp"}, ("bias",)),
     "input_stage": Entry("input_stage", "lerailsizer.cells.input_stage",
                          {"input": "benches/input.sp", "restart": "benches/input_restart.sp"}, ("input",)),
 }

@@ -5,10 +5,21 @@ import math
 import klayout.db as db
 
 from lerailsizer.layout import layers
-from lerailsizer.layout.primitives import CONTENT, HVI_CLEAR, Finger, LayoutError, mos_group, mos_row, snap, split
+from lerailsizer.layout.passives import mim_capacitor, poly_resistor
+from lerailsizer.layout.primitives import (
+    CONTENT, HVI_CLEAR, TRACK, TRACK_OVERHANG, Finger, LayoutError, mos_group, mos_row, snap, split)
 
 # n-wells on different nets keep this far apart, in nm
 WELL_GAP = 2000
+
+# Passive blocks keep this far from a group's outermost layer and from each other
+PASSIVE_CLEAR = 2000
+
+# A block nested between another's tracks keeps this far from them
+NEST_GAP = 500
+
+# Capacitor terminal tracks, below and above its via stacks
+CAPACITOR_TRACK_GAP = 300
 
 
 # Finger orders
@@ -125,13 +136,156 @@ def groups_of(cell, rows):
 
 def stack(groups):
     """Groups moved into one column, their rings' left sides on x = 0."""
+    return column(groups)
+
+
+# Passive blocks
+
+def _block(part, element, kind):
+    part.element, part.kind, part.core = element, kind, part.bbox()
+    return part
+
+
+def _capacitor_tracks(part):
+    """met1 tracks on a MIM capacitor: the bottom plate's below its via stacks, the top plate's above them."""
+    stacks = {net: part.boxes(net, "met1")[0] for net in (part.bottom, part.top)}
+    low = min(box.bottom for box in stacks.values()) - CAPACITOR_TRACK_GAP
+    high = max(box.top for box in stacks.values()) + CAPACITOR_TRACK_GAP
+    left = min(box.left for box in stacks.values()) - TRACK_OVERHANG
+    right = max(box.right for box in stacks.values()) + TRACK_OVERHANG
+    part.tracks = {}
+    for net, box, y in ((part.bottom, stacks[part.bottom], low - TRACK), (part.top, stacks[part.top], high)):
+        track = part.add_box(layers.MET1, db.Box(left, y, right, y + TRACK))
+        part.add_box(layers.MET1, db.Box(box.left, min(box.bottom, track.bottom), box.right, max(box.top, track.top)))
+        part.add_terminal(net, "met1", track)
+        part.tracks[net] = track
+
+
+def passives_of(cell):
+    """A block for every resistor and capacitor of the cell, resistors first.
+
+    Each block is the primitive's Part with element (the schematic name), kind, tracks (net ->
+    met1 box) and core (its bounding box before its tracks are carried across the rows). A
+    resistor's body is the substrate, so it must be on the body net of the n-channel devices,
+    whose ring taps it.
+    """
+    substrate = sorted({group.b for group in cell.groups if group.polarity == "n"})
+    blocks = []
+    for resistor in cell.resistors:
+        if resistor.body not in substrate:
+            tied = ", ".join(substrate) or "no net, as the cell has no n-channel device"
+            raise LayoutError(f"resistor {resistor.name} has its body on {resistor.body}, but the substrate "
+                              f"under it is tied to {tied}")
+        part = poly_resistor(resistor.device, resistor.segments, resistor.l, resistor.a, resistor.b, resistor.body)
+        blocks.append(_block(part, resistor.name, "resistor"))
+    for capacitor in cell.capacitors:
+        part = mim_capacitor(capacitor.w, capacitor.l, capacitor.top, capacitor.bottom, capacitor.device)
+        _capacitor_tracks(part)
+        blocks.append(_block(part, capacitor.name, "capacitor"))
+    return blocks
+
+
+def _is_group(item):
+    return not isinstance(item, list) and item.kind in ("n", "p")
+
+
+def _inside(block):
+    """The y range between a block's lowest and highest tracks, where a shorter block may nest."""
+    boxes = sorted(block.tracks.values(), key=lambda box: box.bottom)
+    return boxes[0].top, boxes[-1].bottom
+
+
+def bands(blocks):
+    """Blocks in bands side by side from the right, tallest first, each band moved so its right side is on x = 0.
+
+    A block joins the band whose leftmost block it fits inside, between that block's tracks and
+    NEST_GAP from them, PASSIVE_CLEAR to its left. Otherwise it starts a band of its own.
+    """
+    found = []
+    for block in sorted(blocks, key=lambda block: -block.core.height()):
+        for band in found:
+            outer = band[-1]
+            low, high = _inside(outer)
+            spare = high - low - 2 * NEST_GAP - block.core.height()
+            if spare >= 0:
+                dx = outer.core.left - PASSIVE_CLEAR - block.core.right
+                dy = low + NEST_GAP + snap(spare / 2) - block.core.bottom
+                band.append(block.moved(dx, dy))
+                break
+        else:
+            found.append([block.moved(-block.core.right, 0)])
+    return found
+
+
+def _beside_rows(block, dx, content):
+    """A block moved dx across, its tracks carried left to the rows' left side."""
+    moved = block.moved(dx, 0)
+    for net, box in moved.tracks.items():
+        wide = moved.add_box(layers.MET1, db.Box(content.left, box.bottom, box.right, box.top))
+        for terminal in moved.terminals:
+            if terminal.net == net and terminal.box == box:
+                terminal.box = wide
+        moved.tracks[net] = wide
+    return moved
+
+
+def extent(band, core=False):
+    """Bounding box of a band's blocks, or of their cores."""
+    total = db.Box()
+    for block in band:
+        total += block.core if core else block.bbox()
+    return total
+
+
+def column(items):
+    """Groups and bands of passive blocks moved into one column from the bottom up, in the order given.
+
+    Groups have their rings' left sides on x = 0. A band (a list of blocks, as bands() gives)
+    keeps PASSIVE_CLEAR from its neighbours and stands against the right side of the rows, with
+    its tracks carried left across the rows, so that the met2 columns at the rows' left side can
+    land on them. Returns the groups and blocks placed, in order, the bands flattened.
+    """
     placed, cursor, previous = [], 0, None
-    for group in groups:
+    for item in items:
+        kind = "band" if isinstance(item, list) else item.kind
         if previous is not None:
-            cursor += WELL_GAP if previous == group.kind == "p" else HVI_CLEAR
-        box = group.bbox()
-        moved = group.moved(-group.ring.outer.left, cursor - box.bottom)
-        placed.append(moved)
-        cursor = moved.bbox().top
-        previous = group.kind
-    return placed
+            if kind == "band" or previous == "band":
+                cursor += PASSIVE_CLEAR
+            else:
+                cursor += WELL_GAP if previous == kind == "p" else HVI_CLEAR
+        if kind == "band":
+            box = extent(item)
+            placed.append([block.moved(0, cursor - box.bottom) for block in item])
+            cursor = extent(placed[-1]).top
+        else:
+            box = item.bbox()
+            moved = item.moved(-item.ring.outer.left, cursor - box.bottom)
+            placed.append(moved)
+            cursor = moved.bbox().top
+        previous = kind
+    groups = [item for item in placed if _is_group(item)]
+    if len(groups) == len(placed):
+        return placed
+    if not groups:
+        raise LayoutError("passive blocks stand beside rows of transistors, and the cell has none")
+
+    # Right-align each band on the rows
+    content = groups[0].rows[0].bbox(CONTENT)
+    found = []
+    for item in placed:
+        if _is_group(item):
+            found.append(item)
+            continue
+        core = extent(item, core=True)
+        if core.width() > content.width():
+            names = ", ".join(f"{block.kind} {block.element}" for block in item)
+            raise LayoutError(f"{names}: {core.width() / 1000} um wide, wider than the rows of "
+                              f"{content.width() / 1000} um beside them")
+        found += [_beside_rows(block, content.right - core.right, content) for block in item]
+    return found
+
+
+def stack_passives(groups, blocks):
+    """Groups and bands of blocks in one column, the bands above the first group; returns both, placed."""
+    placed = column(groups[:1] + bands(blocks) + groups[1:])
+    return [item for item in placed if _is_group(item)], [item for item in placed if not _is_group(item)]

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from lerailsizer.layout import layers
+from lerailsizer.layout import layers, place
 from lerailsizer.layout.primitives import CONTENT, LayoutError, pin, pin_at_end
 
 # Supply rails' width, in nm
@@ -17,8 +17,18 @@ COLUMN_SPACE = 300
 VIA1 = 150
 
 
-def columns(groups):
-    """Net -> (x, tracks) for every net whose tracks are not already joined, by the left-edge rule."""
+def room(blocks, nets):
+    """Content width that leaves one column for every net left of the widest band of blocks."""
+    widest = max((place.extent(band, core=True).width() for band in place.bands(blocks)), default=0)
+    return COLUMN_MARGIN + len(nets) * COLUMN_PITCH + COLUMN_SPACE + widest
+
+
+def columns(groups, blocks=(), ports=()):
+    """Net -> (x, low, high, tracks) for every net whose tracks are not already joined, by the left-edge rule.
+
+    The tracks of passive blocks are joined as the rows' are. A block's net that reaches nothing
+    else is refused unless it is a port, and no column may come within COLUMN_SPACE of a block.
+    """
     tracks, pieces = {}, {}
     for number, group in enumerate(groups):
         for index, row in enumerate(group.rows):
@@ -27,6 +37,26 @@ def columns(groups):
                     tracks.setdefault(net, []).append(box)
                     joined = side == "sd" and net == group.net
                     pieces.setdefault(net, set()).add(("ring", number) if joined else (number, index, side))
+    for number, block in enumerate(blocks):
+        for net, box in block.tracks.items():
+            tracks.setdefault(net, []).append(box)
+            pieces.setdefault(net, set()).add(("block", number, net))
+
+    # Land a ring's net that a block shares on the ring's side nearest the blocks
+    if blocks:
+        middle = sum(block.core.center().y for block in blocks) / len(blocks)
+        shared = {net for block in blocks for net in block.tracks}
+        for number, group in enumerate(groups):
+            if group.net in shared:
+                side = "top" if group.ring.outer.center().y < middle else "bottom"
+                tracks[group.net].append(group.ring.metal[side])
+                pieces[group.net].add(("ring", number))
+
+    # Refuse a passive terminal left on its own
+    for block in blocks:
+        for net in block.tracks:
+            if len(pieces[net]) == 1 and net not in ports:
+                raise LayoutError(f"net {net} of {block.kind} {block.element} reaches nothing else in the cell")
     spans = []
     for net, boxes in tracks.items():
         if len(pieces[net]) > 1:
@@ -49,6 +79,11 @@ def columns(groups):
         x = content.left + COLUMN_MARGIN + slot * COLUMN_PITCH + COLUMN // 2
         if x + COLUMN // 2 + COLUMN_MARGIN > content.right:
             raise LayoutError(f"{len(slots)} met2 columns do not fit across rows {content.width() / 1000} um wide")
+        column = db.Box(x - COLUMN // 2, low, x + COLUMN // 2, high)
+        for block in blocks:
+            if column.enlarged(COLUMN_SPACE, COLUMN_SPACE).overlaps(block.core):
+                raise LayoutError(f"the met2 column of net {net} at x = {x / 1000} um runs into {block.kind} "
+                                  f"{block.element}, whose left side is at {block.core.left / 1000} um")
         chosen[net] = (x, low, high, tracks[net])
     return chosen
 
@@ -75,13 +110,14 @@ def rails(part, groups, ports):
     return found
 
 
-def pins(part, groups, ports, rail_boxes):
+def pins(part, groups, ports, rail_boxes, blocks=()):
     for port in ports:
         if port in rail_boxes:
             part.add(pin("met1", rail_boxes[port], port))
             continue
         tracks = [box for group in groups for row in group.rows
                   for found in (row.gate_tracks, row.sd_tracks) for net, box in found.items() if net == port]
+        tracks += [box for block in blocks for net, box in block.tracks.items() if net == port]
         rings = [group.ring.metal["left"] for group in groups if group.net == port]
         boxes = tracks or rings
         if not boxes:

@@ -43,6 +43,10 @@ class Device:
     def current(self, vgs, vds, vsb=0.0):
         return self.fingers * self._read("id", vgs, vds, vsb)
 
+    def drain(self, vgs, vds, vsb=0.0):
+        """Current at the drain terminal: the channel's and the impact-ionisation current that leaves by the body."""
+        return self.fingers * (self._read("id", vgs, vds, vsb) + self._read("isub", vgs, vds, vsb))
+
     def gm(self, vgs, vds, vsb=0.0):
         return self.fingers * self._read("gm", vgs, vds, vsb)
 

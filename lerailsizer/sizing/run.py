@@ -5,6 +5,7 @@ import time
 from pathlib import Path
 
 from lerailsizer import cells, circuit, spec
+from lerailsizer.sizing import budget
 from lerailsizer.errors import LerailError, SizingError
 
 PARAMS = "params.spice"
@@ -17,8 +18,13 @@ def options(parser):
 
 
 def load_tables(design, build):
+    """gm/ID tables keyed by (unit, corner), and resistor units keyed by ("resistor", unit)."""
+    from lerailsizer.gmid import resistor
     from lerailsizer.gmid.library import load
-    return load(design, build)
+    tables = load(design, build)
+    for unit, model in resistor.load(design, build).items():
+        tables["resistor", unit] = model
+    return tables
 
 
 def params_text(design, sized):
@@ -59,9 +65,17 @@ def command(args):
                 (build / f"{entry.name}_report.md").write_text(report)
             raise
 
+    # Hold the whole amplifier's supply current to the budget, once its cells give their currents
+    prediction = {name: result.prediction for name, result in sized.items()}
+    supplies = None
+    if {"bias", "input_stage"} <= set(sized):
+        limit = float(design.choices.get("budget", {}).get("supply_limit_ua", 0.0))
+        supplies = budget.whole_supply(design.choices, prediction)
+        (build / "budget_report.md").write_text(budget.report(supplies, limit))
+        budget.check(supplies, limit)
+
     # Write the cells, the predictions, the reports and the bench parameters
     circuit.write([result.cell for result in sized.values()], cells_file)
-    prediction = {name: result.prediction for name, result in sized.items()}
     (build / "prediction.json").write_text(json.dumps(prediction, indent=1) + "\n")
     (build / PARAMS).write_text(params_text(design, sized))
     runs = root / args.runs
@@ -72,5 +86,9 @@ def command(args):
             (runs / file).write_text(text)
         for line in result.log:
             print(f"size: {name}: {line}", flush=True)
+    if supplies:
+        name, rail = budget.worst(supplies)
+        print(f"size: supply current at most {supplies[name][rail]['total']:.1f} uA, at {name} at the {rail} "
+              "common-mode extreme", flush=True)
     shown = cells_file.relative_to(root) if cells_file.is_relative_to(root) else cells_file
     print(f"size: wrote {shown} in {time.time() - started:.1f} s")

@@ -15,21 +15,24 @@ LOOP_BISECTIONS = 40
 class InputStage:
     """The sized input stage at one corner: bias, references and the steering of both tails."""
 
-    def __init__(self, sizes, tables, corner, inom, fold):
+    def __init__(self, sizes, tables, corner, ibias, fold):
         self.corner = corner
         self.vdd = corner.vdd
-        self.inom = inom
+        self.ibias = ibias
         self.fold = fold
         self.ratio = sizes["mirror_ratio"]
         self.dev = {name: Device(tables[(entry["unit"], corner.name)], entry["fingers"])
                     for name, entry in sizes["devices"].items()}
+
+        # Tail current that the input current sets, the scale of the switches' loop
+        self.inom = ibias * self.dev["NT"].fingers / self.dev["NB"].fingers
         self._vrefn = self._vrefp = None
         self._bias()
 
     # Bias branches
     def _bias(self):
         d = self.dev
-        self.v_nbias = float(d["NB"].diode(self.inom))
+        self.v_nbias = float(d["NB"].diode(self.ibias))
         vsg = 1.0
         for _ in range(30):
             i_np = float(d["NP"].current(self.v_nbias, self.vdd - vsg))
@@ -215,7 +218,7 @@ class InputStage:
         tail_n = d["NT"].current(self.v_nbias, vs_n)
         tail_p = d["PT"].current(self.v_pbias, vdd - vs_p)
         p4 = d["P4"].current(vsg_p3, vdd - vs_p)
-        idd = self.inom + self.i_np + tail_p + p4 + i_swn + self.i_refn + self.i_refp
+        idd = self.ibias + self.i_np + tail_p + p4 + i_swn + self.i_refn + self.i_refp
         return {
             "vcm": vcm, "vs_n": vs_n, "vs_p": vs_p, "pair_n": pair_n, "pair_p": pair_p,
             "switch_n": i_swn, "switch_p": i_swp, "tail_n": tail_n, "tail_p": tail_p,

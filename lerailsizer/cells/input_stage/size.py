@@ -13,8 +13,8 @@ from lerailsizer.sizing.numeric import grid
 
 PORTS = ["vdd", "vss", "ibias", "inp", "inn", "n1d", "n2d", "p1d", "p2d", "n3g", "p3g"]
 
-# Bias branches in fingers of one bias unit, each finger carrying Inom/4
-BIAS_FINGERS = {"NB": 4, "NT": 4, "NP": 2, "NR": 1, "PB": 2, "PT": 4, "PR": 1}
+# Bias and reference branches of one finger each, at the bias cell's output current
+BRANCHES = ("NB", "NP", "NR", "PB", "PR")
 
 # Terminals (d, g, s, b), unit and matched group of every device
 TOPOLOGY = {
@@ -50,15 +50,20 @@ SUMMARY_CORNERS = ("tt", "ss_cold", "ff_hot")
 class Sizing:
     """Sizes of the input stage, with the record of every choice."""
 
-    def __init__(self, design, tables):
+    def __init__(self, design, tables, currents):
         self.design = design
         self.tables = tables
         self.choices = design.choices["input"]
         self.units = design.choices["unit"]
         self.inom = design.choices["bias"]["inom_ua"] * 1e-6
+        self.branch_ratio = design.choices["bias"]["branch_ratio"]
         self.fold = self.choices["fold_headroom_v"]
         self.record = []
         self.fingers = {}
+        missing = [corner.name for corner in design.corners if corner.name not in currents]
+        if missing:
+            raise SizingError(f"the bias cell predicts no input-stage current at {', '.join(missing)}")
+        self.currents = dict(currents)
 
     def note(self, choice, rule, figures):
         self.record.append((choice, rule, figures))
@@ -111,34 +116,43 @@ class Sizing:
         density = self.choices["switch_density"]
         for switch, pair in (("SWN", "N1"), ("SWP", "P1")):
             raw = 2 * self.fingers[pair] / density
-            count = 4 * max(1, math.ceil(raw / 4 - 1e-9))
+            step = self.branch_ratio
+            count = step * max(1, math.ceil(raw / step - 1e-9))
             self.fingers[switch] = count
             self.note(f"{switch}: {count} fingers", "switch current per finger at Inom is switch_density times a "
-                      "pair finger's at Inom/2, rounded up to a multiple of 4 so that the replica runs at Inom/4",
-                      f"switch_density {density}, {raw:.1f} fingers before rounding")
-        self.fingers["MRN1"] = self.fingers["SWN"] // 4
-        self.fingers["MRP1"] = self.fingers["SWP"] // 4
+                      f"pair finger's at Inom/2, rounded up to a multiple of {step} so that the replica runs at "
+                      f"Inom/{step}", f"switch_density {density}, {raw:.1f} fingers before rounding")
+        self.fingers["MRN1"] = self.fingers["SWN"] // self.branch_ratio
+        self.fingers["MRP1"] = self.fingers["SWP"] // self.branch_ratio
         self.note(f"MRN1: {self.fingers['MRN1']} fingers, MRP1: {self.fingers['MRP1']} fingers",
-                  "replicas of the switches at the switches' current density, fed Inom/4 by PR and NR", "")
+                  f"replicas of the switches at the switches' current density, fed Inom/{self.branch_ratio} "
+                  "by PR and NR", "")
 
         ratio = self.choices["mirror_ratio"]
         unit = self.choices["mirror_unit_fingers"]
         self.fingers.update(N3=unit, N4=ratio * unit, P3=unit, P4=ratio * unit)
         self.note(f"N3:N4 = {unit}:{ratio * unit} fingers, P3:P4 = {unit}:{ratio * unit} fingers",
                   f"mirror ratio {ratio} (design entry mirror_ratio), {unit} fingers a unit", "")
-        self.fingers.update(BIAS_FINGERS)
-        self.note("NB, NT, NP, NR, PB, PT, PR: " + ", ".join(f"{k} {v}" for k, v in BIAS_FINGERS.items()),
-                  "bias unit of Inom/4 a finger: tails at Inom, the p-side diode at Inom/2, references at Inom/4",
-                  f"Inom {self.inom * 1e6:.1f} uA (design entry inom_ua)")
+        self.fingers.update({name: 1 for name in BRANCHES})
+        self.fingers.update(NT=self.branch_ratio, PT=self.branch_ratio)
+        self.note(f"NB, NP, NR, PB, PR: 1 finger each; NT, PT: {self.branch_ratio} fingers",
+                  f"bias unit of Inom/{self.branch_ratio} a finger, the bias cell's output current into NB: "
+                  "tails at Inom, the bias and reference branches at one finger's current",
+                  f"Inom {self.inom * 1e6:.1f} uA (design entry inom_ua) at tt; "
+                  f"the branch ratio is the bias cell's branch_ratio")
+        shown = ", ".join(f"{name} {value * 1e6:.3f}" for name, value in self.currents.items())
+        self.note("current into ibias at each corner", "the bias cell's predicted ib_input current, about which "
+                  "every check of this stage is made", f"uA: {shown}")
 
     # References
     def stage(self, corner, fingers=None, scale=1.0):
-        """The stage at one corner, with some finger counts changed or the bias current scaled."""
+        """The stage at one corner at the bias cell's current there, with some finger counts changed or the
+        current scaled."""
         saved = dict(self.fingers)
         if fingers:
             self.fingers.update(fingers)
         try:
-            return InputStage(self.sizes(), self.tables, corner, self.inom * scale, self.fold)
+            return InputStage(self.sizes(), self.tables, corner, self.currents[corner.name] * scale, self.fold)
         finally:
             self.fingers = saved
 
@@ -193,8 +207,9 @@ class Sizing:
         check_overlap(overlaps, limit)
         worst = max(overlaps, key=lambda key: overlaps[key][0])
         self.note("handover overlap", f"at most handover_overlap = {limit:.0%} of each tail steered by both switches "
-                  f"at once, at every corner and at Inom times 1 - bias_spread, 1 and 1 + bias_spread",
-                  f"greatest {overlaps[worst][0]:.1%}, at {worst[0]} with {worst[1]:g} Inom, Vcm {overlaps[worst][1]:.3f} V")
+                  f"at once, at every corner and at its own bias current times 1 - bias_spread, 1 and 1 + bias_spread",
+                  f"greatest {overlaps[worst][0]:.1%}, at {worst[0]} with {worst[1]:g} times its bias current, "
+                  f"Vcm {overlaps[worst][1]:.3f} V")
 
     def run(self):
         self.size_pairs()
@@ -238,9 +253,9 @@ def check_overlap(overlaps, limit):
         except (TypeError, ValueError) as error:
             raise SizingError(f"at {name} the handover overlap {entry!r} is not a share and a voltage") from error
         if not (math.isfinite(share) and 0.0 <= share <= 1.0):
-            raise SizingError(f"at {name} with {scale:g} Inom the handover overlap {share!r} is not a share")
+            raise SizingError(f"at {name} with {scale:g} times the bias current the handover overlap {share!r} is not a share")
         if share > limit:
-            raise SizingError(f"at {name} with {scale:g} Inom both switches steer {share:.1%} of their tails at "
+            raise SizingError(f"at {name} with {scale:g} times the bias current both switches steer {share:.1%} of their tails at "
                               f"Vcm = {vcm:.3f} V, more than handover_overlap = {limit:.0%}")
 
 
@@ -257,6 +272,7 @@ def predict(sizing):
         gm = points["gm"]
         found[corner.name] = {
             "vdd": corner.vdd,
+            "ibias_ua": stage.ibias * 1e6,
             "vcm": points["vcm"].tolist(),
             "gm_us": (gm * 1e6).tolist(),
             "idd_ua": (points["idd"] * 1e6).tolist(),
@@ -281,7 +297,7 @@ def spread_entry(points):
 
 
 def predict_spread(sizing, prediction):
-    """Overlap and gm ratio with the bias current off Inom by the design's spread, added to the prediction."""
+    """Overlap and gm ratio with the bias current off its predicted value by the design's spread, added to the prediction."""
     spread = sizing.choices["bias_spread"]
     for corner in sizing.design.corners:
         figures = prediction[corner.name]["bias_spread"]
@@ -302,7 +318,7 @@ def gm_steps(sizing):
             table = sizing.tables[(unit, corner.name)]
             values = []
             for share in (1, 4):
-                per_finger = sizing.inom * share / 2 / device.fingers
+                per_finger = stage.inom * share / 2 / device.fingers
                 if unit == "n_fast":
                     vs = vdd / 2 - 1.0
                     vds = vdd - sizing.fold - vs
@@ -326,19 +342,19 @@ def report(sizing, prediction, steps, seconds):
     lines += ["", "## gm at 4 Inom over gm at Inom, mid-range", "", "| corner | n-pair | p-pair |", "|---|---|---|"]
     lines += [f"| {name} | {n:.3f} | {p:.3f} |" for name, n, p in steps]
     lines += ["", "## Prediction", "",
-              "| corner | VDD | Vref_n | Vref_p | n centre | p centre | separation | gm least (uS) | gm greatest (uS) | gm ratio | least tail headroom n, p, over 0 V to VDD |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| corner | VDD | ibias (uA) | Vref_n | Vref_p | n centre | p centre | separation | gm least (uS) | gm greatest (uS) | gm ratio | least tail headroom n, p, over 0 V to VDD |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, entry in prediction.items():
-        lines.append(f"| {name} | {entry['vdd']:.2f} | {entry['vrefn']:.3f} | {entry['vrefp']:.3f} | "
+        lines.append(f"| {name} | {entry['vdd']:.2f} | {entry['ibias_ua']:.3f} | {entry['vrefn']:.3f} | {entry['vrefp']:.3f} | "
                      f"{entry['centre_n']:.3f} | {entry['centre_p']:.3f} | {entry['centre_p'] - entry['centre_n']:.3f} | "
                      f"{min(entry['gm_us']):.1f} | {max(entry['gm_us']):.1f} | {entry['gm_ratio']:.3f} | "
                      f"{entry['headroom_n']:.3f}, {entry['headroom_p']:.3f} |")
     scales = sorted({scale for entry in prediction.values() for scale in entry["bias_spread"]}, key=float)
-    lines += ["", "## Bias current off Inom", "",
+    lines += ["", "## Bias current off its predicted value", "",
               "Share of each tail that both switches steer at once (greatest over the common mode), and the gm ratio, "
-              "with the bias current at each multiple of Inom.", "",
-              "| corner | " + " | ".join(f"overlap at {scale} Inom" for scale in scales) + " | "
-              + " | ".join(f"gm ratio at {scale} Inom" for scale in scales) + " |",
+              "with the bias current at each multiple of the bias cell's predicted current at that corner.", "",
+              "| corner | " + " | ".join(f"overlap at {scale} times" for scale in scales) + " | "
+              + " | ".join(f"gm ratio at {scale} times" for scale in scales) + " |",
               "|---" * (1 + 2 * len(scales)) + "|"]
     for name, entry in prediction.items():
         figures = entry["bias_spread"]
@@ -350,7 +366,7 @@ def report(sizing, prediction, steps, seconds):
 
 def summary(sizing, prediction):
     lines = [f"# Input stage prediction", "",
-             "Predicted by `lerailsizer size` from the gm/ID tables, for the input bench (ideal Inom into ibias, "
+             "Predicted by `lerailsizer size` from the gm/ID tables, for the input bench (the bias cell's current into ibias, "
              f"pair drains held {sizing.fold} V from their rails). The sizing report in build/sizing gives every choice.", "",
              "| corner | n centre (V) | p centre (V) | gm ratio |", "|---|---|---|---|"]
     for name, entry in prediction.items():
@@ -372,17 +388,28 @@ def summary(sizing, prediction):
     return "\n".join(lines) + "\n"
 
 
+def bias_currents(earlier):
+    """The bias cell's predicted current into ibias at each corner, in amperes."""
+    if not earlier or "bias" not in earlier:
+        raise SizingError("the input stage is sized at the bias cell's current, so the bias cell must be sized first")
+    try:
+        return {name: entry["outputs"]["ib_input"]["ua"] * 1e-6
+                for name, entry in earlier["bias"].prediction["bias"].items()}
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"the bias cell's prediction gives no ib_input current: {error}") from error
+
+
 def size(design, tables, earlier=None):
     """Size the input stage, predict the input bench at every corner and check the handovers."""
     started = time.time()
-    sizing = Sizing(design, tables).run()
+    sizing = Sizing(design, tables, bias_currents(earlier)).run()
     print("size: input_stage: devices chosen; predicting every corner", flush=True)
     prediction = predict(sizing)
     steps = gm_steps(sizing)
     centres = {name: (entry["centre_n"], entry["centre_p"]) for name, entry in prediction.items()}
     try:
         sizing.check_separation(centres)
-        print("size: input_stage: predicting with the bias current off Inom", flush=True)
+        print("size: input_stage: predicting with the bias current off its predicted value", flush=True)
         predict_spread(sizing, prediction)
         overlaps = {(name, float(scale)): (figures["overlap"], figures["overlap_vcm"])
                     for name, entry in prediction.items() for scale, figures in entry["bias_spread"].items()}
@@ -393,7 +420,6 @@ def size(design, tables, earlier=None):
 
     log = [f"{name}: centres {entry['centre_n']:.3f} V and {entry['centre_p']:.3f} V, gm ratio {entry['gm_ratio']:.3f}"
            for name, entry in prediction.items()]
-    params = {"inom": (f"{sizing.inom * 1e6:g}u", "tail current of each input pair at mid-range"),
-              "fold": (f"{sizing.fold:g}", "pair drains held this far from their rails, in volts")}
+    params = {"fold": (f"{sizing.fold:g}", "pair drains held this far from their rails, in volts")}
     return Sized(sizing.cell(), {"input": prediction}, report(sizing, prediction, steps, time.time() - started),
                  {"input_stage_prediction.md": summary(sizing, prediction)}, params, log)

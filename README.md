@@ -28,7 +28,7 @@ The tool runs as `python -m lerailsizer`, or as `lerailsizer` from .venv/bin. Th
 | views | writes the xschem schematic, symbol and netlist of each sized cell to build/cells |
 | layout | draws the devices cell and the layout of each cell of the design to build/gds |
 | resistors | reads every resistor body of the devices cell and of each design cell from its GDS, refuses a contact inside a body, and compares each series chain of bodies with the schematic's chain of segments between the same pins: count, width and length, within 1% |
-| verify | runs a bench on the schematic netlist in ngspice and compares the results point by point with the prediction, within the locked tolerances; known misses are listed in designs/rropamp/verify_misses.toml |
+| verify | runs a bench (`--bench input` or `--bench bias`) on the schematic netlists in ngspice and compares the results point by point with the prediction, within the locked tolerances; known misses are listed in designs/rropamp/verify_misses.toml |
 
 | option | default | meaning |
 |---|---|---|
@@ -41,11 +41,13 @@ Each subcommand lists its own options with `--help`.
 
 ## Cells and their packages
 
-Each cell of a design has a package of its own under lerailsizer/cells/, which holds its sizing and prediction (size.py), its model from the tables (model.py) and its floorplan (layout.py). The registry in lerailsizer/cells/__init__.py names each cell's package and benches, and the top-level `cells` list of design.toml gives the cells of the design in the order in which they are sized. A later cell can read what an earlier one gave. The placement and routing that every floorplan uses are shared in lerailsizer/layout/: place.py arranges the unit fingers of each matched set into rows, rings each group of rows in its taps and stacks the groups, and route.py joins each net with a met2 column, adds the supply rails and puts a labelled pin on every port. primitives.py draws the transistor rows, taps, guard rings, via stacks and pins, passives.py the poly resistor and the MIM capacitor, and devices.py the devices cell.
+Each cell of a design has a package of its own under lerailsizer/cells/, which holds its sizing and prediction (size.py), its model from the tables (model.py) and its floorplan (layout.py). The registry in lerailsizer/cells/__init__.py names each cell's package and benches, and the top-level `cells` list of design.toml gives the cells of the design in the order in which they are sized. A later cell can read what an earlier one gave. The placement and routing that every floorplan uses are shared in lerailsizer/layout/: place.py arranges the unit fingers of each matched set into rows, rings each group of rows in its taps and stacks the groups with the cell's resistors and capacitors as blocks between them, and route.py joins each net, the passives' met1 tracks among them, with a met2 column, adds the supply rails and puts a labelled pin on every port. primitives.py draws the transistor rows, taps, guard rings, via stacks and pins, passives.py the poly resistor and the MIM capacitor, and devices.py the devices cell.
 
 To add a cell, you write its package, add it to the registry and to the `cells` list. Its views come from lerailsizer/views.py, which writes MOS devices, resistors, MIM capacitors and instances of other cells of the project.
 
-The design's currents and other choices are set once, in design.toml (the bias current is `inom_ua` in its [bias] table). The benches never repeat them. `lerailsizer size` writes the parameters that the benches need to build/sizing/params.spice, a copy of it is committed as benches/params.spice, and each bench includes it. A `[[rebuilt]]` entry holds the committed copy to the one just built, so after a change of the design you copy the new file over the committed one.
+The design's currents and other choices are set once, in design.toml (the typical tail current is `inom_ua` in its [bias] table). The benches never repeat them. `lerailsizer size` writes the parameters that the benches need to build/sizing/params.spice, a copy of it is committed as benches/params.spice, and each bench includes it. A `[[rebuilt]]` entry holds the committed copy to the one just built, so after a change of the design you copy the new file over the committed one.
+
+Once the bias cell and the input stage are sized, the sizer adds up the whole amplifier's supply current at every corner and at both common-mode extremes, and writes it to build/sizing/budget_report.md. The built cells give their own predictions, while the summation and output stages, which are not built yet, take the shares of the plan that the [budget] table of design.toml holds, scaled by the generator's current at that corner. The sizer stops when the total is over `supply_limit_ua` (620 uA) anywhere, and in that case Inom must come down first.
 
 ### Passive primitives
 
@@ -54,6 +56,25 @@ The resistor is `sky130_fd_pr__res_xhigh_po_1p41`, drawn as equal straight segme
 The capacitor is `sky130_fd_pr__cap_mim_m3_1`, with its capm top plate over a met3 bottom plate. The top plate is taken through via3 to met4 and down beside the capacitor, the bottom plate down through via2 and via1, and no other met3 comes near its plates. Both plates reach met1.
 
 signoff's LVS compares the length of series resistors only after it has merged them, and Magic takes a body's length from its marker, so three kinds of error pass it: segments drawn unequal that add up to the right length, two resistors that swap segment counts, and a contact inside a body that shorts part of it. `lerailsizer resistors` closes these gaps. It refuses a licon inside any body, traces the series chains of bodies through their heads in the layout and through the inner nets in the schematic, pairs the chains by the pins at their ends, and fails on a different segment count or a length more than 1% off. The faults resistor_body_short and resistor_contact_in_body must fail it, while DRC and LVS pass them. Two chains that both end on inner nets, or on the same pins, are paired by their shape and lengths alone.
+
+## Bias cell
+
+The bias cell is a self-biased beta-multiplier whose n-channel pair N1, N2 works in weak inversion. N2 is K = 8 times as wide as N1 and has the high-resistance poly resistor R1 in its source, so each branch carries about UT·ln(K)/R1, with UT = kT/q; the n-factor drops out because the body of N2 is the substrate. The p-channel mirror P1, P2 closes the loop and copies the branch current into every output. The current follows T/R, so it moves from about 0.66 times its typical value at ss_cold to 1.44 times at ff_hot. The sizer solves the loop from the gm/ID tables and the resistor tables at every corner, and it draws R1 so that ib_input delivers Inom/8 at tt. Each receiving cell makes its own gate voltages from the currents it is given.
+
+| port | kind | current at tt | receiving cell | sets there |
+|---|---|---|---|---|
+| ib_input | sourced from vdd | Inom/8 | input_stage | the diode NB, which biases both tails and both references |
+| ib_ncas | sourced from vdd | Inom/8 | summation | the gate of the n-channel cascodes N7, N8 |
+| ib_psrc | sunk to vss | Inom/8 | summation | the gate of the folded sources P5, P6 |
+| ib_pcas | sunk to vss | Inom/8 | summation | the gate of the p-channel cascodes P7, P8 |
+| ib_out | sunk to vss | Inom/8 | output_stage | the gate of the output current source P15 |
+| pd | input at VDD level | | | asserted high: the cell draws only leakage |
+
+The sunk outputs copy the diode ND, which PN feeds from the p-channel mirror, so that every output is a strong-inversion copy and none is a weak-inversion one.
+
+The start-up branch works on the node su, which the MIM capacitor CS holds low while VDD ramps. While su is low, PS3 injects current into the n-channel gates through PS4. Once the loop conducts, PS1 charges su to VDD, PS3 is off and the branch draws only leakage. When pd is asserted, PS4 opens the injector, NS empties su so that the next enable starts again, NC1 and NC2 pull the n-channel gates to vss, and PC pulls the p-channel gates to vdd through the inverter PI, NI.
+
+The testbench benches/bias.sp loads each output with a diode like the one it will drive. It ramps VDD from 0 V in 10 us, asserts pd at 30 us and releases it at 40 us. It prints each output's current and the time it takes to come within 1% of it, after the ramp and after pd falls, the supply current enabled and the supply current with pd asserted (idd_pd_na). An output that rests below a tenth of the sized branch current, or that is still moving at the end of its window, stops the run with an ngspice error, so no time is printed for a generator that does not start. The project's rows hold the start-up time to at most 0.5 us and, as a stretch row, the current with pd asserted to at most 100 nA, the cell's share of the 1 uA shutdown row.
 
 ## Tools
 
@@ -84,7 +105,7 @@ The corners, rows and limits (signoff/rropamp.limits.toml) and the prediction to
 | build/ | tables, sizing report, views as built, GDS and sign-off results | never |
 | cells/ | generated views, each beginning with a line that names its generator | yes |
 | benches/ | ngspice bench decks that `signoff` runs, and params.spice, the bench parameters that `lerailsizer size` writes | yes |
-| runs/ | short reports of named runs, such as the input-stage prediction | yes |
+| runs/ | short reports of named runs, such as the input-stage prediction and the bias cell's prediction against ngspice | yes |
 | designs/rropamp/verify_misses.toml | the points of `lerailsizer verify` that are outside their tolerance and kept, each with its reason | yes |
 | tests/cases | test inputs written for this project | yes |
 | tests/fixtures | test inputs taken from elsewhere | yes |
@@ -94,13 +115,13 @@ cells/devices.spice is the exception in cells/. It is written by hand and holds 
 
 ## State of the block
 
-The input stage (the input_stage cell) is built through layout and sign-off. Its input and restart benches feed the project's rows input_gm_ratio, mismatch_input_gm_ratio and input_restart_current. The other cells are not built yet, and their rows stand on signoff/pending.
+The bias cell and the input stage are built through layout and sign-off. The input stage is sized and checked at the current that the bias cell gives at each corner, and its input and restart benches take that current from the bias cell itself. They feed the project's rows input_gm_ratio, mismatch_input_gm_ratio and input_restart_current, and the bias bench feeds bias_startup_time and bias_pd_current. The other cells are not built yet, and their rows stand on signoff/pending.
 
 | cell | contents | state |
 |---|---|---|
 | input_stage | complementary pairs, current switches, 1:3 mirrors and reference replicas | sized, netlisted, laid out and run through `signoff` |
 | summation | summation stage and second compensation network | not built |
 | output_stage | class-A output stage with Cc and Rc | not built |
-| bias | bias generator and power-down | not built |
+| bias | beta-multiplier, start-up branch, current outputs and power-down clamps | sized, netlisted, laid out and run through `signoff` |
 | level_shifter | level shifter from VDDL to VDD | not built |
 | rropamp | the whole amplifier | not built |
