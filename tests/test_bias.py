@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from lerailsizer import kit
-from lerailsizer.cells.bias.size import OUTPUTS, check_inversion
+from lerailsizer.cells.bias.size import OUTPUTS, check_figure, check_inversion
 from lerailsizer.errors import KitError, SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,3 +58,81 @@ def test_every_output_is_predicted_at_every_corner():
     for name, entry in prediction.items():
         assert set(entry["outputs"]) == set(OUTPUTS)
         assert all(math.isfinite(output["ua"]) and output["ua"] > 0 for output in entry["outputs"].values())
+
+
+@pytest.mark.parametrize("least, key, limit, passing, failing", [
+    (True, "injection", 4.0, 4.01, 3.99),
+    (False, "startup_us", 0.5, 0.499, 0.501),
+])
+def test_startup_figures_just_either_side_of_their_limits(least, key, limit, passing, failing):
+    print(f"{key} at {passing} passes and at {failing} is refused, against {limit}")
+    check_figure({"tt": {key: passing}}, key, limit, least, "rule")
+    with pytest.raises(SizingError, match=f"at tt the bias cell's {key}"):
+        check_figure({"tt": {key: failing}}, key, limit, least, "rule")
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_startup_refusal_names_its_corner_in_either_order(order):
+    figures = {"tt": 0.3, "ss_cold": 0.6}
+    with pytest.raises(SizingError, match="at ss_cold"):
+        check_figure({name: {"startup_us": figures[name]} for name in order}, "startup_us", 0.5, False, "rule")
+
+
+@pytest.mark.parametrize("prediction", [{}, {"tt": {}}, {"tt": {"startup_us": None}}, {"tt": {"startup_us": math.inf}}])
+def test_missing_or_garbled_startup_figures_are_refused(prediction):
+    with pytest.raises(SizingError):
+        check_figure(prediction, "startup_us", 0.5, False, "rule")
+
+
+# Reported figures against a second simulation
+
+def sized_bias():
+    cells = json.loads((ROOT / "build" / "sizing" / "rropamp.json").read_text())["cells"]
+    groups = {group["name"]: group for cell in cells if cell["name"] == "bias" for group in cell["groups"]}
+    prediction = json.loads((ROOT / "build" / "sizing" / "prediction.json").read_text())["bias"]["bias"]
+    return groups, prediction
+
+
+def instances(group, d, g, s, b):
+    model = f"sky130_fd_pr__{group['device']}"
+    return [f"X{group['name']}_{index} {d} {g} {s} {b} {model} L={group['l']} W={group['w']} nf=1"
+            for index in range(1, group["fingers"] + 1)]
+
+
+def test_injected_current_matches_an_operating_point(tmp_path):
+    from lerailsizer import spec, spice
+    from lerailsizer.verify import header
+    groups, prediction = sized_bias()
+    corner = spec.load("rropamp", ROOT).corner("ss_cold")
+    entry = prediction["ss_cold"]
+    lines = [f"* injector at ss_cold\n{header(corner)}", "Vdd vdd 0 {vdd}", f"Vnb nb 0 {entry['nb']}",
+             *instances(groups["PS4"], "sx", "0", "vdd", "vdd"), *instances(groups["PS3"], "nb", "0", "sx", "vdd"),
+             ".control", "op", "let injected = i(Vnb) * 1e6", 'echo "injected = $&injected"', ".endc", ".end"]
+    simulated = dict(spice.figures(spice.run("\n".join(lines), folder=tmp_path, name="injector")))["injected"]
+    predicted = entry["injection"] * entry["core_ua"]
+    print(f"injector at ss_cold: {predicted:.2f} uA predicted, {simulated:.2f} uA simulated")
+    # The p-channel tables have no body axis, so PS3, whose source sits below its well, reads about 10% high
+    assert predicted == pytest.approx(simulated, rel=0.15)
+
+
+def test_weak_inversion_share_matches_operating_points(tmp_path):
+    from lerailsizer import spec, spice
+    from lerailsizer.verify import header
+    groups, prediction = sized_bias()
+    corner = spec.load("rropamp", ROOT).corner("tt")
+    entry = prediction["tt"]
+    unit = groups["N2"]
+    current = entry["n2_ua"] * 1e-6 / unit["fingers"]
+
+    # One finger of N2 at its drain and source voltages, its gate swept, gm/ID read where ID is its current
+    # and a hundredth of it
+    lines = [f"* N2 gm/ID at tt\n{header(corner)}", f"Vd d 0 {entry['pb'] - entry['rs']}", f"Vs s 0 {entry['rs']}",
+             "Vg g 0 0", f"XM d g s 0 sky130_fd_pr__{unit['device']} L={unit['l']} W={unit['w']} nf=1", ".control",
+             "dc Vg 0 1.2 0.5m", "let drain = -i(Vd)", "let ratio = deriv(drain) / drain"]
+    for name, share in (("here", 1.0), ("below", 0.01)):
+        lines += [f"meas dc {name} find ratio when drain={current * share:.6e}"]
+    lines += [".endc", ".end"]
+    figures = dict(spice.figures(spice.run("\n".join(lines), folder=tmp_path, name="inversion")))
+    simulated = figures["here"] / figures["below"]
+    print(f"N2 gm/ID share at tt: {entry['inversion_n2']:.3f} predicted, {simulated:.3f} simulated")
+    assert entry["inversion_n2"] == pytest.approx(simulated, abs=0.02)

@@ -130,6 +130,13 @@ class BiasCell:
         """Gate capacitance of some devices at one bias, in farads."""
         return sum(float(self.dev[name].fingers * self.dev[name].table.lookup("cgg", vgs, vds, vsb)) for name in names)
 
+    def injected(self, injector, gate):
+        """Current of the injector with its gate at vss, through the pd switch gate, into nb at its operating point."""
+        d, vdd = self.dev, self.vdd
+        low, high = np.array(self.nb), np.array(vdd)
+        sx = float(bisect(lambda x: d[gate].current(vdd, vdd - x) - d[injector].current(x, x - self.nb), low, high))
+        return float(d[injector].current(sx, sx - self.nb))
+
     def startup(self, p_gates, n_gates, capacitance, charger, injector):
         """Estimated time from pd falling to the core at its operating point, in seconds.
 

@@ -179,6 +179,7 @@ def predict(sizing):
             outputs[port] = {"ua": current * 1e6, "load_v": diode}
         n1, n2 = model.inversion()
         startup = model.startup(P_GATES, N_GATES, kit.mim_capacitance(side, side, corner.cap), "PS1", "PS3")
+        injected = model.injected("PS3", "PS4")
         found[corner.name] = {
             "vdd": corner.vdd, "ohms": sizing.ohms(corner),
             "nb": model.nb, "pb": model.pb, "rs": model.rs, "nbd": model.nbd,
@@ -186,9 +187,23 @@ def predict(sizing):
             "outputs": outputs, "idd_ua": model.supply() * 1e6,
             "inversion_n1": n1, "inversion_n2": n2,
             "startup_us": startup * 1e6,
+            "injection": injected / model.i_n1,
             "scale": outputs["ib_input"]["ua"] * 1e-6 / sizing.branch,
         }
     return found
+
+
+def check_figure(prediction, key, limit, least, rule):
+    """Refuse a figure below (least) or above (not least) its limit at some corner, or one that is not a number."""
+    if not prediction:
+        raise SizingError("no bias corner was predicted")
+    for name, entry in prediction.items():
+        figure = entry.get(key)
+        if not isinstance(figure, (int, float)) or not math.isfinite(figure):
+            raise SizingError(f"at {name} the bias cell's {key} is not a number: {figure!r}")
+        if (figure < limit) if least else (figure > limit):
+            raise SizingError(f"at {name} the bias cell's {key} is {figure:.3f}, {'below' if least else 'over'} "
+                              f"{rule} = {limit:g}")
 
 
 def check_inversion(prediction, least):
@@ -239,6 +254,19 @@ def size(design, tables, earlier=None):
         worst = min(prediction, key=lambda name: prediction[name]["inversion_n2"])
         sizing.note("weak inversion of N2", f"gm/ID at least core_weak_least = {least} of its value at a hundredth of the current, at every corner",
                     f"least {prediction[worst]['inversion_n2']:.3f}, at {worst}")
+        injection = sizing.choices["startup_injection"]
+        check_figure(prediction, "injection", injection, True, "startup_injection")
+        worst = min(prediction, key=lambda name: prediction[name]["injection"])
+        sizing.note("PS3: 1 finger of p_bias, PS4: 1 finger of p_bias", "the injector, through the pd switch PS4, "
+                    f"gives at least startup_injection = {injection:g} times the branch current into nb at every "
+                    "corner, so that N2 is overdriven and pulls the p-channel gates down quickly",
+                    f"least {prediction[worst]['injection']:.1f} times, at {worst}")
+        budget = sizing.choices["startup_budget_us"]
+        check_figure(prediction, "startup_us", budget, False, "startup_budget_us")
+        worst = max(prediction, key=lambda name: prediction[name]["startup_us"])
+        sizing.note("start-up", f"estimated time from pd falling to the core at its operating point at most "
+                    f"startup_budget_us = {budget:g} us at every corner",
+                    f"greatest {prediction[worst]['startup_us']:.3f} us, at {worst}")
     except SizingError as error:
         error.report = report(sizing, prediction, time.time() - started)
         raise
