@@ -14,6 +14,6 @@ Measured on 2026-12-25 in a clean clone of main at abad4dd beside the project, w
 | pytest | 310 | | 667 tests, of which the sizing runs take about 250 s |
 | verify | 26 | | input and bias benches at 7 corners on the schematics |
 | signoff | 280 | | DRC, LVS, extraction, 5 own rows at 7 corners, 30 mismatch samples, three faults |
-| whole run | 819 | 2700 s | |
+| whole run | 819 | 1200 s | |
 
-No stage is over its budget. The whole run is 819 s against the 45-minute budget of 2700 s.
+No stage is over its budget, and the whole run is well inside the 45-minute limit of .ci/run.
