@@ -13,24 +13,29 @@ from lerailsizer.errors import KitError, SizingError
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def shares(n1, n2):
+    return {"inversion_n1": n1, "inversion_n2": n2}
+
+
 def test_weak_inversion_just_over_the_limit_passes():
-    check_inversion({"tt": {"inversion_n2": 0.901}, "ff_hot": {"inversion_n2": 0.95}}, 0.9)
+    check_inversion({"tt": shares(0.901, 0.95), "ff_hot": shares(0.95, 0.901)}, 0.9)
 
 
-def test_weak_inversion_just_under_the_limit_is_refused():
-    with pytest.raises(SizingError, match=r"at ff_hot N2 .* 0\.899 .* below core_weak_least = 0\.9"):
-        check_inversion({"tt": {"inversion_n2": 0.95}, "ff_hot": {"inversion_n2": 0.899}}, 0.9)
+@pytest.mark.parametrize("device, n1, n2", [("N1", 0.899, 0.95), ("N2", 0.95, 0.899)])
+def test_weak_inversion_just_under_the_limit_is_refused(device, n1, n2):
+    with pytest.raises(SizingError, match=rf"at ff_hot {device} .* 0\.899 .* below core_weak_least = 0\.9"):
+        check_inversion({"tt": shares(0.95, 0.95), "ff_hot": shares(n1, n2)}, 0.9)
 
 
 @pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
 def test_the_refused_corner_is_named_in_either_order(order):
-    figures = {"tt": 0.95, "ss_cold": 0.85}
+    figures = {"tt": shares(0.95, 0.95), "ss_cold": shares(0.95, 0.85)}
     with pytest.raises(SizingError, match="at ss_cold"):
-        check_inversion({name: {"inversion_n2": figures[name]} for name in order}, 0.9)
+        check_inversion({name: figures[name] for name in order}, 0.9)
 
 
-@pytest.mark.parametrize("prediction", [{}, {"tt": {}}, {"tt": {"inversion_n2": "high"}},
-                                        {"tt": {"inversion_n2": float("nan")}}])
+@pytest.mark.parametrize("prediction", [{}, {"tt": {}}, {"tt": shares(0.95, "high")},
+                                        {"tt": shares(float("nan"), 0.95)}, {"tt": {"inversion_n2": 0.95}}])
 def test_missing_or_garbled_inversion_is_refused(prediction):
     with pytest.raises(SizingError):
         check_inversion(prediction, 0.9)

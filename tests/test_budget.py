@@ -27,10 +27,11 @@ def prediction(corners):
 
 def test_supply_by_hand():
     print("whole supply at 1.4 times the typical current, by hand")
-    # Inom = 5.25 uA x 8 = 42 uA, scale 1.4: upper 100 + 6.9 x 42 + 90 x 1.4 + 40 = 555.8 uA
+    # Inom = 5.25 uA x 8 = 42 uA, scale 1.4: upper 100 + 6.9 x 42 + 90 x 1.4 + (40 - 5.25) = 550.55 uA, where
+    # the input stage already counts the 5.25 uA of ib_input
     found = budget.whole_supply(CHOICES, prediction({"ff_hot": (5.25, 40.0, 120.0, 100.0)}))
-    assert found["ff_hot"]["upper"]["total"] == pytest.approx(100 + 6.9 * 42 + 126 + 40)
-    assert found["ff_hot"]["lower"]["total"] == pytest.approx(120 + 2.9 * 42 + 126 + 40)
+    assert found["ff_hot"]["upper"]["total"] == pytest.approx(100 + 6.9 * 42 + 126 + 40 - 5.25)
+    assert found["ff_hot"]["lower"]["total"] == pytest.approx(120 + 2.9 * 42 + 126 + 40 - 5.25)
 
 
 def test_just_under_the_limit_passes_and_just_over_fails():

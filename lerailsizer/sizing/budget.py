@@ -33,7 +33,8 @@ def whole_supply(choices, prediction):
             inom = entry["outputs"]["ib_input"]["ua"] * ratio
             scale = entry["outputs"]["ib_input"]["ua"] / branch
             input_stage = {"lower": stage[name]["idd_ua"][0], "upper": stage[name]["idd_ua"][-1]}
-            generator = entry["idd_ua"]
+            # The input stage counts its own bias input, so the generator's share leaves that output out
+            generator = entry["idd_ua"] - entry["outputs"]["ib_input"]["ua"]
         except (KeyError, IndexError, TypeError) as error:
             raise SizingError(f"the prediction at {name} lacks a figure of the budget: {error}") from error
         found[name] = {}
@@ -72,7 +73,7 @@ def report(supplies, limit):
              "Predicted by `lerailsizer size`. The bias cell and the input stage give their own predictions; the "
              "summation stage takes its share of the plan in Inom at each corner, and the output stage its plan "
              "current times the generator's scale there.", "",
-             "| corner | rail | Inom (uA) | input stage | summation (plan) | output stage (plan) | bias cell | total (uA) |",
+             "| corner | rail | Inom (uA) | input stage | summation (plan) | output stage (plan) | bias cell less ib_input | total (uA) |",
              "|---|---|---|---|---|---|---|---|"]
     for name, rails in supplies.items():
         for rail in RAILS:

@@ -38,12 +38,14 @@ TOPOLOGY = {
     "NO2": ("ib_pcas", "nbd", "vss", "vss", "n_bias", "nmirror", 1),
     "NO3": ("ib_out", "nbd", "vss", "vss", "n_bias", "nmirror", 1),
     "PS3": ("nb", "su", "sx", "vdd", "p_bias", "pgate", 1),
-    "PS4": ("sx", "pd", "vdd", "vdd", "p_bias", "pgate", 1),
-    "NS": ("su", "pd", "vss", "vss", "n_ref", "nclamp", 1),
+    "PS4": ("sx", "pdn", "vdd", "vdd", "p_bias", "pgate", 1),
+    "NS": ("su", "pdn", "vss", "vss", "n_core", "nreset", 1),
     "PI": ("pdb", "pd", "vdd", "vdd", "p_ref", "pstart", 1),
     "NI": ("pdb", "pd", "vss", "vss", "n_ref", "nclamp", 1),
-    "NC1": ("nb", "pd", "vss", "vss", "n_ref", "nclamp", 1),
-    "NC2": ("nbd", "pd", "vss", "vss", "n_ref", "nclamp", 1),
+    "PI2": ("pdn", "pdb", "vdd", "vdd", "p_ref", "pstart", 1),
+    "NI2": ("pdn", "pdb", "vss", "vss", "n_ref", "nclamp", 1),
+    "NC1": ("nb", "pdn", "vss", "vss", "n_ref", "nclamp", 1),
+    "NC2": ("nbd", "pdn", "vss", "vss", "n_ref", "nclamp", 1),
     "PC": ("pb", "pdb", "vdd", "vdd", "p_ref", "pstart", 1),
 }
 
@@ -139,7 +141,8 @@ class Sizing:
         self.note(f"{RESISTOR}: {self.segments} segments of {self.resistor_device}, {self.length:g} um each",
                   f"ib_input delivers Inom/{self.ratio} into its load at {corner.name}, from the tables and the "
                   f"kit's resistor model; segments no longer than resistor_segment_um = {longest:g} um",
-                  f"UT ln K / I gives {first / 1e3:.2f} kOhm, the tables {ohms / 1e3:.2f} kOhm; "
+                  f"UT ln K / I gives {first / 1e3:.2f} kOhm, the tables {ohms / 1e3:.2f} kOhm, so the branch "
+                  f"carries m UT ln K / R with m = {ohms / first:.2f}; "
                   f"drawn {drawn / 1e3:.2f} kOhm at {corner.name}")
 
     def run(self):
@@ -150,9 +153,11 @@ class Sizing:
                   "holds the start-up node low while VDD ramps, against the coupling of PS1 and PS3 to VDD",
                   f"{kit.mim_capacitance(side, side) * 1e15:.1f} fF at the typical capacitor corner")
         self.note("PS3, PS4, NS", "PS3 injects into nb while the start-up node is low; PS4 opens that path "
-                  "and NS empties the start-up node while pd is asserted", "")
-        self.note("NC1, NC2, PC, PI, NI", "while pd is asserted NC1 and NC2 hold the n-channel gates at vss and PC "
-                  "the p-channel gates at vdd; PI and NI give PC its inverted pd", "")
+                  "and NS, wide and short, empties the start-up node while pd is asserted, so that even a pd pulse "
+                  "of a few nanoseconds arms the start-up again", "")
+        self.note("NC1, NC2, PC, PI, NI, PI2, NI2", "while pd is asserted NC1 and NC2 hold the n-channel gates at vss "
+                  "and PC the p-channel gates at vdd. PI, NI invert pd for PC, and PI2, NI2 invert it again for NC1, "
+                  "NC2, NS and PS4, so that every pd switch changes at one threshold even on a slow pd edge", "")
         return self
 
     def cell(self):
@@ -188,6 +193,7 @@ def predict(sizing):
             "inversion_n1": n1, "inversion_n2": n2,
             "startup_us": startup * 1e6,
             "injection": injected / model.i_n1,
+            "slope": model.rs / (8.617333e-5 * (corner.temp + 273.15) * math.log(sizing.choices["core_ratio"])),
             "scale": outputs["ib_input"]["ua"] * 1e-6 / sizing.branch,
         }
     return found
@@ -207,16 +213,17 @@ def check_figure(prediction, key, limit, least, rule):
 
 
 def check_inversion(prediction, least):
-    """Refuse a core whose N2 is not in weak inversion at some corner: its gm/ID share below least."""
+    """Refuse a core whose N1 or N2 is not in weak inversion at some corner: its gm/ID share below least."""
     if not prediction:
         raise SizingError("no bias corner was predicted")
     for name, entry in prediction.items():
-        figure = entry.get("inversion_n2")
-        if not isinstance(figure, (int, float)) or not math.isfinite(figure):
-            raise SizingError(f"at {name} the inversion figure of N2 is not a number: {figure!r}")
-        if figure < least:
-            raise SizingError(f"at {name} N2 has gm/ID {figure:.3f} times its value at a hundredth of its current, below core_weak_least = {least}, "
-                              "so it is not in weak inversion")
+        for device in ("N1", "N2"):
+            figure = entry.get(f"inversion_{device.lower()}")
+            if not isinstance(figure, (int, float)) or not math.isfinite(figure):
+                raise SizingError(f"at {name} the inversion figure of {device} is not a number: {figure!r}")
+            if figure < least:
+                raise SizingError(f"at {name} {device} has gm/ID {figure:.3f} times its value at a hundredth of its "
+                                  f"current, below core_weak_least = {least}, so it is not in weak inversion")
 
 
 def report(sizing, prediction, seconds):
@@ -251,9 +258,10 @@ def size(design, tables, earlier=None):
     try:
         least = sizing.choices["core_weak_least"]
         check_inversion(prediction, least)
-        worst = min(prediction, key=lambda name: prediction[name]["inversion_n2"])
-        sizing.note("weak inversion of N2", f"gm/ID at least core_weak_least = {least} of its value at a hundredth of the current, at every corner",
-                    f"least {prediction[worst]['inversion_n2']:.3f}, at {worst}")
+        worst = min(((prediction[name][f"inversion_{device}"], name, device.upper()) for name in prediction
+                     for device in ("n1", "n2")))
+        sizing.note("weak inversion of N1 and N2", f"gm/ID at least core_weak_least = {least} of its value at a "
+                    "hundredth of the current, at every corner", f"least {worst[0]:.3f}, {worst[2]} at {worst[1]}")
         injection = sizing.choices["startup_injection"]
         check_figure(prediction, "injection", injection, True, "startup_injection")
         worst = min(prediction, key=lambda name: prediction[name]["injection"])
