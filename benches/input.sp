@@ -13,6 +13,9 @@ Vddb vddb 0 {vdd}
 Xbias vddb 0 0 ib_input 0 vddb vddb vddb bias
 Vmb ib_input ibias 0
 
+* The bias generator also rests at zero in DC, so every operating point starts near its running state
+.nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd - 1.2} v(xbias.su)=0
+
 * Pair drains held at the folding-node voltages of the summation stage
 Vn1 n1d 0 {vdd - fold}
 Vn2 n2d 0 {vdd - fold}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the rropamp plan reported eleven findings, R1 to R11, which are set out in the design review of the rropamp plan. A second review of the plan added two cases, C1 and C2. An independent review of the input stage as built, after the sizing changes that this project made to the plan, added the cases V1 to V7. A review of the passive primitives and the package of build step 2, by a reviewer with no part in them who ran each case, added Q1 to Q9. The second round of the review of the plan, on the input stage as built, reported R12 to R16. The table gives the failing case of each finding and case, its severity as the review gave it, the fix, and the test or run that covers it in this project. Each figure in the last column names the run that produced it. A row that is not yet run waits for the build step named there (the lerailsizer architecture, Build order).
+The review of the rropamp plan reported eleven findings, R1 to R11, which are set out in the design review of the rropamp plan. A second review of the plan added two cases, C1 and C2. An independent review of the input stage as built, after the sizing changes that this project made to the plan, added the cases V1 to V7. A review of the passive primitives and the package of build step 2, by a reviewer with no part in them who ran each case, added Q1 to Q9. The second round of the review of the plan, on the input stage as built, reported R12 to R16. A review of the bias cell of build step 3 and of the input stage at the generator's current, by a reviewer with no part in them who ran each case, added B1 to B9, and a sign-off run added B10. The table gives the failing case of each finding and case, its severity as the review gave it, the fix, and the test or run that covers it in this project. Each figure in the last column names the run that produced it. A row that is not yet run waits for the build step named there (the lerailsizer architecture, Build order).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - high
      - At ff_hot with the input at a rail, the poly resistor is 15% low and mobility drops at 85 °C. A strong-inversion β-multiplier then gives about 1.6 times the typical current, and the supply current comes near 590 µA.
      - The β-multiplier works in weak inversion, where its current rises only about 1.4 times at ff_hot. The copy branches run at half current with doubled output ratios, and the sizing must predict at most 620 µA at ff_hot (the lerailsizer architecture, Supply current).
-     - ``tests/test_budget.py::test_r3_generator_current_at_ff_hot_matches_the_bias_bench`` runs the bias bench at ff_hot on the schematic and holds every delivered current to the prediction within the locked 5%, and ``test_r3_whole_supply_at_ff_hot_stays_under_620_ua`` holds the predicted whole-amplifier current there under 620 µA. The sizer itself refuses a design over supply_limit_ua = 620 µA at any corner and rail, with the summation stage and the output stage still at their plan shares (``tests/test_budget.py``, a hand case and a case 0.05 µA either side of the limit). In the ``lerailsizer size`` run of 2026-12-25 in main the generator gave 1.450 times its typical current at ff_hot, and the greatest predicted whole current was 535.7 µA, at ff_hot at the upper extreme (build/sizing/budget_report.md). In the ``lerailsizer verify --bench bias`` run of the same day (runs/bias_prediction.md), ib_input was 5.438 µA predicted and 5.433 µA simulated at ff_hot. The ac bench's supply current at ff_hot waits for build step 5.
+     - ``tests/test_budget.py::test_r3_generator_current_at_ff_hot_matches_the_bias_bench`` runs the bias bench at ff_hot on the schematic and holds every delivered current to the prediction within the locked 5%, and ``test_r3_whole_supply_at_ff_hot_stays_under_620_ua`` holds the predicted whole-amplifier current there under 620 µA. The sizer itself refuses a design over supply_limit_ua = 620 µA at any corner and rail, with the summation stage and the output stage still at their plan shares (``tests/test_budget.py``, a hand case and a case 0.05 µA either side of the limit). In the ``lerailsizer size`` run of 2026-12-25 in main the generator gave 1.450 times its typical current at ff_hot, and the greatest predicted whole current was 530.3 µA, at ff_hot at the upper extreme, with ib_input counted once (B8) (build/sizing/budget_report.md). In the ``lerailsizer verify --bench bias`` run of the same day (runs/bias_prediction.md), ib_input was 5.438 µA predicted and 5.433 µA simulated at ff_hot. The ac bench's supply current at ff_hot waits for build step 5.
    * - R4
      - high
      - Each handover is centred about 0.1 V inside its reference, toward mid-range. With references 0.16 V apart at ss_cold, both tails are half steered near Vcm = 1.4 V and gm climbs to about 1.41 times its mid-range value. The locked gm ratio row with samples is judged at tt only and would not show it.
@@ -92,6 +92,56 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - The supply budget left out the input stage's own bias and reference branches, about 2·Inom.
      - The input stage's bias and reference branches (NB, NP, PB, NR and PR) now run at Inom/8, one finger each of the bias unit, and the tails at eight fingers. The input stage's prediction counts every one of its branches in its supply current, and the sizer holds the whole amplifier to 620 µA at every corner and rail, with the cells not built yet at their plan shares (R3).
      - Partly run. In the ``lerailsizer verify --bench input`` run of 2026-12-25 in main, the input stage's supply current lay within 0.9% of its prediction at every point and corner. The summation stage's own branches and the first_stage bench's supply current at ff_hot wait for build step 4.
+   * - B1
+     - high
+     - The start-up was armed only by the supply ramp and by pd, through a weak reset NS that pd drove directly. A pd pulse of 1.6 ns at ss_cold left the generator at zero for 5.1 µs, a pd edge of 5 µs left it at 0.244 µA at ss_cold and 0.004 µA at tt, and a 30 µA pull on nb for 20 ns at ss_cold left 0.2 nA 200 µs later.
+     - NS is now a wide, short device, and the pd switches NC1, NC2, NS and PS4 take pd through a second inverter (PI2, NI2), so they change at one threshold on any edge. A disturbance of the running loop while pd is low is not fixed: that needs a start-up that senses the loop current and so draws more than leakage, and the README says that the start-up is armed only by the ramp and by pd.
+     - The review's glitch runs on the new cell (schematic with drain areas, not committed): pulses of 0.5 ns to 100 ns at tt, ss_cold, ff_hot and fs_cold recovered within 0.31 µs. The review's bench with pd falling over 5 µs started at every corner about 3 µs after the edge began, when pd crossed the inverters' threshold. The nb disturbance is left open and is not run in CI.
+   * - B2
+     - medium
+     - The sign-off rows passed a cell whose start-up never turns off (PS1's drain cut, 204 µA at tt) and a cell whose pd switches do nothing (43 µA with pd asserted), because the start-up row still passed and the pd row was a stretch row.
+     - Own gating rows bias_supply_current (the cell and its loads at most 60 µA enabled, the plan's 40 µA times the generator's rise at ff_hot) and bias_pd_limit (at most 1 µA with pd asserted, the whole shutdown row) beside the 100 nA stretch row, and the faults bias_startup_stuck and bias_pd_ignored.
+     - In the ``signoff run signoff/rropamp.toml`` of 2026-12-25 in main, on the extracted netlists, the faults were caught with 654 µA at ff_cold and 43399 nA at ff_hot, and the clean design gave at most 43.4 µA and 2.9 nA.
+   * - B3
+     - low
+     - The weak-inversion rule read N2 only. With core_ua_per_square = 2.0 the sizer accepted N1 at a share of 0.88 at ff_hot.
+     - The rule holds both N1 and N2 to core_weak_least.
+     - ``tests/test_bias.py`` (either device just under the limit refused, in both orders). In the ``lerailsizer size`` run of 2026-12-25 in main, the least share was 0.995, N1 at ff_hot.
+   * - B4
+     - low
+     - The README said that the slope factor drops out with N2's body on the substrate. The branch current times R is 1.55 to 1.60 times UT·ln K in ngspice.
+     - The README gives the current as m·UT·ln(K)/R with m about 1.6, and the sizing report gives m at tt from the tables (1.66 in the run of 2026-12-25).
+     - The sizing report.
+   * - B5
+     - low
+     - The delivered current rises about 11% per volt of VDD at tt, and the sourced outputs lose about 4% per volt of compliance, so ib_ncas into a 1.5 V cascode node reads about 3% low.
+     - None yet. The prediction is made at each corner's VDD. The summation sizing (build step 4) must predict ib_ncas and ib_pcas at its own diode voltages, or the outputs need cascodes.
+     - Not yet run. The first_stage bench of build step 4.
+   * - B6
+     - low
+     - The generator's own mismatch is 4.3% (one sigma) at tt and 5.5% at ss_cold in 30 samples, and the input stage's spread of 0.2 was less than three sigma at ss_cold plus the 5% prediction tolerance.
+     - bias_spread is now 0.25. The p mirror is still drawn side by side, not as a common centroid.
+     - The bias-current table of the input stage's sizing report. In the ``signoff run signoff/rropamp.toml`` of 2026-12-25 in main, on the extracted netlists, the worst mismatch_input_gm_ratio was 1.179 over 30 samples at tt (after B10).
+   * - B7
+     - low
+     - A netlist that ``signoff extract`` had written to build/extracted during the work was older than the layout and gave a start-up of 0.495 µs at ss_cold. The start-up estimate left no room for extraction.
+     - The stale folder was removed; sign-off extracts its own netlists. The sizer now holds the estimate to startup_budget_us = 0.4 µs.
+     - In the ``signoff run signoff/rropamp.toml`` of 2026-12-25 in main, on the extracted netlists, the start-up time was at most 0.315 µs, at ss_cold, against 0.214 µs on the schematic and 0.256 µs estimated.
+   * - B8
+     - low
+     - The supply budget counted ib_input twice, in the bias cell's current and in the input stage's, about 5.4 µA high at ff_hot.
+     - The budget leaves ib_input out of the bias cell's share.
+     - ``tests/test_budget.py::test_supply_by_hand``.
+   * - B9
+     - low
+     - When pd falls, PS3 injects 500 µA to 900 µA for a few tens of nanoseconds. The supply peaks at 833 µA at tt and 933 µA at ff_hot, and ib_input overshoots to 2.8 times its final value.
+     - None yet. A weaker injector slowed the start-up at ss_cold toward the 0.5 µs row. The enable bench of build step 6 must allow for the overshoot.
+     - Not yet run. The enable bench comes with build step 6.
+   * - B10
+     - high
+     - The beta-multiplier's zero state is also a DC solution, because in an operating point the start-up node has no capacitor and PS1's leakage holds it high. In one of 30 mismatch samples at tt the input bench's operating points found the generator at zero at most common-mode points, and mismatch_input_gm_ratio read 22540.
+     - The input bench and the handover probe of the tests set their operating points from near the running state with a .nodeset on nb, pb and su. The transient benches start from VDD at 0 V and need none.
+     - ``signoff sim signoff/rropamp.toml input --corner tt --samples 30`` on the extracted netlists, run on 2026-12-25 after the change: at most 1.179 over the 30 samples.
    * - C1
      - high
      - The current switches and their 1:3 mirrors form a positive loop that could latch at high current. The case to watch is ss_cold with pd low and a mid-range common mode while VDD ramps up or dips.

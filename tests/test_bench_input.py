@@ -26,9 +26,13 @@ Rp3 p3g vss 1meg
 Rsupply vdd vss {load}
 .ends
 
-* A bias cell whose input-stage output is a fixed current, and whose other outputs carry none
+* A bias cell whose input-stage output is a fixed current, and whose other outputs carry none; it has
+* the inner nodes that the bench sets its operating point from
 .subckt bias vdd vss pd ib_input ib_ncas ib_psrc ib_pcas ib_out
 Iinput vdd ib_input {ibias}
+Rnb nb vss 1meg
+Rpb pb vss 1meg
+Rsu su vss 1meg
 .ends
 """
 

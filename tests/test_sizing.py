@@ -253,6 +253,7 @@ PROBE = """
 .include {params}
 Vdd vdd 0 {vdd}
 Xbias vdd 0 0 ibias 0 vdd vdd vdd bias
+.nodeset v(xbias.nb)=0.8 v(xbias.pb)={{{vdd} - 1.2}} v(xbias.su)=0
 Vn1 n1d 0 {{{vdd} - fold}}
 Vn2 n2d 0 {{{vdd} - fold}}
 Vp1 p1d 0 {{fold}}

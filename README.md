@@ -59,7 +59,7 @@ signoff's LVS compares the length of series resistors only after it has merged t
 
 ## Bias cell
 
-The bias cell is a self-biased beta-multiplier whose n-channel pair N1, N2 works in weak inversion. N2 is K = 8 times as wide as N1 and has the high-resistance poly resistor R1 in its source, so each branch carries about UT·ln(K)/R1, with UT = kT/q; the n-factor drops out because the body of N2 is the substrate. The p-channel mirror P1, P2 closes the loop and copies the branch current into every output. The current follows T/R, so it moves from about 0.66 times its typical value at ss_cold to 1.44 times at ff_hot. The sizer solves the loop from the gm/ID tables and the resistor tables at every corner, and it draws R1 so that ib_input delivers Inom/8 at tt. Each receiving cell makes its own gate voltages from the currents it is given.
+The bias cell is a self-biased beta-multiplier whose n-channel pair N1, N2 works in weak inversion. N2 is K = 8 times as wide as N1 and has the high-resistance poly resistor R1 in its source, so each branch carries m·UT·ln(K)/R1, with UT = kT/q. With the body of N2 on the substrate, the ideal weak-inversion value of m is 1, but the tables give about 1.6, and the sizing report states the figure at tt. The p-channel mirror P1, P2 closes the loop and copies the branch current into every output. The current follows T/R, so it moves from about 0.66 times its typical value at ss_cold to 1.45 times at ff_hot, and it rises by about 3% for each 0.1 V of VDD. The sizer solves the loop from the gm/ID tables and the resistor tables at every corner, and it draws R1 so that ib_input delivers Inom/8 at tt. Each receiving cell makes its own gate voltages from the currents it is given.
 
 | port | kind | current at tt | receiving cell | sets there |
 |---|---|---|---|---|
@@ -72,9 +72,9 @@ The bias cell is a self-biased beta-multiplier whose n-channel pair N1, N2 works
 
 The sunk outputs copy the diode ND, which PN feeds from the p-channel mirror, so that every output is a strong-inversion copy and none is a weak-inversion one.
 
-The start-up branch works on the node su, which the MIM capacitor CS holds low while VDD ramps. While su is low, PS3 injects current into the n-channel gates through PS4. Once the loop conducts, PS1 charges su to VDD, PS3 is off and the branch draws only leakage. When pd is asserted, PS4 opens the injector, NS empties su so that the next enable starts again, NC1 and NC2 pull the n-channel gates to vss, and PC pulls the p-channel gates to vdd through the inverter PI, NI.
+The start-up branch works on the node su, which the MIM capacitor CS holds low while VDD ramps. While su is low, PS3 injects current into the n-channel gates through PS4. Once the loop conducts, PS1 charges su to VDD, PS3 is off and the branch draws only leakage. When pd is asserted, PS4 opens the injector, NS empties su so that the next enable starts again, NC1 and NC2 pull the n-channel gates to vss, and PC pulls the p-channel gates to vdd. PC takes pd inverted once (PI, NI), and NC1, NC2, NS and PS4 take it inverted twice (PI2, NI2), so every switch changes at one threshold even on a slow pd edge, and a pd pulse of a few nanoseconds either arms the start-up again or leaves the loop running. Note that the start-up is armed only by the supply ramp and by pd. A loop that is stopped from outside while pd is low stays off until pd is toggled.
 
-The testbench benches/bias.sp loads each output with a diode like the one it will drive. It ramps VDD from 0 V in 10 us, asserts pd at 30 us and releases it at 40 us. It prints each output's current and the time it takes to come within 1% of it, after the ramp and after pd falls, the supply current enabled and the supply current with pd asserted (idd_pd_na). An output that rests below a tenth of the sized branch current, or that is still moving at the end of its window, stops the run with an ngspice error, so no time is printed for a generator that does not start. The project's rows hold the start-up time to at most 0.5 us and, as a stretch row, the current with pd asserted to at most 100 nA, the cell's share of the 1 uA shutdown row.
+The testbench benches/bias.sp loads each output with a diode like the one it will drive. It ramps VDD from 0 V in 10 us, asserts pd at 30 us and releases it at 40 us. It prints each output's current and the time it takes to come within 1% of it, after the ramp and after pd falls, the supply current enabled and the supply current with pd asserted (idd_pd_na). An output that rests below a tenth of the sized branch current, or that is still moving at the end of its window, stops the run with an ngspice error, so no time is printed for a generator that does not start. The project's rows hold the start-up time to at most 0.5 us, the enabled supply current of the cell and its loads to at most 60 uA, and the current with pd asserted to at most 1 uA, the whole shutdown row, and as a stretch row to at most 100 nA, the cell's share of it.
 
 ## Tools
 

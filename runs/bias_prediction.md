@@ -6,12 +6,12 @@ The sizer's prediction of the bias cell, against `lerailsizer verify --bench bia
 
 | corner | ib_input predicted (uA) | ib_input simulated (uA) | worst output current error | supply predicted (uA) | supply simulated (uA) | start-up estimated (us) | start-up simulated, slowest output (us) | after the ramp (us) | pd asserted (nA) | figures outside tolerance |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.750 | 3.744 | 0.1% | 29.96 | 29.92 | 0.205 | 0.198 | 0.005 | 0.283 | 0 |
-| ss_cold | 2.473 | 2.468 | 0.2% | 19.76 | 19.72 | 0.256 | 0.206 | 0.015 | 0.217 | 0 |
-| ss_hot | 3.747 | 3.743 | 0.1% | 29.97 | 29.94 | 0.217 | 0.215 | 0.001 | 0.649 | 0 |
-| ff_cold | 3.634 | 3.625 | 0.3% | 28.98 | 28.90 | 0.194 | 0.179 | 0.007 | 0.232 | 0 |
-| ff_hot | 5.438 | 5.433 | 0.1% | 43.44 | 43.40 | 0.166 | 0.171 | 0.000 | 1.355 | 0 |
-| sf_cold | 3.071 | 3.064 | 0.2% | 24.50 | 24.44 | 0.231 | 0.197 | 0.013 | 0.234 | 0 |
-| fs_cold | 2.866 | 2.860 | 0.2% | 22.89 | 22.85 | 0.219 | 0.204 | 0.011 | 0.215 | 0 |
+| tt | 3.750 | 3.744 | 0.1% | 29.96 | 29.92 | 0.205 | 0.212 | 0.005 | 0.305 | 0 |
+| ss_cold | 2.473 | 2.468 | 0.2% | 19.76 | 19.72 | 0.256 | 0.214 | 0.015 | 0.234 | 0 |
+| ss_hot | 3.747 | 3.743 | 0.1% | 29.97 | 29.94 | 0.217 | 0.233 | 0.001 | 0.673 | 0 |
+| ff_cold | 3.634 | 3.625 | 0.3% | 28.98 | 28.90 | 0.194 | 0.185 | 0.007 | 0.250 | 0 |
+| ff_hot | 5.438 | 5.433 | 0.1% | 43.44 | 43.40 | 0.166 | 0.184 | 0.000 | 1.381 | 0 |
+| sf_cold | 3.071 | 3.064 | 0.2% | 24.50 | 24.44 | 0.231 | 0.206 | 0.013 | 0.251 | 0 |
+| fs_cold | 2.866 | 2.860 | 0.2% | 22.89 | 22.85 | 0.219 | 0.214 | 0.011 | 0.232 | 0 |
 
 Every figure lay within the locked tolerances: 5% for the currents and 30% for the start-up time.
