@@ -57,3 +57,18 @@ class Device:
         """Gate voltage of the group wired as a diode at the given current."""
         current = np.asarray(current, float)
         return bisect(lambda v: current - self.current(v, v, vsb), np.zeros_like(current), np.full_like(current, top))
+
+
+def settle(feed, load, start=1.0, passes=40):
+    """A current source feed(v) into the diode load, where v is the diode's voltage from its own rail.
+
+    Returns the current and the diode voltage once the voltage moves less than 0.1 uV in a pass.
+    """
+    voltage = start
+    for _ in range(passes):
+        current = float(feed(voltage))
+        settled = float(load.diode(current))
+        if abs(settled - voltage) < 1e-7:
+            break
+        voltage = settled
+    return current, settled

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from lerailsizer.errors import SizingError
-from lerailsizer.sizing.numeric import Device, bisect
+from lerailsizer.sizing.numeric import Device, bisect, settle
 
 # Gate voltages of the core searched for its operating point, in volts
 SEARCH = np.round(np.arange(0.2, 2.0, 0.01), 6)
@@ -73,15 +73,7 @@ class BiasCell:
     def _n_side(self):
         """The diode ND, fed by PN from the p mirror, that the sunk outputs copy."""
         d, vsg = self.dev, self.vdd - self.pb
-        nbd = 1.0
-        for _ in range(SETTLE_PASSES):
-            current = float(d["PN"].drain(vsg, self.vdd - nbd))
-            settled = float(d["ND"].diode(current))
-            if abs(settled - nbd) < 1e-7:
-                break
-            nbd = settled
-        self.nbd = settled
-        self.i_nd = current
+        self.i_nd, self.nbd = settle(lambda nbd: d["PN"].drain(vsg, self.vdd - nbd), d["ND"], passes=SETTLE_PASSES)
 
     # Outputs
     def delivered(self, port):
@@ -89,18 +81,8 @@ class BiasCell:
         entry = self.outputs[port]
         device = self.dev[entry["device"]]
         load = self.loads[entry["kind"]]
-        vsg = self.vdd - self.pb
-        diode = 1.0
-        for _ in range(SETTLE_PASSES):
-            if entry["kind"] == SOURCED:
-                current = float(device.drain(vsg, self.vdd - diode))
-            else:
-                current = float(device.drain(self.nbd, self.vdd - diode))
-            settled = float(load.diode(current))
-            if abs(settled - diode) < 1e-7:
-                break
-            diode = settled
-        return current, settled
+        gate = self.vdd - self.pb if entry["kind"] == SOURCED else self.nbd
+        return settle(lambda diode: device.drain(gate, self.vdd - diode), load, passes=SETTLE_PASSES)
 
     def currents(self):
         return {port: self.delivered(port)[0] for port in self.outputs}

@@ -138,7 +138,8 @@ class Sizing:
         longest = self.choices["resistor_segment_um"]
         self.segments, self.length = self.resistor.segments_for(corner, ohms, longest)
         drawn = self.ohms(corner)
-        self.note(f"{RESISTOR}: {self.segments} segments of {self.resistor_device}, {self.length:g} um each",
+        count = f"{self.segments} segment" + ("s" if self.segments != 1 else "")
+        self.note(f"{RESISTOR}: {count} of {self.resistor_device}, {self.length:g} um each",
                   f"ib_input delivers Inom/{self.ratio} into its load at {corner.name}, from the tables and the "
                   f"kit's resistor model; segments no longer than resistor_segment_um = {longest:g} um",
                   f"UT ln K / I gives {first / 1e3:.2f} kOhm, the tables {ohms / 1e3:.2f} kOhm, so the branch "

@@ -3,7 +3,7 @@
 import numpy as np
 
 from lerailsizer.errors import SizingError
-from lerailsizer.sizing.numeric import Device, bisect, grid
+from lerailsizer.sizing.numeric import Device, bisect, grid, settle
 
 REFERENCE_BISECTIONS = 32
 CENTRE_STEP = 0.005
@@ -33,15 +33,8 @@ class InputStage:
     def _bias(self):
         d = self.dev
         self.v_nbias = float(d["NB"].diode(self.ibias))
-        vsg = 1.0
-        for _ in range(30):
-            i_np = float(d["NP"].current(self.v_nbias, self.vdd - vsg))
-            settled = float(d["PB"].diode(i_np))
-            if abs(settled - vsg) < 1e-7:
-                break
-            vsg = settled
-        self.i_np = i_np
-        self.v_pbias = settled
+        self.i_np, self.v_pbias = settle(lambda vsg: d["NP"].current(self.v_nbias, self.vdd - vsg), d["PB"],
+                                         passes=30)
 
     # Replica references, each solved only when first asked for
     @property
