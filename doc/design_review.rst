@@ -70,7 +70,7 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
    * - R12
      - high
      - The input stage was sized and checked at 30 µA only, which the bias generator gives at no corner but tt. At 42 µA at ff_hot the input bench printed a gm ratio of 1.2474 against 1.2128 at 30 µA.
-     - The bias cell (build step 3) is sized first, and its model predicts the current that it delivers into the input stage's diode NB at every corner. The input stage is sized and checked at that current, with the spread of 0.8 to 1.2 taken about it, and the input and restart benches take their bias from the bias cell.
+     - The bias cell (build step 3) is sized first, and its model predicts the current that it delivers into the input stage's diode NB at every corner. The input stage is sized and checked at that current, with the spread (bias_spread, now 0.75 to 1.25, B6) taken about it, and the input and restart benches take their bias from the bias cell.
      - ``lerailsizer verify --bench input`` and ``--bench bias`` on the schematics, and the own rows in signoff on the extracted netlists. In the ``lerailsizer size`` run of 2026-12-25 in main, ib_input was predicted at 0.659 (ss_cold) to 1.450 (ff_hot) times its typical 3.75 µA. In the verify runs of that day every point lay within the locked tolerances, with gm within 0.3% and the delivered currents within 0.3%. In the ``signoff run signoff/rropamp.toml`` of 2026-12-25 in main, on the extracted netlists, input_gm_ratio was at most 1.256, at ff_hot, against 1.225 at ss_hot in the clean-clone CI run of 2026-12-24 at 30 µA. The margin to 1.3 shrank from 0.075 to 0.044, at ff_hot. mismatch_input_gm_ratio went from 1.167 to 1.179, and input_restart_current was at most 65.8 µA.
    * - R13
      - high
