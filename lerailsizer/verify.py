@@ -7,6 +7,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from lerailsizer import cells, kit, spec, spice
+from lerailsizer.cells.bias import size as bias_cell
 from lerailsizer.errors import LerailError
 from lerailsizer.sizing.run import PARAMS
 
@@ -81,7 +82,7 @@ def compare(predicted, measured, tolerances):
 
 
 # Bias bench: outputs by the name that the bench prints, and the tolerance of each kind of figure
-OUTPUTS = ("input", "ncas", "psrc", "pcas", "out")
+OUTPUTS = tuple(port.removeprefix("ib_") for port in bias_cell.OUTPUTS)
 PHASES = 2
 TOLERANCE_OF = {"current": "idd_ua", "startup_us": "settle_us"}
 

@@ -4,6 +4,9 @@ import numpy as np
 
 BISECTIONS = 40
 
+# Boltzmann constant over the electron charge, in V/K
+K_OVER_Q = 8.617333e-5
+
 
 def bisect(function, low, high, steps=BISECTIONS):
     """Root of a function that falls from positive at low to negative at high, element-wise."""
@@ -72,3 +75,8 @@ def settle(feed, load, start=1.0, passes=40):
             break
         voltage = settled
     return current, settled
+
+
+def thermal_voltage(temp_c):
+    """kT/q in volts at a temperature in degrees Celsius."""
+    return K_OVER_Q * (temp_c + 273.15)

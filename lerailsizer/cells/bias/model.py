@@ -9,9 +9,8 @@ from lerailsizer.sizing.numeric import Device, bisect, settle
 
 # Gate voltages of the core searched for its operating point, in volts
 SEARCH = np.round(np.arange(0.2, 2.0, 0.01), 6)
-SETTLE_PASSES = 40
 
-# Outputs: port, the mirror device and the kind of load it drives
+# Kinds of output: sourced from vdd into an n-channel diode, or sunk from a p-channel diode
 SOURCED = "sourced"
 SUNK = "sunk"
 
@@ -73,7 +72,7 @@ class BiasCell:
     def _n_side(self):
         """The diode ND, fed by PN from the p mirror, that the sunk outputs copy."""
         d, vsg = self.dev, self.vdd - self.pb
-        self.i_nd, self.nbd = settle(lambda nbd: d["PN"].drain(vsg, self.vdd - nbd), d["ND"], passes=SETTLE_PASSES)
+        self.i_nd, self.nbd = settle(lambda nbd: d["PN"].drain(vsg, self.vdd - nbd), d["ND"])
 
     # Outputs
     def delivered(self, port):
@@ -82,7 +81,7 @@ class BiasCell:
         device = self.dev[entry["device"]]
         load = self.loads[entry["kind"]]
         gate = self.vdd - self.pb if entry["kind"] == SOURCED else self.nbd
-        return settle(lambda diode: device.drain(gate, self.vdd - diode), load, passes=SETTLE_PASSES)
+        return settle(lambda diode: device.drain(gate, self.vdd - diode), load)
 
     def currents(self):
         return {port: self.delivered(port)[0] for port in self.outputs}

@@ -8,6 +8,7 @@ from lerailsizer.cells import Sized
 from lerailsizer.cells.bias.model import SOURCED, SUNK, BiasCell
 from lerailsizer.circuit import Capacitor, Cell, Group, Resistor
 from lerailsizer.errors import LerailError, SizingError
+from lerailsizer.sizing.numeric import thermal_voltage
 
 PORTS = ["vdd", "vss", "pd", "ib_input", "ib_ncas", "ib_psrc", "ib_pcas", "ib_out"]
 
@@ -119,8 +120,7 @@ class Sizing:
     # Resistor
     def size_resistor(self):
         corner = self.typical
-        ut = 8.617333e-5 * (corner.temp + 273.15)
-        first = ut * math.log(self.choices["core_ratio"]) / self.branch
+        first = thermal_voltage(corner.temp) * math.log(self.choices["core_ratio"]) / self.branch
 
         def delivered(ohms):
             return BiasCell(self.sizes(), self.tables, corner, ohms).delivered("ib_input")[0]
@@ -194,7 +194,7 @@ def predict(sizing):
             "inversion_n1": n1, "inversion_n2": n2,
             "startup_us": startup * 1e6,
             "injection": injected / model.i_n1,
-            "slope": model.rs / (8.617333e-5 * (corner.temp + 273.15) * math.log(sizing.choices["core_ratio"])),
+            "slope": model.rs / (thermal_voltage(corner.temp) * math.log(sizing.choices["core_ratio"])),
             "scale": outputs["ib_input"]["ua"] * 1e-6 / sizing.branch,
         }
     return found
