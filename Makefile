@@ -44,6 +44,7 @@ resistors: views layout
 verify: views
 	$(TOOL) verify --bench input
 	$(TOOL) verify --bench bias
+	$(TOOL) verify --bench first_stage
 
 pytest: $(PY)
 	$(PY) -m pytest -q

@@ -17,10 +17,10 @@ Vmb ib_input ibias 0
 .nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd - 1.2} v(xbias.su)=0
 
 * Pair drains held at the folding-node voltages of the summation stage
-Vn1 n1d 0 {vdd - fold}
-Vn2 n2d 0 {vdd - fold}
-Vp1 p1d 0 {fold}
-Vp2 p2d 0 {fold}
+Vn1 n1d 0 {vdd - fold_n}
+Vn2 n2d 0 {vdd - fold_n}
+Vp1 p1d 0 {fold_p}
+Vp2 p2d 0 {fold_p}
 
 * Common mode and a differential input of 1 V
 Vcm cm 0 0

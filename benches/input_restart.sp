@@ -15,10 +15,10 @@ Xbias vddb 0 0 ib_input 0 vddb vddb vddb bias
 Vmb ib_input ibias 0
 
 * Pair drains follow the supply at the folding-node voltages
-Bn1 n1d 0 v = max(v(vdd) - fold, 0)
-Bn2 n2d 0 v = max(v(vdd) - fold, 0)
-Bp1 p1d 0 v = min(fold, max(v(vdd), 0))
-Bp2 p2d 0 v = min(fold, max(v(vdd), 0))
+Bn1 n1d 0 v = max(v(vdd) - fold_n, 0)
+Bn2 n2d 0 v = max(v(vdd) - fold_n, 0)
+Bp1 p1d 0 v = min(fold_p, max(v(vdd), 0))
+Bp2 p2d 0 v = min(fold_p, max(v(vdd), 0))
 
 * Both inputs at mid-range
 Vcm cm 0 {vcm}

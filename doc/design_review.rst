@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the rropamp plan reported eleven findings, R1 to R11, which are set out in the design review of the rropamp plan. A second review of the plan added two cases, C1 and C2. An independent review of the input stage as built, after the sizing changes that this project made to the plan, added the cases V1 to V7. A review of the passive primitives and the package of build step 2, by a reviewer with no part in them who ran each case, added Q1 to Q9. The second round of the review of the plan, on the input stage as built, reported R12 to R16. A review of the bias cell of build step 3 and of the input stage at the generator's current, by a reviewer with no part in them who ran each case, added B1 to B9, and a sign-off run added B10. The table gives the failing case of each finding and case, its severity as the review gave it, the fix, and the test or run that covers it in this project. Each figure in the last column names the run that produced it. A row that is not yet run waits for the build step named there (the lerailsizer architecture, Build order).
+The review of the rropamp plan reported eleven findings, R1 to R11, which are set out in the design review of the rropamp plan. A second review of the plan added two cases, C1 and C2. An independent review of the input stage as built, after the sizing changes that this project made to the plan, added the cases V1 to V7. A review of the passive primitives and the package of build step 2, by a reviewer with no part in them who ran each case, added Q1 to Q9. The second round of the review of the plan, on the input stage as built, reported R12 to R16. A review of the bias cell of build step 3 and of the input stage at the generator's current, by a reviewer with no part in them who ran each case, added B1 to B9, and a sign-off run added B10. A review of the summation stage of build step 4, by a reviewer with no part in it who ran each case on the extracted netlists, added S1 to S3. The table gives the failing case of each finding and case, its severity as the review gave it, the fix, and the test or run that covers it in this project. Each figure in the last column names the run that produced it. A row that is not yet run waits for the build step named there (the lerailsizer architecture, Build order).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - high
      - At ff_hot with the input at a rail, the poly resistor is 15% low and mobility drops at 85 °C. A strong-inversion β-multiplier then gives about 1.6 times the typical current, and the supply current comes near 590 µA.
      - The β-multiplier works in weak inversion, where its current rises only about 1.4 times at ff_hot. The copy branches run at half current with doubled output ratios, and the sizing must predict at most 620 µA at ff_hot (the lerailsizer architecture, Supply current).
-     - ``tests/test_budget.py::test_r3_generator_current_at_ff_hot_matches_the_bias_bench`` runs the bias bench at ff_hot on the schematic and holds every delivered current to the prediction within the locked 5%, and ``test_r3_whole_supply_at_ff_hot_stays_under_620_ua`` holds the predicted whole-amplifier current there under 620 µA. The sizer itself refuses a design over supply_limit_ua = 620 µA at any corner and rail, with the summation stage and the output stage still at their plan shares (``tests/test_budget.py``, a hand case and a case 0.05 µA either side of the limit). In the ``lerailsizer size`` run of 2026-12-25 in main the generator gave 1.450 times its typical current at ff_hot, and the greatest predicted whole current was 530.3 µA, at ff_hot at the upper extreme, with ib_input counted once (B8) (build/sizing/budget_report.md). In the ``lerailsizer verify --bench bias`` run of the same day (runs/bias_prediction.md), ib_input was 5.438 µA predicted and 5.433 µA simulated at ff_hot. The ac bench's supply current at ff_hot waits for build step 5.
+     - ``tests/test_budget.py::test_r3_generator_current_at_ff_hot_matches_the_bias_bench`` runs the bias bench at ff_hot on the schematic and holds every delivered current to the prediction within the locked 5%, and ``test_r3_whole_supply_at_ff_hot_stays_under_620_ua`` holds the predicted whole-amplifier current there under 620 µA. The sizer itself refuses a design over supply_limit_ua = 620 µA at any corner and rail, with the output stage still at its plan share and, since build step 4, the first stage at its own prediction (``tests/test_budget.py``, a hand case and a case 0.05 µA either side of the limit). In the ``lerailsizer size`` run of 2026-12-25 in main the generator gave 1.450 times its typical current at ff_hot, and the greatest predicted whole current was 530.3 µA, at ff_hot at the upper extreme, with ib_input counted once (B8) (build/sizing/budget_report.md). In the ``lerailsizer verify --bench bias`` run of the same day (runs/bias_prediction.md), ib_input was 5.438 µA predicted and 5.433 µA simulated at ff_hot. The ac bench's supply current at ff_hot waits for build step 5.
    * - R4
      - high
      - Each handover is centred about 0.1 V inside its reference, toward mid-range. With references 0.16 V apart at ss_cold, both tails are half steered near Vcm = 1.4 V and gm climbs to about 1.41 times its mid-range value. The locked gm ratio row with samples is judged at tt only and would not show it.
@@ -76,12 +76,12 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - high
      - A fold of 0.35 V leaves the folding sources barely saturated at ff_hot at 42 µA. gm at the summation node fell 7.6% at Vcm = 3.6 V in a trial stage, and the first stage's gain at Vcm = 0 V was 57.8 dB.
      - Every folding and compensation source and both pairs keep at least 0.15 V beyond saturation at both rails at every corner, at the generator's current there (the lerailsizer architecture, Summation stage and second compensation network).
-     - Not yet run. The summation stage and the first_stage bench come with build step 4.
+     - The input stage's sizing chooses each fold as the least that keeps the folding sources at that side sat_margin_v + source_reserve_v = 0.2 V beyond saturation at every corner, and refuses a fold that leaves the pair less than 0.15 V at its rail (``tests/test_summation.py``, the fold.choose cases). The summation sizer refuses a source or pair less than 0.15 V beyond saturation at a rail at any corner (the check_margins cases). In the ``lerailsizer size`` run of 2026-12-25 in main the folds came to 0.484 V (n side) and 0.511 V (p side) at tt, the least source margin to 0.195 V (N6 at fs_cold) and the least pair margin to 0.274 V (P2 at ff_hot) (build/sizing/summation_report.md). In the ``lerailsizer verify --bench first_stage`` run of that day on the schematics, the margins at 0 V, mid-range and VDD lay within 4.0 mV of the prediction at every corner, and gm at the summation node within 0.3%. In the ``signoff run signoff/rropamp.toml`` of that day on the extracted netlists, first_stage_gm_ratio was at most 1.268, at ff_hot, where the input stage alone gave 1.259, and first_stage_gain was at least 61.7 dB, at ff_hot.
    * - R14
      - high
      - The frequency plan counted no pole inside the first stage. A trial stage's transconductance lagged 21.4° at 30 MHz from the mirror node and the folding nodes.
      - The summation sizing keeps the first stage's lag at the highest unity-gain frequency to at most 10°, and the phase-margin prediction includes it.
-     - Not yet run. The first_stage bench prints the lag with build step 4, and the ac bench's phase margin comes with build step 5.
+     - Run, and not met on the extracted netlists at ss_hot. The summation sizer predicts the lag from a nodal model of the five inner nodes with each device's capacitance matrix from the tables, and refuses more than 10° at 30 MHz at any corner and common mode (the check_greatest cases in ``tests/test_summation.py``). In the ``lerailsizer size`` run of 2026-12-25 in main the greatest predicted lag was 9.60°, at ss_hot, and in the ``lerailsizer verify --bench first_stage`` run of that day on the schematics it was 8.35° there; the schematic's transistors carry no diffusion areas, which the tables do. In a ``signoff run signoff/rropamp.toml`` of that day with the summation stage laid out by the shared placer and router, first_stage_lag reached 21.7° at ss_hot on the extracted netlists, because the folding nodes carried about 300 fF (n1d, n2d) and 130 fF (p1d, p2d) of wiring and well capacitance. The summation stage now has a floorplan of its own, with the least n-wells for P7, P8 and PC1, side-2 and side-1 devices apart, short tracks and no end dummies on rows that end on a signal net, which brings those nodes to about 51 fF and 24 fF. In the ``signoff run signoff/rropamp.toml`` of that day with that layout, first_stage_lag was 10.27° at ss_hot (43 of 465 points over 10°), 9.9995° at ss_cold, just inside, and at most 8.96° at the other corners. The row stands on signoff/pending. The ac bench's phase margin comes with build step 5.
    * - R15
      - medium
      - At ff_hot at Vcm = 3.6 V a 0.5 V differential step steers 168 µA through the active pair, where one folding branch gives about 58 µA, so a cascode cuts off and its folding node leaves its bias point.
@@ -91,7 +91,7 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - medium
      - The supply budget left out the input stage's own bias and reference branches, about 2·Inom.
      - The input stage's bias and reference branches (NB, NP, PB, NR and PR) now run at Inom/8, one finger each of the bias unit, and the tails at eight fingers. The input stage's prediction counts every one of its branches in its supply current, and the sizer holds the whole amplifier to 620 µA at every corner and rail, with the cells not built yet at their plan shares (R3).
-     - Partly run. In the ``lerailsizer verify --bench input`` run of 2026-12-25 in main, the input stage's supply current lay within 0.9% of its prediction at every point and corner. The summation stage's own branches and the first_stage bench's supply current at ff_hot wait for build step 4.
+     - In the ``lerailsizer verify --bench input`` run of 2026-12-25 in main, the input stage's supply current lay within 0.9% of its prediction at every point and corner. The summation stage's prediction counts every source, copy and bias branch it draws from VDD and the two sourced bias outputs that reach it, and the first_stage bench's supply current counts the same through two meters (``tests/test_bench_first_stage.py``, a stand-in with known currents). In the ``lerailsizer verify --bench first_stage`` run of that day on the schematics the first stage's supply current lay within 0.5% of the prediction at every point and corner, with 427.1 µA predicted at ff_hot at the lower rail. The sizer's budget takes that figure in place of the plan's shares, and in the ``lerailsizer size`` run of that day the greatest whole current was 579.2 µA, at ff_hot at the lower extreme, with the output stage at its plan share. The ac bench's supply current at every corner waits for build step 5.
    * - B1
      - high
      - The start-up was armed only by the supply ramp and by pd, through a weak reset NS that pd drove directly. A pd pulse of 1.6 ns at ss_cold left the generator at zero for 5.1 µs, a pd edge of 5 µs left it at 0.244 µA at ss_cold and 0.004 µA at tt, and a 30 µA pull on nb for 20 ns at ss_cold left 0.2 nA 200 µs later.
@@ -232,3 +232,18 @@ The review of the rropamp plan reported eleven findings, R1 to R11, which are se
      - The resistor tables stored the straight-line intercept as head_ohms (48.6 Ω at tt), which includes the model's 0.0592 µm length offset. Read as two heads it is 2.8 times lower than the model card's 68.09 Ω per head.
      - The figure is named the fit's offset, in the code, the stored table and the README.
      - ``tests/test_resistor_model.py`` reads it as ``offset``.
+   * - S1
+     - high
+     - The first_stage bench holds the summation node at vsum = 1.2 V at every corner, but the output stage's gate will sit lower at ff_hot (the reviewer's ngspice run of one nfet_g5v0d10v5 at the plan's 3.85 /V of gm15/ID15 gave 1.08 V there with L = 0.5 µm). On the extracted netlists at ff_hot the gain fell from 61.65 dB at 1.2 V to 60.43 dB at 1.1 V and 57.76 dB at 1.0 V at Vcm = VDD, where N8 still kept about 0.18 V beyond saturation, so the 0.1 V cascode rule does not protect the gain.
+     - None in this build step. vsum is the design entry out_level_v until the output stage is sized, and build step 5 replaces it with the output stage's predicted gate voltage at each corner, with the gain predicted and checked over a window about it.
+     - Not yet run. It waits for build step 5.
+   * - S2
+     - medium
+     - At the ff process and 85 °C with VDD at 3.0 V, which no locked corner holds, the first stage's gain on the extracted netlists was 60.66 dB at Vcm = 3.0 V, and 60.00 dB with the summation node at 1.1 V.
+     - None in this build step. The corners are locked, so such a case belongs in the sizer's own checks, with the gain window of S1.
+     - Not yet run. It waits for build step 5, with S1.
+   * - S3
+     - low
+     - With pd asserted the summation stage's bias gates are not clamped, as the plan's power-down section says, but settle at leakage levels (ib_psrc at VDD - 0.38 V and ncas at 0.024 V at ff_hot). The stages drew 1.8 nA to 3.1 nA at ff_hot, well inside the shutdown row, and after pd fell at ss_cold the cascode gates came within 2 mV 0.52 µs to 0.66 µs after the edge.
+     - None in this build step. The clamps need pd inside the summation cell, which comes with the enable work of build step 6, and the enable prediction must count the cascode gates' settling.
+     - The reviewer's runs on the extracted netlists. The enable bench waits for build step 6.

@@ -129,6 +129,15 @@ class Cell:
         return found
 
 
+def groups_of(topology, units, fingers):
+    """A Group for each (name, d, g, s, b, unit, match) row, drawn in its unit with its finger count."""
+    found = []
+    for name, d, g, s, b, unit, match in topology:
+        entry = units[unit]
+        found.append(Group(name, entry["device"], entry["l"], entry["w"], fingers[name], d, g, s, b, match, unit))
+    return found
+
+
 KINDS = {"groups": Group, "resistors": Resistor, "capacitors": Capacitor, "instances": Instance}
 
 

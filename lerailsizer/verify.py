@@ -8,6 +8,7 @@ from pathlib import Path
 
 from lerailsizer import cells, kit, spec, spice
 from lerailsizer.cells.bias import size as bias_cell
+from lerailsizer.cells.summation import size as summation_cell
 from lerailsizer.errors import LerailError
 from lerailsizer.sizing.run import PARAMS
 
@@ -58,15 +59,20 @@ def simulate(job):
     return corner.name, output
 
 
-def compare(predicted, measured, tolerances):
-    """Every point outside its tolerance, as (figure, vcm, predicted, measured, allowed) rows."""
-    points, once = measured
-    misses = []
+def same_grid(predicted, points):
+    """Refuse a bench whose common-mode points are not the predicted ones."""
     if len(points["vcm_v"]) != len(predicted["vcm"]):
         raise LerailError(f"the bench measured {len(points['vcm_v'])} points where {len(predicted['vcm'])} were predicted")
     for vcm_predicted, vcm in zip(predicted["vcm"], points["vcm_v"]):
         if abs(vcm_predicted - vcm) > 1e-6:
             raise LerailError(f"the bench's common mode {vcm} V differs from the predicted grid ({vcm_predicted} V)")
+
+
+def compare(predicted, measured, tolerances):
+    """Every point outside its tolerance, as (figure, vcm, predicted, measured, allowed) rows."""
+    points, once = measured
+    misses = []
+    same_grid(predicted, points)
     for figure, key in (("gm_us", "gm_us"), ("idd_ua", "idd_ua")):
         tolerance = tolerances[figure]
         for vcm, guess, value in zip(predicted["vcm"], predicted[key], points[figure]):
@@ -148,9 +154,6 @@ def compare_bias(predicted, measured, tolerances):
 
 
 MISS_KEYS = {"bench", "corner", "figure", "reason", "vcm"}
-FIGURES = ("gm_us", "idd_ua", "gm_ratio", *(f"i_{name}_ua" for name in OUTPUTS),
-           *(f"startup_us_{name}" for name in OUTPUTS))
-
 
 def known_misses(path, corners=None, benches=None):
     """Listed misses keyed by (bench, corner, figure, vcm); a miss that names no such bench or corner is refused."""
@@ -245,14 +248,217 @@ def bias_rows(name, predicted, output, tolerances):
     return misses, line, said
 
 
+# First stage bench: per-point figures, and the project's own tolerances for what the locked table lacks
+FIRST_STAGE_POINTS = ("vcm_v", "idd_ua", "gm_us", "gout_ns", "gain_db", "lag_deg", "v_n1d", "v_n2d", "v_p1d", "v_p2d")
+FOLDING_NODES = ("n1d", "n2d", "p1d", "p2d")
+NODE_TOLERANCE_V = 0.02
+MARGIN_TOLERANCE_V = 0.03
+STEP_TOLERANCE = 0.03
+STEP_VOLTS = 1e-3
+STEP_CORNER = "tt"
+
+
+def compare_first_stage(predicted, measured, tolerances):
+    """Every point of the first_stage bench outside its tolerance, as (figure, vcm, predicted, measured, allowed)."""
+    points, once = measured
+    misses = []
+    same_grid(predicted, points)
+    checks = [("gm_us", predicted["gm_us"], tolerances["gm_us"]), ("gain_db", predicted["gain_db"], tolerances["gain_db"]),
+              ("idd_ua", predicted["idd_ua"], tolerances["idd_ua"])]
+    checks += [(f"v_{net}", predicted["nodes"][net], {"absolute": NODE_TOLERANCE_V}) for net in FOLDING_NODES]
+    for figure, guesses, tolerance in checks:
+        for vcm, guess, value in zip(predicted["vcm"], guesses, points[figure]):
+            good, allowed = within(guess, value, tolerance)
+            if not (math.isfinite(value) and good):
+                misses.append((figure, round(vcm, 3), guess, value, allowed))
+    if "gm_ratio" not in once:
+        raise LerailError("the bench printed no gm_ratio")
+    good, allowed = within(predicted["gm_ratio"], once["gm_ratio"], tolerances["gm_ratio"])
+    if not good:
+        misses.append(("gm_ratio", None, predicted["gm_ratio"], once["gm_ratio"], allowed))
+    return misses
+
+
+# Devices whose margin beyond saturation verify reads on the schematic, by instance and where it is judged
+MARGIN_DEVICES = {**{name: ("xsum", rails) for name, rails in summation_cell.SOURCES.items()},
+                  **{name: ("xin", rails) for name, rails in summation_cell.PAIR_RAILS.items()},
+                  **{name: ("xsum", "all") for name in summation_cell.CASCODES}}
+RAIL_POINTS = {"lower": ("lower",), "upper": ("upper",), "both": ("lower", "upper"), "all": ("lower", "middle", "upper")}
+
+
+def probe_points(vdd):
+    """The lower, middle and upper common-mode points of the margin probe, on the bench's grid."""
+    middle = round(round(vdd / 2 / 0.05) * 0.05, 6)
+    return {"lower": 0.0, "middle": middle, "upper": vdd}
+
+
+def circuit_of(bench_text):
+    """The bench without its control block."""
+    start = bench_text.find(".control")
+    if start < 0:
+        raise LerailError("the bench has no .control block")
+    return bench_text[:start]
+
+
+def margin_deck(bench_text, corner):
+    """The first_stage circuit with a control block that prints each held device's vds and vdsat."""
+    lines = [".control"]
+    for where, vcm in probe_points(corner.vdd).items():
+        lines += [f"alter Vcm dc = {vcm:.6f}", "op"]
+        for name, (instance, _) in MARGIN_DEVICES.items():
+            kind = "nfet" if name.startswith("N") else "pfet"
+            inner = f"@m.{instance}.x{name.lower()}_1.msky130_fd_pr__{kind}_g5v0d10v5"
+            lines += [f"let margin = abs({inner}[vds]) - abs({inner}[vdsat])",
+                      f'echo "margin_{where}_{name} = $&margin"']
+    return circuit_of(bench_text) + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def read_margins(output):
+    """Margins beyond saturation printed by the margin probe, keyed by (point, device)."""
+    found = {}
+    for name, value in spice.figures(output):
+        if name.startswith("margin_"):
+            _, where, device = name.split("_", 2)
+            found[where, device] = value
+    wanted = {(where, device) for device, (_, rails) in MARGIN_DEVICES.items() for where in RAIL_POINTS[rails]}
+    lacking = sorted(wanted - set(found))
+    if lacking:
+        raise LerailError(f"the margin probe printed no margin of {', '.join(f'{d} at {w}' for w, d in lacking)}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise LerailError("the margin probe printed a margin that is not a number")
+    return found
+
+
+def compare_margins(predicted, measured, vdd, tolerance=MARGIN_TOLERANCE_V):
+    """Every held device whose predicted margin is off the schematic's by more than tolerance volts."""
+    index = {"lower": 0, "middle": None, "upper": len(predicted["vcm"]) - 1}
+    middle = probe_points(vdd)["middle"]
+    index["middle"] = min(range(len(predicted["vcm"])), key=lambda k: abs(predicted["vcm"][k] - middle))
+    misses = []
+    for device, (_, rails) in MARGIN_DEVICES.items():
+        for where in RAIL_POINTS[rails]:
+            guess = predicted["margins"][device][index[where]]
+            value = measured[where, device]
+            if not abs(guess - value) <= tolerance:
+                misses.append((f"margin_{device}", round(predicted["vcm"][index[where]], 3), guess, value, tolerance))
+    return misses
+
+
+def step_deck(bench_text, corner):
+    """The first_stage circuit with a DC step of the differential input at the probe points."""
+    lines = [".control"]
+    half = STEP_VOLTS / 2
+    for where, vcm in probe_points(corner.vdd).items():
+        lines += [f"alter Vcm dc = {vcm:.6f}"]
+        for sign, label in ((1, "up"), (-1, "down")):
+            lines += [f"alter Vip dc = {sign * half:.6g}", f"alter Vin dc = {-sign * half:.6g}", "op",
+                      "let drawn = -i(Vout)", f'echo "step_{where}_{label} = $&drawn"']
+    return circuit_of(bench_text) + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def read_steps(output, volts=STEP_VOLTS):
+    """gm from the DC step at each probe point: the change of the current drawn from the held node per volt."""
+    found = dict(spice.figures(output))
+    steps = {}
+    for where in ("lower", "middle", "upper"):
+        try:
+            up, down = found[f"step_{where}_up"], found[f"step_{where}_down"]
+        except KeyError as error:
+            raise LerailError(f"the step run printed no current at the {where} point: {error}") from error
+        if not (math.isfinite(up) and math.isfinite(down)):
+            raise LerailError(f"the step run's current at the {where} point is not a number")
+        steps[where] = (up - down) / (2 * volts)
+    return steps
+
+
+def compare_steps(ac, steps, tolerance=STEP_TOLERANCE):
+    """Every probe point whose AC gm (in S) differs from the DC step's by more than the relative tolerance.
+
+    A swapped sense gives the two figures opposite signs and a factor of 2 a 50% or 100% error, so both fail.
+    """
+    misses = []
+    for where in ("lower", "middle", "upper"):
+        if where not in ac or where not in steps:
+            raise LerailError(f"no AC or step gm at the {where} point")
+        value, guess = steps[where], ac[where]
+        if not (math.isfinite(value) and math.isfinite(guess)):
+            raise LerailError(f"the AC or step gm at the {where} point is not a number")
+        if value <= 0 or not abs(guess - value) <= tolerance * abs(value):
+            misses.append((f"step_gm_{where}", where, guess, value, tolerance * abs(value)))
+    return misses
+
+
+def first_stage_rows(name, predicted, output, tolerances):
+    measured = read_points(output, FIRST_STAGE_POINTS)
+    misses = compare_first_stage(predicted, measured, tolerances)
+    points, once = measured
+    worst_gm = max(abs(g - m) / m for g, m in zip(predicted["gm_us"], points["gm_us"]))
+    worst_gain = max(abs(g - m) for g, m in zip(predicted["gain_db"], points["gain_db"]))
+    worst_idd = max(abs(g - m) / m for g, m in zip(predicted["idd_ua"], points["idd_ua"]))
+    worst_node = max(abs(g - m) for net in FOLDING_NODES for g, m in zip(predicted["nodes"][net], points[f"v_{net}"]))
+    line = (f"| {name} | {predicted['gm_ratio']:.3f} | {once['gm_ratio']:.3f} | {worst_gm:.1%} | "
+            f"{min(predicted['gain_db']):.1f} | {min(points['gain_db']):.1f} | {worst_gain:.2f} | "
+            f"{max(predicted['lag_deg']):.2f} | {max(points['lag_deg']):.2f} | {worst_idd:.1%} | "
+            f"{worst_node * 1e3:.1f} | {len(misses)} |")
+    said = (f"gm ratio {predicted['gm_ratio']:.3f} predicted, {once['gm_ratio']:.3f} simulated; least gain "
+            f"{min(predicted['gain_db']):.1f} dB predicted, {min(points['gain_db']):.1f} dB simulated")
+    return misses, line, said
+
+
+# Figures that a listed miss may name
+FIGURES = ("gm_us", "idd_ua", "gm_ratio", *(f"i_{name}_ua" for name in OUTPUTS),
+           *(f"startup_us_{name}" for name in OUTPUTS), "gain_db", *(f"v_{net}" for net in FOLDING_NODES),
+           *(f"margin_{name}" for name in MARGIN_DEVICES), *(f"step_gm_{where}" for where in ("lower", "middle", "upper")))
+
+
 BENCHES = {
     "input": (input_rows, "| corner | gm ratio predicted | gm ratio simulated | worst gm error | "
                           "worst supply current error | points outside tolerance |", 6),
+    "first_stage": (first_stage_rows, "| corner | gm ratio predicted | gm ratio simulated | worst gm error | "
+                                      "least gain predicted (dB) | least gain simulated (dB) | worst gain error (dB) | "
+                                      "greatest lag predicted (deg) | greatest lag simulated (deg) | "
+                                      "worst supply current error | worst folding-node error (mV) | "
+                                      "figures outside tolerance |", 12),
     "bias": (bias_rows, "| corner | ib_input predicted (uA) | ib_input simulated (uA) | worst output current error | "
                         "supply predicted (uA) | supply simulated (uA) | start-up estimated (us) | "
                         "start-up simulated, slowest output (us) | after the ramp (us) | pd asserted (nA) | "
                         "figures outside tolerance |", 11),
 }
+
+
+def first_stage_probes(pool, text, corners, included, folder, prediction, outputs, results):
+    """Margins beyond saturation at every corner and the DC-step gm at one corner, on the schematic; their
+    misses join the corner's, and the lines say what was found."""
+    netlists = [str(path) for path in included]
+    jobs = [(margin_deck(text, corner), corner, netlists, str(folder / f"{corner.name}_margins")) for corner in corners]
+    lines = ["", "Margins beyond saturation of the held devices on the schematic, at Vcm = 0 V, mid-range and VDD "
+             f"(tolerance {MARGIN_TOLERANCE_V * 1e3:.0f} mV):", ""]
+    for (name, output), corner in zip(pool.map(simulate, jobs), corners):
+        measured = read_margins(output)
+        misses = compare_margins(prediction[name], measured, corner.vdd)
+        results[name] += misses
+        worst = max(abs(guess - value) for _, _, guess, value, _ in
+                    compare_margins(prediction[name], measured, corner.vdd, tolerance=-1.0))
+        least = min(measured.values())
+        lines.append(f"- {name}: least margin {least:.3f} V on the schematic, worst prediction error "
+                     f"{worst * 1e3:.1f} mV, {len(misses)} outside tolerance")
+    chosen = [corner for corner in corners if corner.name == STEP_CORNER]
+    if chosen:
+        corner = chosen[0]
+        output = simulate((step_deck(text, corner), corner, netlists, str(folder / f"{corner.name}_step")))[1]
+        steps = read_steps(output)
+        points, _ = read_points(outputs[corner.name], FIRST_STAGE_POINTS)
+        where = probe_points(corner.vdd)
+        ac = {key: points["gm_us"][min(range(len(points["vcm_v"])), key=lambda k: abs(points["vcm_v"][k] - vcm))] * 1e-6
+              for key, vcm in where.items()}
+        misses = compare_steps(ac, steps)
+        results[corner.name] += [(figure, where[key], guess * 1e6, value * 1e6, allowed * 1e6)
+                                 for figure, key, guess, value, allowed in misses]
+        lines += ["", f"gm at the summation node from the AC run against a DC step of {STEP_VOLTS * 1e3:g} mV "
+                  f"either way at {corner.name} (tolerance {STEP_TOLERANCE:.0%}):", "",
+                  "| Vcm (V) | AC gm (uS) | DC step gm (uS) |", "|---|---|---|"]
+        lines += [f"| {where[key]:.2f} | {ac[key] * 1e6:.2f} | {steps[key] * 1e6:.2f} |" for key in where]
+    return lines
 
 
 # Benches whose comparison is also kept as a short report of the run
@@ -304,13 +510,17 @@ def command(args):
     folder = root / args.build / "verify" / args.bench
     jobs = [(text, corner, [str(path) for path in included], str(folder / corner.name)) for corner in corners]
     results, lines = {}, []
+    outputs = {}
     with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, len(jobs)))) as pool:
         for name, output in pool.map(simulate, jobs):
             if name not in prediction:
                 raise LerailError(f"{prediction_file} holds no prediction of bench {args.bench} at {name}")
             results[name], line, said = rows(name, prediction[name], output, design.tolerances)
+            outputs[name] = output
             lines.append(line)
             print(f"verify: {name}: {said}; {len(results[name])} figures outside tolerance", flush=True)
+        if args.bench == "first_stage":
+            lines += first_stage_probes(pool, text, corners, included, folder, prediction, outputs, results)
 
     unlisted, passing = judge(args.bench, results, listed)
     shown = ", ".join(path.name for path in included)

@@ -12,7 +12,6 @@ import pytest
 from lerailsizer import spec, spice
 from lerailsizer.cli import main
 from lerailsizer.errors import SizingError
-from lerailsizer.gmid.library import load
 from lerailsizer.cells.input_stage.model import InputStage, overlap
 from lerailsizer.cells.input_stage.size import Sizing, check_overlap, check_separation
 from lerailsizer.sizing.numeric import grid
@@ -32,9 +31,22 @@ def build(tmp_path_factory):
     return folder
 
 
-def choices_with(tmp_path, **entries):
-    """design.toml with entries added to or replaced in its [input] table."""
+# Plan shares of the summation stage in Inom, for a design that leaves the stage out
+SUMMATION_SHARES = "summation_upper_inom = 6.9\nsummation_lower_inom = 2.9\n"
+
+
+def choices_with(tmp_path, summation=False, **entries):
+    """design.toml with entries added to or replaced in its [input] table.
+
+    The input stage's rules need no summation stage, so it is left out (with its plan shares in the
+    budget) unless asked for, which halves the time of a sizing run.
+    """
     text = CHOICES.read_text()
+    if not summation:
+        text, count = re.subn(r'^cells = \["bias", "input_stage", "summation"\]$', 'cells = ["bias", "input_stage"]',
+                              text, flags=re.M)
+        assert count == 1, "design.toml's cells list has changed"
+        text = text.replace("[budget]\n", "[budget]\n" + SUMMATION_SHARES, 1)
     for key, value in entries.items():
         line = f"{key} = {value}"
         text, count = re.subn(rf"^{key} = .*$", line, text, flags=re.M)
@@ -219,12 +231,11 @@ def test_centres_far_under_0_2_v_apart_at_ss_cold_are_refused(build, tmp_path, c
 def test_r8_one_to_one_mirrors_keep_the_pairs(build, tmp_path):
     print("sizing the 1:1 mirror variant against the pairs of the design")
     design = spec.load("rropamp", ROOT)
-    clean = Sizing(design, load(design, ROOT / "build"), {corner.name: 3.75e-6 for corner in design.corners})
-    clean.size_pairs()
+    clean = {group["name"]: group["fingers"] for group in sized_cell(ROOT / "build" / "sizing" / "rropamp.json")["groups"]}
     assert size(build, choices_with(tmp_path, mirror_ratio=1), tmp_path) == 0
     groups = {group["name"]: group for group in sized_cell(build / "sizing" / "rropamp.json")["groups"]}
     for name in ("N1", "N2", "P1", "P2"):
-        assert groups[name]["fingers"] == clean.fingers[name]
+        assert groups[name]["fingers"] == clean[name]
         assert groups[name]["w"] == design.choices["unit"][groups[name]["role"]]["w"]
     assert groups["N3"]["fingers"] == groups["N4"]["fingers"] and groups["P3"]["fingers"] == groups["P4"]["fingers"]
     prediction = json.loads((build / "sizing" / "prediction.json").read_text())["input_stage"]["input"]
@@ -254,10 +265,10 @@ PROBE = """
 Vdd vdd 0 {vdd}
 Xbias vdd 0 0 ibias 0 vdd vdd vdd bias
 .nodeset v(xbias.nb)=0.8 v(xbias.pb)={{{vdd} - 1.2}} v(xbias.su)=0
-Vn1 n1d 0 {{{vdd} - fold}}
-Vn2 n2d 0 {{{vdd} - fold}}
-Vp1 p1d 0 {{fold}}
-Vp2 p2d 0 {{fold}}
+Vn1 n1d 0 {{{vdd} - fold_n}}
+Vn2 n2d 0 {{{vdd} - fold_n}}
+Vp1 p1d 0 {{fold_p}}
+Vp2 p2d 0 {{fold_p}}
 Vcm cm 0 0
 Xdut vdd 0 ibias cm cm n1d n2d p1d p2d n3g p3g input_stage
 .control

@@ -215,3 +215,130 @@ def test_bias_start_up_is_judged_after_pd_falls_only():
 def test_garbled_or_missing_bias_figures_fail(text):
     with pytest.raises(LerailError):
         read_bias(text)
+
+
+# First stage bench
+
+from lerailsizer import verify  # noqa: E402
+
+TOLERANCES = {"gm_us": {"relative": 0.10}, "gain_db": {"absolute": 3.0}, "idd_ua": {"relative": 0.05},
+              "gm_ratio": {"absolute": 0.05}}
+
+
+def first_stage_prediction():
+    return {"vcm": [0.0, 1.65, 3.3], "gm_us": [300.0, 350.0, 300.0], "gain_db": [65.0, 70.0, 64.0],
+            "idd_ua": [280.0, 150.0, 270.0], "gm_ratio": 350.0 / 300.0,
+            "nodes": {net: [value] * 3 for net, value in (("n1d", 2.8), ("n2d", 2.8), ("p1d", 0.5), ("p2d", 0.5))}}
+
+
+def first_stage_measured(**changes):
+    points = {"vcm_v": [0.0, 1.65, 3.3], "gm_us": [300.0, 350.0, 300.0], "gain_db": [65.0, 70.0, 64.0],
+              "idd_ua": [280.0, 150.0, 270.0], "gout_ns": [1.0] * 3, "lag_deg": [5.0] * 3,
+              **{f"v_{net}": [value] * 3 for net, value in (("n1d", 2.8), ("n2d", 2.8), ("p1d", 0.5), ("p2d", 0.5))}}
+    once = {"gm_ratio": 350.0 / 300.0}
+    for key, (index, value) in changes.items():
+        if key == "gm_ratio":
+            once["gm_ratio"] = value
+        else:
+            points[key][index] = value
+    return points, once
+
+
+def test_first_stage_inside_every_tolerance_passes():
+    print("first_stage figures equal to the prediction")
+    assert verify.compare_first_stage(first_stage_prediction(), first_stage_measured(), TOLERANCES) == []
+
+
+@pytest.mark.parametrize("key, index, inside, outside", [
+    ("gm_us", 1, 350.0 / 1.0999, 350.0 / 1.1001), ("gain_db", 2, 61.001, 60.999), ("idd_ua", 0, 280 / 1.0499, 280 / 1.0501),
+    ("v_p1d", 1, 0.5199, 0.5201), ("v_n2d", 2, 2.7801, 2.7799), ("gm_ratio", None, 350 / 300 + 0.0499, 350 / 300 + 0.0501)])
+def test_first_stage_just_past_each_tolerance_is_a_miss(key, index, inside, outside):
+    print(f"first_stage {key} just inside and just past its tolerance")
+    assert verify.compare_first_stage(first_stage_prediction(), first_stage_measured(**{key: (index, inside)}),
+                                      TOLERANCES) == []
+    misses = verify.compare_first_stage(first_stage_prediction(), first_stage_measured(**{key: (index, outside)}),
+                                        TOLERANCES)
+    assert [miss[0] for miss in misses] == [key]
+
+
+def test_first_stage_miss_names_its_point_in_either_order():
+    for first, second in ((0, 2), (2, 0)):
+        measured = first_stage_measured(gm_us=(first, 200.0))
+        measured[0]["gm_us"][second] = 260.0
+        misses = verify.compare_first_stage(first_stage_prediction(), measured, TOLERANCES)
+        print(f"gm misses at points {first} and {second}: {misses}")
+        assert sorted(miss[1] for miss in misses) == [0.0, 3.3]
+
+
+def test_first_stage_nan_or_other_grid_fails():
+    misses = verify.compare_first_stage(first_stage_prediction(), first_stage_measured(gain_db=(1, float("nan"))),
+                                        TOLERANCES)
+    assert [miss[0] for miss in misses] == ["gain_db"]
+    with pytest.raises(LerailError, match="common mode"):
+        verify.compare_first_stage(first_stage_prediction(), first_stage_measured(vcm_v=(1, 1.6)), TOLERANCES)
+    points, once = first_stage_measured()
+    with pytest.raises(LerailError, match="no gm_ratio"):
+        verify.compare_first_stage(first_stage_prediction(), (points, {}), TOLERANCES)
+
+
+def margin_output(values):
+    return "\n".join(f"margin_{where}_{device} = {values.get((where, device), 0.3)}"
+                     for device, (_, rails) in verify.MARGIN_DEVICES.items() for where in verify.RAIL_POINTS[rails])
+
+
+def margin_prediction(value=0.3):
+    vcm = [round(0.05 * index, 2) for index in range(67)]
+    return {"vcm": vcm, "margins": {device: [value] * 67 for device in verify.MARGIN_DEVICES}}
+
+
+def test_margins_within_tolerance_pass_and_just_past_fail():
+    print("margin probe 29 mV and 31 mV from the prediction")
+    inside = verify.read_margins(margin_output({("upper", "P13"): 0.329}))
+    assert verify.compare_margins(margin_prediction(), inside, 3.3) == []
+    outside = verify.read_margins(margin_output({("upper", "P13"): 0.331, ("middle", "N7"): 0.269}))
+    misses = verify.compare_margins(margin_prediction(), outside, 3.3)
+    assert sorted((miss[0], miss[1]) for miss in misses) == [("margin_N7", 1.65), ("margin_P13", 3.3)]
+
+
+@pytest.mark.parametrize("case", ["empty", "missing", "nan"])
+def test_missing_or_garbled_margins_fail(case):
+    output = {"empty": "", "missing": margin_output({}).replace("margin_lower_P5 = 0.3\n", ""),
+              "nan": margin_output({}).replace("margin_lower_P5 = 0.3", "margin_lower_P5 = nan")}[case]
+    print(f"margin probe output that is {case}")
+    with pytest.raises(LerailError):
+        verify.read_margins(output)
+
+
+def test_dc_step_gm_is_the_current_change_per_volt():
+    # 1 mV either way: 0.3 uA more and 0.3 uA less drawn gives 300 uS
+    output = "\n".join(f"step_{where}_up = {1e-6 + 0.3e-6}\nstep_{where}_down = {1e-6 - 0.3e-6}"
+                       for where in ("lower", "middle", "upper"))
+    steps = verify.read_steps(output)
+    print(f"step gm: {steps}")
+    assert all(value == pytest.approx(300e-6, rel=1e-9) for value in steps.values())
+
+
+@pytest.mark.parametrize("ac, failing", [((300e-6 * 1.0299, 300e-6, 300e-6), []),
+                                         ((300e-6 * 1.0301, 300e-6, 300e-6), ["lower"]),
+                                         ((300e-6, 300e-6, 300e-6 * 0.9699), ["upper"]),
+                                         ((600e-6, 300e-6, 300e-6), ["lower"]),
+                                         ((300e-6, -300e-6, 300e-6), ["middle"])])
+def test_dc_step_catches_a_factor_of_two_and_a_swapped_sense(ac, failing):
+    steps = {"lower": 300e-6, "middle": 300e-6, "upper": 300e-6}
+    table = dict(zip(("lower", "middle", "upper"), ac))
+    misses = verify.compare_steps(table, steps)
+    print(f"AC {table}: misses {[miss[1] for miss in misses]}")
+    assert [miss[1] for miss in misses] == failing
+
+
+def test_dc_step_with_the_other_sense_fails():
+    steps = {"lower": -300e-6, "middle": 300e-6, "upper": 300e-6}
+    misses = verify.compare_steps({"lower": -300e-6, "middle": 300e-6, "upper": 300e-6}, steps)
+    assert [miss[1] for miss in misses] == ["lower"]
+
+
+@pytest.mark.parametrize("output", ["", "step_lower_up = 1e-6\nstep_lower_down = 0.9e-6",
+                                    "\n".join(f"step_{w}_up = nan\nstep_{w}_down = 1e-6" for w in ("lower", "middle", "upper"))])
+def test_missing_or_garbled_steps_fail(output):
+    with pytest.raises(LerailError):
+        verify.read_steps(output)

@@ -39,6 +39,8 @@ REGISTRY = {
     "bias": Entry("bias", "lerailsizer.cells.bias", {"bias": "benches/bias.sp"}, ("bias",)),
     "input_stage": Entry("input_stage", "lerailsizer.cells.input_stage",
                          {"input": "benches/input.sp", "restart": "benches/input_restart.sp"}, ("input",)),
+    "summation": Entry("summation", "lerailsizer.cells.summation", {"first_stage": "benches/first_stage.sp"},
+                       ("first_stage",)),
 }
 
 

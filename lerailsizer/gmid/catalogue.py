@@ -12,7 +12,7 @@ from lerailsizer import kit as kits
 from lerailsizer import spec
 from lerailsizer.errors import KitError, LerailError
 
-FORMAT = 1
+FORMAT = 2
 
 # Grid in volts: (start, stop, step) segments, each one ngspice sweep
 GATE = ((0.0, 3.6, 0.025),)
@@ -21,6 +21,7 @@ BODY = (0.0, 0.05, 0.1, 0.15, 0.2, 0.25, *np.round(np.arange(0.3, 3.65, 0.1), 9)
 
 # Instance parameters of the model that the tables are built from
 PARAMETERS = ("id", "isub", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "cdb", "csb",
+              "cdg", "cds", "csg", "csd",
               "capbd", "capbs", "cgso", "cgdo", "cgbo")
 
 # Diffusion geometry of one finger, as the kit's xschem symbol writes it for nf=1

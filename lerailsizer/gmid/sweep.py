@@ -138,7 +138,9 @@ def collect(plots, plan, source="raw file"):
         "css": raw["css"] + raw["cgso"] + raw["capbs"],
         "cdb": -raw["cdb"] + raw["capbd"],
         "csb": -raw["csb"] + raw["capbs"],
+        "ov_gs": raw["cgso"], "ov_gd": raw["cgdo"], "ov_gb": raw["cgbo"], "j_db": raw["capbd"], "j_sb": raw["capbs"],
     }
+    data.update({f"c_{row}{column}": raw[f"c{row}{column}"] for row in "gds" for column in "gds"})
     meta = {"generator": "lerailsizer characterise", "unit": plan.unit, "device": plan.device, "model": plan.model,
             "polarity": plan.polarity, "l": plan.l, "w": plan.w, "nf": 1, "corner": plan.corner.name,
             "process": plan.corner.process, "temp": plan.corner.temp, "res": plan.corner.res,

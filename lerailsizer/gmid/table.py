@@ -16,7 +16,14 @@ from lerailsizer.errors import AxisError, LerailError
 DIGEST = "arrays_sha256"
 
 AXES = ("vgs", "vds", "vsb")
-QUANTITIES = ("id", "isub", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "cdb", "csb")
+
+# The intrinsic capacitance matrix dQi/dVj over gate, drain and source, as the model gives it, then the
+# overlap capacitances of the gate and the junctions of drain and source to the body
+MATRIX = ("c_gg", "c_gd", "c_gs", "c_dg", "c_dd", "c_ds", "c_sg", "c_sd", "c_ss")
+OVERLAPS = ("ov_gs", "ov_gd", "ov_gb")
+JUNCTIONS = ("j_db", "j_sb")
+QUANTITIES = ("id", "isub", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "cdb", "csb",
+              *MATRIX, *OVERLAPS, *JUNCTIONS)
 DERIVED = {"gm_id": ("gm", "id")}
 
 # Quantities that grow exponentially in weak inversion, so they are blended in log along vgs and vsb

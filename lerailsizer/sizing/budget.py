@@ -7,40 +7,53 @@ from lerailsizer.errors import SizingError
 RAILS = ("lower", "upper")
 
 
+# Bias outputs that the first_stage bench's supply current already counts
+FIRST_STAGE_OUTPUTS = ("ib_input", "ib_ncas", "ib_psrc", "ib_pcas")
+
+
 def whole_supply(choices, prediction):
     """Predicted supply current of the whole amplifier at each corner and common-mode extreme, in uA.
 
-    The built cells give their own predictions. The cells not built yet take their shares from the
-    design's [budget] table, in Inom at that corner, and the output stage follows the generator's scale.
+    The built cells give their own predictions. Once the summation stage exists, its first_stage figure
+    counts the input stage, the summation stage and the bias outputs that feed them. A cell not built yet
+    takes its share from the design's [budget] table, and the output stage follows the generator's scale.
     """
     budget = choices.get("budget")
     if not isinstance(budget, dict):
         raise SizingError("design.toml has no [budget] table for the supply current")
+    first = prediction.get("summation", {}).get("first_stage")
     try:
-        shares = {"lower": float(budget["summation_lower_inom"]), "upper": float(budget["summation_upper_inom"])}
         output = float(budget["output_stage_ua"])
         ratio = float(choices["bias"]["branch_ratio"])
         branch = float(choices["bias"]["inom_ua"]) / ratio
         bias = prediction["bias"]["bias"]
         stage = prediction["input_stage"]["input"]
+        if first is None:
+            shares = {"lower": float(budget["summation_lower_inom"]), "upper": float(budget["summation_upper_inom"])}
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"the supply budget cannot be formed: {error}") from error
     found = {}
     for name, entry in bias.items():
-        if name not in stage:
-            raise SizingError(f"the input stage has no prediction at {name}")
+        if name not in stage or (first is not None and name not in first):
+            raise SizingError(f"the input or summation stage has no prediction at {name}")
         try:
             inom = entry["outputs"]["ib_input"]["ua"] * ratio
             scale = entry["outputs"]["ib_input"]["ua"] / branch
-            input_stage = {"lower": stage[name]["idd_ua"][0], "upper": stage[name]["idd_ua"][-1]}
-            # The input stage counts its own bias input, so the generator's share leaves that output out
-            generator = entry["idd_ua"] - entry["outputs"]["ib_input"]["ua"]
+            if first is None:
+                stages = {rail: {"input_stage": stage[name]["idd_ua"][index], "summation": shares[rail] * inom}
+                          for rail, index in (("lower", 0), ("upper", -1))}
+                counted = ("ib_input",)
+            else:
+                stages = {rail: {"first_stage": first[name]["idd_ua"][index]} for rail, index in (("lower", 0), ("upper", -1))}
+                counted = FIRST_STAGE_OUTPUTS
+
+            # The stages count the outputs that they receive, so the generator's share leaves those out
+            generator = entry["idd_ua"] - sum(entry["outputs"][port]["ua"] for port in counted)
         except (KeyError, IndexError, TypeError) as error:
             raise SizingError(f"the prediction at {name} lacks a figure of the budget: {error}") from error
         found[name] = {}
         for rail in RAILS:
-            parts = {"input_stage": input_stage[rail], "summation": shares[rail] * inom,
-                     "output_stage": output * scale, "bias": generator}
+            parts = dict(stages[rail], output_stage=output * scale, bias=generator)
             found[name][rail] = {"parts": parts, "total": sum(parts.values()), "inom": inom}
     return found
 
@@ -69,19 +82,22 @@ def worst(supplies):
 
 
 def report(supplies, limit):
+    columns = list(next(iter(next(iter(supplies.values())).values()))["parts"])
+    titles = {"input_stage": "input stage", "summation": "summation (plan)", "first_stage": "first stage",
+              "output_stage": "output stage (plan)", "bias": "bias cell less the outputs counted"}
     lines = ["# Supply current of the whole amplifier", "",
-             "Predicted by `lerailsizer size`. The bias cell and the input stage give their own predictions; the "
-             "summation stage takes its share of the plan in Inom at each corner, and the output stage its plan "
-             "current times the generator's scale there.", "",
-             "| corner | rail | Inom (uA) | input stage | summation (plan) | output stage (plan) | bias cell less ib_input | total (uA) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "Predicted by `lerailsizer size`. The built cells give their own predictions (the first stage is the "
+             "first_stage bench's figure, which counts the input stage, the summation stage and the bias outputs "
+             "that feed them); a stage not built yet takes its plan share, and the output stage its plan current "
+             "times the generator's scale.", "",
+             "| corner | rail | Inom (uA) | " + " | ".join(titles[column] for column in columns) + " | total (uA) |",
+             "|---" * (4 + len(columns)) + "|"]
     for name, rails in supplies.items():
         for rail in RAILS:
             entry = rails[rail]
             parts = entry["parts"]
-            lines.append(f"| {name} | {rail} | {entry['inom']:.2f} | {parts['input_stage']:.1f} | "
-                         f"{parts['summation']:.1f} | {parts['output_stage']:.1f} | {parts['bias']:.1f} | "
-                         f"{entry['total']:.1f} |")
+            lines.append(f"| {name} | {rail} | {entry['inom']:.2f} | "
+                         + " | ".join(f"{parts[column]:.1f}" for column in columns) + f" | {entry['total']:.1f} |")
     name, rail = worst(supplies)
     lines += ["", f"The greatest is {supplies[name][rail]['total']:.1f} uA, at {name} at the {rail} extreme, "
                   f"against the sizing's limit of {limit:g} uA."]

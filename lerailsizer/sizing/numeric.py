@@ -2,7 +2,12 @@
 
 import numpy as np
 
+from lerailsizer.gmid.table import JUNCTIONS, MATRIX, OVERLAPS
+
 BISECTIONS = 40
+
+# Small-signal figures of a group, each summed over its fingers
+CONDUCTANCES = ("gm", "gds", "gmb")
 
 # Boltzmann constant over the electron charge, in V/K
 K_OVER_Q = 8.617333e-5
@@ -55,6 +60,33 @@ class Device:
 
     def vdsat(self, vgs, vds, vsb=0.0):
         return self._read("vdsat", vgs, vds, vsb)
+
+    def small(self, vgs, vds, vsb=0.0):
+        """Small-signal conductances and the capacitance matrix of the whole group.
+
+        The matrix is dQi/dVj over gate, drain, source and body (in that order), the model's intrinsic part
+        with the body row and column closed by charge conservation, plus the overlaps and junctions. A device
+        that is off conducts nothing but keeps its capacitances, read at the table's 0 V edge.
+        """
+        figures = {name: self.fingers * self._read(name, vgs, vds, vsb) for name in CONDUCTANCES}
+        vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float), np.asarray(vsb, float))
+        edge = (np.maximum(vgs, 0.0), np.maximum(vds, 0.0), vsb)
+        read = {name: self.fingers * self.table.lookup(name, *edge) for name in (*MATRIX, *OVERLAPS, *JUNCTIONS)}
+        matrix = np.zeros(vgs.shape + (4, 4))
+        for row, first in enumerate("gds"):
+            for column, second in enumerate("gds"):
+                matrix[..., row, column] = read[f"c_{first}{second}"]
+        matrix[..., :3, 3] = -matrix[..., :3, :3].sum(axis=-1)
+        matrix[..., 3, :] = -matrix[..., :3, :].sum(axis=-2)
+        for (one, two), name in (((0, 2), "ov_gs"), ((0, 1), "ov_gd"), ((0, 3), "ov_gb"),
+                                 ((1, 3), "j_db"), ((2, 3), "j_sb")):
+            value = read[name]
+            matrix[..., one, one] += value
+            matrix[..., two, two] += value
+            matrix[..., one, two] -= value
+            matrix[..., two, one] -= value
+        figures["capacitance"] = matrix
+        return figures
 
     def diode(self, current, vsb=0.0, top=3.6):
         """Gate voltage of the group wired as a diode at the given current."""

@@ -6,7 +6,7 @@ import time
 from lerailsizer import kit
 from lerailsizer.cells import Sized
 from lerailsizer.cells.bias.model import SOURCED, SUNK, BiasCell
-from lerailsizer.circuit import Capacitor, Cell, Group, Resistor
+from lerailsizer.circuit import Capacitor, Cell, Resistor, groups_of
 from lerailsizer.errors import LerailError, SizingError
 from lerailsizer.sizing.numeric import thermal_voltage
 
@@ -162,11 +162,7 @@ class Sizing:
         return self
 
     def cell(self):
-        groups = []
-        for name, (d, g, s, b, unit, match, _) in TOPOLOGY.items():
-            entry = self.units[unit]
-            groups.append(Group(name, entry["device"], entry["l"], entry["w"], self.fingers[name], d, g, s, b,
-                                match, unit))
+        groups = groups_of(((name, *entry[:6]) for name, entry in TOPOLOGY.items()), self.units, self.fingers)
         side = self.choices["startup_cap_um"]
         resistors = [Resistor(RESISTOR, self.resistor_device, self.segments, self.length, "rs", "vss", "vss")]
         capacitors = [Capacitor(CAPACITOR, "sky130_fd_pr__cap_mim_m3_1", side, side, "su", "vss")]

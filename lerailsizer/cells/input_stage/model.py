@@ -19,7 +19,9 @@ class InputStage:
         self.corner = corner
         self.vdd = corner.vdd
         self.ibias = ibias
-        self.fold = fold
+
+        # One fold for both pairs' drains, or (n-pair drains from VDD, p-pair drains from VSS)
+        self.fold_n, self.fold_p = (float(fold), float(fold)) if np.isscalar(fold) else (float(fold[0]), float(fold[1]))
         self.ratio = sizes["mirror_ratio"]
         self.dev = {name: Device(tables[(entry["unit"], corner.name)], entry["fingers"])
                     for name, entry in sizes["devices"].items()}
@@ -96,7 +98,7 @@ class InputStage:
             switch = float(d["SWN"].current(vrefn - vs, v_p3g - vs, vs))
             v_p3g = vdd - float(d["P3"].diode(switch))
         per_finger = switch / 2 / d["N1"].fingers
-        vgs = float(d["N1"].table.vgs_for(per_finger, vdd - self.fold - vs, vs))
+        vgs = float(d["N1"].table.vgs_for(per_finger, vdd - self.fold_n - vs, vs))
         return vs + vgs, vs
 
     def centre_p(self):
@@ -114,7 +116,7 @@ class InputStage:
             v_n3g = float(d["N3"].diode(switch))
         vs = vdd - u
         per_finger = switch / 2 / d["P1"].fingers
-        vsg = float(d["P1"].table.vgs_for(per_finger, vs - self.fold))
+        vsg = float(d["P1"].table.vgs_for(per_finger, vs - self.fold_p))
         return vs - vsg, vs
 
     def headroom_at_centre(self, side):
@@ -130,7 +132,7 @@ class InputStage:
     def _n_side(self, vcm, i_swp, v_p3g):
         d, vdd = self.dev, self.vdd
         v_n3g = d["N3"].diode(i_swp)
-        vdn = vdd - self.fold
+        vdn = vdd - self.fold_n
 
         def excess(vs):
             pair = 2 * d["N1"].current(vcm - vs, vdn - vs, vs)
@@ -146,7 +148,7 @@ class InputStage:
     def _p_side(self, vcm, i_swn, v_n3g):
         d, vdd = self.dev, self.vdd
         vsg_p3 = d["P3"].diode(i_swn)
-        vdp = self.fold
+        vdp = self.fold_p
 
         def excess(vs):
             pair = 2 * d["P1"].current(vs - vcm, vs - vdp)
@@ -205,9 +207,9 @@ class InputStage:
             for values, better in zip((vs_n, pair_n, i_swn, vs_p, pair_p, i_swp), found):
                 values[unsettled] = better
         vsg_p3 = d["P3"].diode(i_swn)
-        vdn = vdd - self.fold
+        vdn = vdd - self.fold_n
         gm_n = d["N1"].gm(vcm - vs_n, vdn - vs_n, vs_n)
-        gm_p = d["P1"].gm(vs_p - vcm, vs_p - self.fold)
+        gm_p = d["P1"].gm(vs_p - vcm, vs_p - self.fold_p)
         tail_n = d["NT"].current(self.v_nbias, vs_n)
         tail_p = d["PT"].current(self.v_pbias, vdd - vs_p)
         p4 = d["P4"].current(vsg_p3, vdd - vs_p)

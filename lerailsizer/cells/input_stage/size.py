@@ -7,7 +7,8 @@ import numpy as np
 
 from lerailsizer.cells import Sized
 from lerailsizer.cells.input_stage.model import CENTRE_STEP, InputStage, overlap
-from lerailsizer.circuit import Cell, Group
+from lerailsizer.cells.summation import fold as folding
+from lerailsizer.circuit import Cell, groups_of
 from lerailsizer.errors import SizingError
 from lerailsizer.sizing.numeric import grid
 
@@ -43,6 +44,10 @@ TOPOLOGY = {
 
 REPLICA_SEARCH = range(1, 17)
 
+# Fold at which the pairs are first sized, and the passes allowed for the fold rule to settle
+FIRST_FOLD = 0.5
+FOLD_PASSES = 4
+
 
 SUMMARY_CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -50,14 +55,15 @@ SUMMARY_CORNERS = ("tt", "ss_cold", "ff_hot")
 class Sizing:
     """Sizes of the input stage, with the record of every choice."""
 
-    def __init__(self, design, tables, currents):
+    def __init__(self, design, tables, currents, bias=None):
         self.design = design
+        self.bias = bias
         self.tables = tables
         self.choices = design.choices["input"]
         self.units = design.choices["unit"]
         self.inom = design.choices["bias"]["inom_ua"] * 1e-6
         self.branch_ratio = design.choices["bias"]["branch_ratio"]
-        self.fold = self.choices["fold_headroom_v"]
+        self.fold = (FIRST_FOLD, FIRST_FOLD)
         self.record = []
         self.fingers = {}
         missing = [corner.name for corner in design.corners if corner.name not in currents]
@@ -76,16 +82,17 @@ class Sizing:
                 "devices": {name: {"unit": TOPOLOGY[name][4], "fingers": count} for name, count in self.fingers.items()}}
 
     # Pairs
-    def size_pairs(self):
+    def size_pairs(self, quiet=False):
         level = self.choices["n_pair_ua_per_square"] * 1e-6
         unit = self.units["n_fast"]
         squares = (self.inom / 2) / level
         count = max(1, round(squares * unit["l"] / unit["w"]))
         self.fingers["N1"] = self.fingers["N2"] = count
-        self.note(f"N1, N2: {count} fingers of {unit['w']} um / {unit['l']} um",
+        if not quiet:
+            self.note(f"N1, N2: {count} fingers of {unit['w']} um / {unit['l']} um",
                   "inversion level of the pairs (design entry n_pair_ua_per_square)",
-                  f"{level * 1e6:.2f} uA per square at Inom/2 = {self.inom / 2 * 1e6:.1f} uA gives {squares:.2f} squares; "
-                  f"drawn {count * unit['w'] / unit['l']:.2f} squares")
+                      f"{level * 1e6:.2f} uA per square at Inom/2 = {self.inom / 2 * 1e6:.1f} uA gives {squares:.2f} "
+                      f"squares; drawn {count * unit['w'] / unit['l']:.2f} squares")
 
         # Equal gm at equal current at tt, mid-range, so that Kn = Kp
         typical = self.design.corners[0].name
@@ -94,20 +101,26 @@ class Sizing:
         p_table = self.unit_table("p_fast", typical)
         per_finger = self.inom / 2 / count
         vs = vdd / 2 - 1.0
-        vgs = float(n_table.vgs_for(per_finger, vdd - self.fold - vs, vs))
-        gm_n = count * float(n_table.lookup("gm", vgs, vdd - self.fold - vs, vs))
+        vgs = float(n_table.vgs_for(per_finger, vdd - self.fold[0] - vs, vs))
+        gm_n = count * float(n_table.lookup("gm", vgs, vdd - self.fold[0] - vs, vs))
+        # The fewest fingers whose gm reaches the n-pair's, so that a rounding tie never leaves the p-pair,
+        # which alone sets gm at the lower rail, the weaker one
         best = None
         for p_count in range(1, 6 * count + 1):
             current = self.inom / 2 / p_count
-            vsd = vdd / 2 + 1.0 - self.fold
+            vsd = vdd / 2 + 1.0 - self.fold[1]
             vsg = float(p_table.vgs_for(current, vsd))
             gm_p = p_count * float(p_table.lookup("gm", vsg, vsd))
-            if best is None or abs(gm_p - gm_n) < abs(best[1] - gm_n):
-                best = (p_count, gm_p)
+            best = (p_count, gm_p)
+            if gm_p >= gm_n:
+                break
         self.fingers["P1"] = self.fingers["P2"] = best[0]
         p_unit = self.units["p_fast"]
+        if quiet:
+            return
         self.note(f"P1, P2: {best[0]} fingers of {p_unit['w']} um / {p_unit['l']} um",
-                  "equal gm at equal current (Kn = Kp), at tt and mid-range",
+                  "equal gm at equal current (Kn = Kp), at tt and mid-range: the fewest fingers whose gm reaches "
+                  "the n-pair's",
                   f"gm of one n device {gm_n * 1e6:.1f} uS, of one p device {best[1] * 1e6:.1f} uS at Inom/2; "
                   f"p current per square {self.inom / 2 / (best[0] * p_unit['w'] / p_unit['l']) * 1e6:.2f} uA")
 
@@ -211,19 +224,67 @@ class Sizing:
                   f"greatest {overlaps[worst][0]:.1%}, at {worst[0]} with {worst[1]:g} times its bias current, "
                   f"Vcm {overlaps[worst][1]:.3f} V")
 
+    # Fold
+    def fold_figures(self):
+        """Pair rooms, source floors and realised-fold scales at every corner, for the fold rule."""
+        if not self.bias:
+            raise SizingError("the fold rule needs the bias cell's prediction")
+        typical = self.design.corners[0].name
+        rooms, floors, scales = {}, {}, {}
+        for corner in self.design.corners:
+            stage = self.stage(corner)
+            points = stage.solve([0.0, corner.vdd])
+            vdd, vs_n, vs_p = corner.vdd, points["vs_n"][1], points["vs_p"][0]
+            vds = vdd - stage.fold_n - vs_n
+            room_n = vdd - vs_n - float(stage.dev["N1"].vdsat(vdd - vs_n, vds, vs_n))
+            room_p = vs_p - float(stage.dev["P1"].vdsat(vs_p, vs_p - stage.fold_p))
+            rooms[corner.name] = {"n": room_n, "p": room_p}
+            floors[corner.name] = folding.floors(self.design, self.tables, corner, self.currents[corner.name], self.fold)
+            scales[corner.name] = {}
+            for side, port in (("n", "ib_pcas"), ("p", "ib_ncas")):
+                here, there = self.bias[corner.name], self.bias[typical]
+                scales[corner.name][side] = ((here["outputs"][port]["ua"] * here["ohms"])
+                                             / (there["outputs"][port]["ua"] * there["ohms"]))
+        return rooms, floors, scales
+
+    def size_fold(self):
+        margin = self.design.choices["summation"]["sat_margin_v"]
+        reserve = self.design.choices["summation"]["source_reserve_v"]
+        for _ in range(FOLD_PASSES):
+            rooms, floors, scales = self.fold_figures()
+            found = folding.choose(rooms, floors, scales, margin, reserve)
+            fold = tuple(round(found[side][0], 3) for side in folding.SIDES)
+            if max(abs(new - old) for new, old in zip(fold, self.fold)) < 1e-3:
+                break
+            self.fold = fold
+            self.size_pairs(quiet=True)
+        else:
+            raise SizingError(f"the folds did not settle in {FOLD_PASSES} passes: last {self.fold[0]:.3f} V and "
+                              f"{self.fold[1]:.3f} V")
+        self.fold = fold
+        for side, what in (("n", "n-pair drains from VDD"), ("p", "p-pair drains from VSS")):
+            _, pair, pair_at, sources, sources_at = found[side]
+            self.note(f"{side}-side fold {found[side][0]:.3f} V at the typical corner ({what})",
+                      f"the least fold that keeps the folding sources at the {side}-pair's drains sat_margin_v + "
+                      f"source_reserve_v = {margin + reserve:.3f} V beyond saturation at every corner, so that the "
+                      f"rest goes to the pair; the pair must keep sat_margin_v = {margin} V at its rail. The fold at "
+                      "each corner follows the bias current times the fold resistor",
+                      f"sources least {sources:.3f} V at {sources_at}, pair least {pair:.3f} V at {pair_at}")
+
     def run(self):
-        self.size_pairs()
+        self.size_pairs(quiet=True)
         self.size_switches()
         self.fingers.setdefault("MRN2", 1)
         self.fingers.setdefault("MRP2", 1)
+        self.size_fold()
+        record, self.record = self.record, []
+        self.size_pairs()
+        self.record += record
         self.size_references()
         return self
 
     def cell(self):
-        groups = []
-        for name, (d, g, s, b, unit, match) in TOPOLOGY.items():
-            entry = self.units[unit]
-            groups.append(Group(name, entry["device"], entry["l"], entry["w"], self.fingers[name], d, g, s, b, match, unit))
+        groups = groups_of(((name, *entry) for name, entry in TOPOLOGY.items()), self.units, self.fingers)
         return Cell("input_stage", list(PORTS), groups, "lerailsizer size")
 
 
@@ -285,6 +346,8 @@ def predict(sizing):
             "vrefp": stage.vrefp,
             "headroom_n": float(np.min(points["headroom_n"])),
             "headroom_p": float(np.min(points["headroom_p"])),
+            "fold_n": sizing.fold[0],
+            "fold_p": sizing.fold[1],
             "bias_spread": {"1": spread_entry(fine)},
         }
     return found
@@ -321,11 +384,11 @@ def gm_steps(sizing):
                 per_finger = stage.inom * share / 2 / device.fingers
                 if unit == "n_fast":
                     vs = vdd / 2 - 1.0
-                    vds = vdd - sizing.fold - vs
+                    vds = vdd - sizing.fold[0] - vs
                     vgs = float(table.vgs_for(per_finger, vds, vs))
                     values.append(float(table.lookup("gm", vgs, vds, vs)))
                 else:
-                    vsd = vdd / 2 + 1.0 - sizing.fold
+                    vsd = vdd / 2 + 1.0 - sizing.fold[1]
                     vgs = float(table.vgs_for(per_finger, vsd))
                     values.append(float(table.lookup("gm", vgs, vsd)))
             figures.append(values[1] / values[0])
@@ -367,7 +430,8 @@ def report(sizing, prediction, steps, seconds):
 def summary(sizing, prediction):
     lines = [f"# Input stage prediction", "",
              "Predicted by `lerailsizer size` from the gm/ID tables, for the input bench (the bias cell's current into ibias, "
-             f"pair drains held {sizing.fold} V from their rails). The sizing report in build/sizing gives every choice.", "",
+             f"n-pair drains held {sizing.fold[0]} V below VDD and p-pair drains {sizing.fold[1]} V above VSS). The "
+             "sizing report in build/sizing gives every choice.", "",
              "| corner | n centre (V) | p centre (V) | gm ratio |", "|---|---|---|---|"]
     for name, entry in prediction.items():
         lines.append(f"| {name} | {entry['centre_n']:.3f} | {entry['centre_p']:.3f} | {entry['gm_ratio']:.3f} |")
@@ -402,7 +466,7 @@ def bias_currents(earlier):
 def size(design, tables, earlier=None):
     """Size the input stage, predict the input bench at every corner and check the handovers."""
     started = time.time()
-    sizing = Sizing(design, tables, bias_currents(earlier)).run()
+    sizing = Sizing(design, tables, bias_currents(earlier), earlier["bias"].prediction["bias"]).run()
     print("size: input_stage: devices chosen; predicting every corner", flush=True)
     prediction = predict(sizing)
     steps = gm_steps(sizing)
@@ -420,6 +484,7 @@ def size(design, tables, earlier=None):
 
     log = [f"{name}: centres {entry['centre_n']:.3f} V and {entry['centre_p']:.3f} V, gm ratio {entry['gm_ratio']:.3f}"
            for name, entry in prediction.items()]
-    params = {"fold": (f"{sizing.fold:g}", "pair drains held this far from their rails, in volts")}
+    params = {"fold_n": (f"{sizing.fold[0]:g}", "n-pair drains held this far below VDD, in volts"),
+              "fold_p": (f"{sizing.fold[1]:g}", "p-pair drains held this far above VSS, in volts")}
     return Sized(sizing.cell(), {"input": prediction}, report(sizing, prediction, steps, time.time() - started),
                  {"input_stage_prediction.md": summary(sizing, prediction)}, params, log)

@@ -28,7 +28,7 @@ The tool runs as `python -m lerailsizer`, or as `lerailsizer` from .venv/bin. Th
 | views | writes the xschem schematic, symbol and netlist of each sized cell to build/cells |
 | layout | draws the devices cell and the layout of each cell of the design to build/gds |
 | resistors | reads every resistor body of the devices cell and of each design cell from its GDS, refuses a contact inside a body, and compares each series chain of bodies with the schematic's chain of segments between the same pins: count, width and length, within 1% |
-| verify | runs a bench (`--bench input` or `--bench bias`) on the schematic netlists in ngspice and compares the results point by point with the prediction, within the locked tolerances; known misses are listed in designs/rropamp/verify_misses.toml |
+| verify | runs a bench (`--bench input`, `--bench bias` or `--bench first_stage`) on the schematic netlists in ngspice and compares the results point by point with the prediction, within the locked tolerances; known misses are listed in designs/rropamp/verify_misses.toml |
 
 | option | default | meaning |
 |---|---|---|
@@ -41,13 +41,13 @@ Each subcommand lists its own options with `--help`.
 
 ## Cells and their packages
 
-Each cell of a design has a package of its own under lerailsizer/cells/, which holds its sizing and prediction (size.py), its model from the tables (model.py) and its floorplan (layout.py). The registry in lerailsizer/cells/__init__.py names each cell's package and benches, and the top-level `cells` list of design.toml gives the cells of the design in the order in which they are sized. A later cell can read what an earlier one gave. The placement and routing that every floorplan uses are shared in lerailsizer/layout/: place.py arranges the unit fingers of each matched set into rows, rings each group of rows in its taps and stacks the groups with the cell's resistors and capacitors as blocks between them, and route.py joins each net, the passives' met1 tracks among them, with a met2 column, adds the supply rails and puts a labelled pin on every port. primitives.py draws the transistor rows, taps, guard rings, via stacks and pins, passives.py the poly resistor and the MIM capacitor, and devices.py the devices cell.
+Each cell of a design has a package of its own under lerailsizer/cells/, which holds its sizing and prediction (size.py), its model from the tables (model.py) and its floorplan (layout.py). The registry in lerailsizer/cells/__init__.py names each cell's package and benches, and the top-level `cells` list of design.toml gives the cells of the design in the order in which they are sized. A later cell can read what an earlier one gave. The placement and routing that the floorplans use are shared in lerailsizer/layout/ (the summation stage has its own, below): place.py arranges the unit fingers of each matched set into rows, rings each group of rows in its taps and stacks the groups with the cell's resistors and capacitors as blocks between them, and route.py joins each net, the passives' met1 tracks among them, with a met2 column, adds the supply rails and puts a labelled pin on every port. primitives.py draws the transistor rows, taps, guard rings, via stacks and pins, passives.py the poly resistor and the MIM capacitor, and devices.py the devices cell.
 
 To add a cell, you write its package, add it to the registry and to the `cells` list. Its views come from lerailsizer/views.py, which writes MOS devices, resistors, MIM capacitors and instances of other cells of the project.
 
 The design's currents and other choices are set once, in design.toml (the typical tail current is `inom_ua` in its [bias] table). The benches never repeat them. `lerailsizer size` writes the parameters that the benches need to build/sizing/params.spice, a copy of it is committed as benches/params.spice, and each bench includes it. A `[[rebuilt]]` entry holds the committed copy to the one just built, so after a change of the design you copy the new file over the committed one.
 
-Once the bias cell and the input stage are sized, the sizer adds up the whole amplifier's supply current at every corner and at both common-mode extremes, and writes it to build/sizing/budget_report.md. The built cells give their own predictions, while the summation and output stages, which are not built yet, take the shares of the plan that the [budget] table of design.toml holds, scaled by the generator's current at that corner. The sizer stops when the total is over `supply_limit_ua` (620 uA) anywhere, and in that case Inom must come down first.
+Once the bias cell and the input stage are sized, the sizer adds up the whole amplifier's supply current at every corner and at both common-mode extremes, and writes it to build/sizing/budget_report.md. The built cells give their own predictions. The first stage counts as the first_stage bench's supply current, which holds the input stage, the summation stage and the bias outputs that feed them, while the output stage, which is not built yet, takes the plan current in the [budget] table of design.toml, scaled by the generator's current at that corner. The sizer stops when the total is over `supply_limit_ua` (620 uA) anywhere, and in that case Inom must come down first.
 
 ### Passive primitives
 
@@ -75,6 +75,18 @@ The sunk outputs copy the diode ND, which PN feeds from the p-channel mirror, so
 The start-up branch works on the node su, which the MIM capacitor CS holds low while VDD ramps. While su is low, PS3 injects current into the n-channel gates through PS4. Once the loop conducts, PS1 charges su to VDD, PS3 is off and the branch draws only leakage. When pd is asserted, PS4 opens the injector, NS empties su so that the next enable starts again, NC1 and NC2 pull the n-channel gates to vss, and PC pulls the p-channel gates to vdd. PC takes pd inverted once (PI, NI), and NC1, NC2, NS and PS4 take it inverted twice (PI2, NI2), so every switch changes at one threshold even on a slow pd edge, and a pd pulse of a few nanoseconds either arms the start-up again or leaves the loop running. Note that the start-up is armed only by the supply ramp and by pd. A loop that is stopped from outside while pd is low stays off until pd is toggled.
 
 The testbench benches/bias.sp loads each output with a diode like the one it will drive. It ramps VDD from 0 V in 10 us, asserts pd at 30 us and releases it at 40 us. It prints each output's current and the time it takes to come within 1% of it, after the ramp and after pd falls, the supply current enabled and the supply current with pd asserted (idd_pd_na). An output that rests below a tenth of the sized branch current, or that is still moving at the end of its window, stops the run with an ngspice error, so no time is printed for a generator that does not start. The project's rows hold the start-up time to at most 0.5 us, the enabled supply current of the cell and its loads to at most 60 uA, and the current with pd asserted to at most 1 uA, the whole shutdown row, and as a stretch row to at most 100 nA, the cell's share of it.
+
+## Summation stage
+
+The summation stage folds both pairs' drain currents into one high-impedance node, `out`, which will drive the output stage's gate. P5 and P6 are the folding sources of the n-pair, P7 and P8 its cascodes, and N7 and N8 the cascodes of the p-pair. N5 and N6, with N7 and N8, form the wide-swing cascode mirror. The mirror takes the side-2 folding nodes (n2d, p2d), so the node `out` sinks current as inp rises, and the output stage's common source turns that into a rising output. The second compensation network copies the switch currents: N9 copies SW_P's current at half its value from N3 into the diode P10, and P11, P12 give back the p-pair's half tails while P13, P14 give the n-pair the extra three halves that the 1:3 mirror adds. P9, N10 and N11 to N14 do the same at the lower rail. Every folding source carries 1.875 Inom (source_inom), every source finger runs at the bias cell's branch current, and the cascodes carry what is left, 1.375 Inom, at the same density.
+
+The cascode gates come from the bias cell's ib_ncas and ib_pcas currents. Each flows through a one-finger replica of its cascode (NC1, PC1) and a fold resistor (RN, RP, of the same poly as the bias core), so a folding node sits one fold away from its rail. Because the bias current goes as T/R, each fold scales with the absolute temperature and is the same at every process corner. The input stage's sizing chooses both folds: each is the least that keeps the folding sources at that side 0.2 V (sat_margin_v plus source_reserve_v) beyond saturation at every corner, and the pair must then keep at least 0.15 V at its rail. The rest of the room goes to the pair, whose gm suffers first as it nears saturation. The input bench holds the pair drains at the same folds (fold_n and fold_p in params.spice).
+
+The summation stage's floorplan and router are its own (lerailsizer/cells/summation/layout.py), built on the shared primitives, because the wiring of the folding nodes is as large as the devices' capacitance in the shared placer's layout. The cascodes P7, P8 and the replica PC1 each sit in the least n-well that their taps allow, on their own body nets. The side-2 devices stand left of the side-1 devices in every row, so that no track of n1d runs beside n2d, and every met1 track stops at its last contact. The folding nodes' contact columns carry no met1 strap, and each net climbs vertical met2 spines that are placed where its tracks need the least extra met1, joined on met3 where one spine cannot reach them all. Rows whose diffusions end on a signal net have no end dummies, because Magic puts a net's whole diffusion a second time on a dummy whose terminals all lie on that net.
+
+The sizer predicts the first_stage bench at every corner and common-mode point from the tables: the DC operating point of every folding node, and a nodal small-signal model of the five internal nodes (n1d, n2d, p1d, p2d, m) with each device's conductances and capacitance matrix. The small-signal model gives gm into the held node, its lag at 30 MHz and the node's conductance. The sizer stops when a folding source or a pair is less than 0.15 V beyond saturation at a rail, a cascode less than 0.1 V anywhere, the gain is under 60 dB or the lag over 10 degrees.
+
+The testbench benches/first_stage.sp runs the bias cell, the input stage and the summation stage, with `out` held by a voltage source at the output stage's expected gate voltage (vsum, 1.2 V). One DC sweep of the common mode gives the supply current and the folding-node voltages. At every point an AC run at 1 kHz and 30 MHz then gives gm and its lag, and a second one, with the inputs at rest and 1 V on `out`, gives the output conductance. The bench prints vcm_v, idd_ua, v_n1d to v_p2d, gm_us, gout_ns, gain_db and lag_deg at every point and gm_ratio once. A point whose gm or output conductance is not positive stops the run. `lerailsizer verify --bench first_stage` compares gm, gain and the supply current with the locked tolerances, the folding-node voltages within 20 mV, and the margins beyond saturation of the held devices within 30 mV at 0 V, mid-range and VDD. At tt it also compares gm from the AC run with a DC step of 1 mV either way at those three points, within 3%. The project's rows hold the first stage's gm ratio to at most 1.3 at every corner and in 30 mismatch samples at tt, its gain to at least 60 dB and its lag at 30 MHz to at most 10 degrees.
 
 ## Tools
 
@@ -105,7 +117,7 @@ The corners, rows and limits (signoff/rropamp.limits.toml) and the prediction to
 | build/ | tables, sizing report, views as built, GDS and sign-off results | never |
 | cells/ | generated views, each beginning with a line that names its generator | yes |
 | benches/ | ngspice bench decks that `signoff` runs, and params.spice, the bench parameters that `lerailsizer size` writes | yes |
-| runs/ | short reports of named runs, such as the input-stage prediction and the bias cell's prediction against ngspice | yes |
+| runs/ | short reports of named runs, such as the input-stage and first-stage predictions and the bias cell's prediction against ngspice | yes |
 | designs/rropamp/verify_misses.toml | the points of `lerailsizer verify` that are outside their tolerance and kept, each with its reason | yes |
 | tests/cases | test inputs written for this project | yes |
 | tests/fixtures | test inputs taken from elsewhere | yes |
@@ -115,12 +127,12 @@ cells/devices.spice is the exception in cells/. It is written by hand and holds 
 
 ## State of the block
 
-The bias cell and the input stage are built through layout and sign-off. The input stage is sized and checked at the current that the bias cell gives at each corner, and its input and restart benches take that current from the bias cell itself. They feed the project's rows input_gm_ratio, mismatch_input_gm_ratio and input_restart_current, and the bias bench feeds bias_startup_time and bias_pd_current. The other cells are not built yet, and their rows stand on signoff/pending.
+The bias cell, the input stage and the summation stage are built through layout and sign-off. The input stage is sized and checked at the current that the bias cell gives at each corner, and its input and restart benches take that current from the bias cell itself. They feed the project's rows input_gm_ratio, mismatch_input_gm_ratio and input_restart_current, and the bias bench feeds bias_startup_time and bias_pd_current. The first_stage bench feeds first_stage_gm_ratio, mismatch_first_stage_gm_ratio, first_stage_gain and first_stage_lag. On the extracted netlists the lag row is not met (up to 21.7 degrees at ss_hot against its 10 degrees), because the wiring and well capacitance of the folding nodes is about as large again as the devices' own, and it stands on signoff/pending. The other cells are not built yet, and their rows stand on signoff/pending too.
 
 | cell | contents | state |
 |---|---|---|
 | input_stage | complementary pairs, current switches, 1:3 mirrors and reference replicas | sized, netlisted, laid out and run through `signoff` |
-| summation | summation stage and second compensation network | not built |
+| summation | summation stage, second compensation network and cascode bias branches | sized, netlisted, laid out and run through `signoff`; first_stage_lag not met |
 | output_stage | class-A output stage with Cc and Rc | not built |
 | bias | beta-multiplier, start-up branch, current outputs and power-down clamps | sized, netlisted, laid out and run through `signoff` |
 | level_shifter | level shifter from VDDL to VDD | not built |
