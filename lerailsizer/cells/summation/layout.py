@@ -516,10 +516,15 @@ def build(cell):
         width = row.content.width()
         group = _well(row, net, snap(widest * CASCODE_PLACE[net] - width / 2))
         wells.append(group.moved(0, band_y - group.bbox().bottom))
+    # Push a well to the right of its left neighbour where a narrow sizing brings them too close
     wells.sort(key=lambda group: group.bbox().left)
-    for first, second in zip(wells, wells[1:]):
-        if second.bbox().left - first.bbox().right < WELL_GAP:
-            raise LayoutError(f"the n-wells of {first.net} and {second.net} come closer than {WELL_GAP / 1000} um")
+    for index in range(1, len(wells)):
+        short = wells[index - 1].well.right + WELL_GAP - wells[index].well.left
+        if short > 0:
+            shift = -snap(-short)
+            low, high = wells[index].reach
+            wells[index] = wells[index].moved(shift, 0)
+            wells[index].reach = (low + shift, high + shift)
     band_top = max(group.bbox().top for group in wells)
     top = top.moved(0, band_top + WELL_GAP - top.bbox().bottom)
 
