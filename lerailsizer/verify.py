@@ -329,19 +329,21 @@ def read_margins(output):
     return found
 
 
-def compare_margins(predicted, measured, vdd, tolerance=MARGIN_TOLERANCE_V):
-    """Every held device whose predicted margin is off the schematic's by more than tolerance volts."""
-    index = {"lower": 0, "middle": None, "upper": len(predicted["vcm"]) - 1}
+def margin_errors(predicted, measured, vdd):
+    """(device, vcm, predicted, simulated) of every held device at each probe point where it is judged."""
+    index = {"lower": 0, "upper": len(predicted["vcm"]) - 1}
     middle = probe_points(vdd)["middle"]
     index["middle"] = min(range(len(predicted["vcm"])), key=lambda k: abs(predicted["vcm"][k] - middle))
-    misses = []
-    for device, (_, rails) in MARGIN_DEVICES.items():
-        for where in RAIL_POINTS[rails]:
-            guess = predicted["margins"][device][index[where]]
-            value = measured[where, device]
-            if not abs(guess - value) <= tolerance:
-                misses.append((f"margin_{device}", round(predicted["vcm"][index[where]], 3), guess, value, tolerance))
-    return misses
+    return [(device, round(predicted["vcm"][index[where]], 3), predicted["margins"][device][index[where]],
+             measured[where, device])
+            for device, (_, rails) in MARGIN_DEVICES.items() for where in RAIL_POINTS[rails]]
+
+
+def compare_margins(predicted, measured, vdd, tolerance=MARGIN_TOLERANCE_V):
+    """Every held device whose predicted margin is off the schematic's by more than tolerance volts."""
+    return [(f"margin_{device}", vcm, guess, value, tolerance)
+            for device, vcm, guess, value in margin_errors(predicted, measured, vdd)
+            if not abs(guess - value) <= tolerance]
 
 
 def step_deck(bench_text, corner):
@@ -437,8 +439,7 @@ def first_stage_probes(pool, text, corners, included, folder, prediction, output
         measured = read_margins(output)
         misses = compare_margins(prediction[name], measured, corner.vdd)
         results[name] += misses
-        worst = max(abs(guess - value) for _, _, guess, value, _ in
-                    compare_margins(prediction[name], measured, corner.vdd, tolerance=-1.0))
+        worst = max(abs(guess - value) for _, _, guess, value in margin_errors(prediction[name], measured, corner.vdd))
         least = min(measured.values())
         lines.append(f"- {name}: least margin {least:.3f} V on the schematic, worst prediction error "
                      f"{worst * 1e3:.1f} mV, {len(misses)} outside tolerance")
