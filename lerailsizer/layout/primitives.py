@@ -583,19 +583,26 @@ def mos_group(rows, net):
     ring = guard_ring("p" if kind == "n" else "n", content.enlarged(RING_GAP, RING_GAP), net, bars)
     group.add(ring)
 
-    # Carry source tracks on the ring's net across to both sides of the ring
+    ring_out(group, ring, placed, kind, net)
+    return group
+
+
+def ring_out(group, ring, placed, kind, net):
+    """Carry the rows' source tracks on the ring's net across both sides of the ring, and add the n-well
+    (p-channel group) and thick oxide; returns the carried tracks."""
     left, right = ring.metal["left"].left, ring.metal["right"].right
+    carried = []
     for row in placed:
         track = row.sd_tracks.get(net)
         if track is not None:
-            group.add_box(layers.MET1, db.Box(left, track.bottom, right, track.top))
+            carried.append(group.add_box(layers.MET1, db.Box(left, track.bottom, right, track.top)))
     if kind == "p":
         well = group.add_box(layers.NWELL, ring.outer.enlarged(NWELL_OVER_DIFF, NWELL_OVER_DIFF))
         group.add_box(layers.HVI, well)
     else:
         group.add_box(layers.HVI, ring.outer.enlarged(HVI_OVER_TAP, HVI_OVER_TAP))
     group.kind, group.rows, group.ring, group.net = kind, placed, ring, net
-    return group
+    return carried
 
 
 def via_stack(net, width=0.8, height=0.8, bottom="li", top="met4"):

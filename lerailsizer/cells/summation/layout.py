@@ -5,9 +5,9 @@ import klayout.db as db
 from lerailsizer.layout import layers, place
 from lerailsizer.layout.passives import poly_resistor
 from lerailsizer.layout.primitives import (
-    CONTENT, HVI_CLEAR, HVI_OVER_TAP, LICON_IN_POLY_END, M1_OVER_MCON, MCON, NWELL_OVER_DIFF, RING_GAP, SD_TRACK,
-    TAP_WIDTH, TRACK_OVERHANG, TRACK_PITCH, Finger, LayoutError, Part, guard_ring, mos_row, pin, pin_at_end, snap,
-    split, tap_strip)
+    CONTENT, HVI_CLEAR, LICON_IN_POLY_END, M1_OVER_MCON, MCON, NWELL_OVER_DIFF, RING_GAP, SD_TRACK,
+    TAP_WIDTH, TRACK_OVERHANG, TRACK_PITCH, Finger, LayoutError, Part, guard_ring, mos_row, pin, pin_at_end, ring_out,
+    snap, split, tap_strip)
 
 # Rows of each group, from the bottom up, and the devices of each row from left to right. The
 # side-2 devices (n2d, p2d, m) stand left of the bias devices in the middle and the side-1
@@ -243,18 +243,7 @@ def _group(rows, lefts, net, inner_x):
     inner = db.Box(inner_x[0], low, inner_x[1], high).enlarged(RING_GAP, RING_GAP)
     ring = guard_ring("p" if kind == "n" else "n", inner, net, bars)
     group.add(ring)
-    left, right = ring.metal["left"].left, ring.metal["right"].right
-    group.joined = [ring.metal["bottom"], ring.metal["top"]]
-    for row in placed:
-        track = row.sd_tracks.get(net)
-        if track is not None:
-            group.joined.append(group.add_box(layers.MET1, db.Box(left, track.bottom, right, track.top)))
-    if kind == "p":
-        well = group.add_box(layers.NWELL, ring.outer.enlarged(NWELL_OVER_DIFF, NWELL_OVER_DIFF))
-        group.add_box(layers.HVI, well)
-    else:
-        group.add_box(layers.HVI, ring.outer.enlarged(HVI_OVER_TAP, HVI_OVER_TAP))
-    group.kind, group.rows, group.ring, group.net = kind, placed, ring, net
+    group.joined = [ring.metal["bottom"], ring.metal["top"], *ring_out(group, ring, placed, kind, net)]
     group.reach = (ring.outer.left + TAP_WIDTH + REACH_MARGIN, ring.outer.right - TAP_WIDTH - REACH_MARGIN)
     return group
 
