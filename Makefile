@@ -45,6 +45,7 @@ verify: views
 	$(TOOL) verify --bench input
 	$(TOOL) verify --bench bias
 	$(TOOL) verify --bench first_stage
+	$(TOOL) verify --bench ac
 
 pytest: $(PY)
 	$(PY) -m pytest -q

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from lerailsizer import cells as registry
 from lerailsizer import kit, spec
 from lerailsizer.errors import KitError, LerailError
 from lerailsizer.layout import layers
@@ -698,6 +699,8 @@ def cells(args):
         raise LerailError(f"design {args.design} lists no cells (top-level key cells)")
     found = [(DEVICES_CELL, build / "gds" / f"{DEVICES_CELL}.gds", root / DEVICES_SCHEMATIC, None)]
     for name in names:
+        if name in registry.REGISTRY and not registry.entry(name).drawn:
+            continue
         found.append((name, build / "gds" / f"{name}.gds", build / "cells" / f"{name}.spice", build / "cells"))
     chosen = getattr(args, "cell", None)
     if chosen:

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from lerailsizer import cells, kit, spec, spice
 from lerailsizer.cells.bias import size as bias_cell
+from lerailsizer.cells.output_stage import size as output_cell
 from lerailsizer.cells.summation import size as summation_cell
 from lerailsizer.errors import LerailError
 from lerailsizer.sizing.run import PARAMS
@@ -407,8 +408,108 @@ def first_stage_rows(name, predicted, output, tolerances):
     return misses, line, said
 
 
+# ac bench: per-point figures, and the loop probe's phase margin against the bench's at one corner
+AC_POINTS = ("vcm_v", "idd_ua", "gain_db", "ugf_mhz", "pm_deg")
+AC_FIGURES = ("gain_db", "ugf_mhz", "pm_deg", "idd_ua")
+PROBE_DECK = "benches/loop_probe.sp"
+PROBE_FIGURES = ("probe_gain_db", "probe_ugf_mhz", "probe_pm_deg")
+PROBE_TOLERANCE_DEG = 3.0
+PROBE_CORNER = "tt"
+
+
+def compare_ac(predicted, measured, tolerances):
+    """Every point of the ac bench outside its tolerance, as (figure, vcm, predicted, measured, allowed)."""
+    points, once = measured
+    misses = []
+    same_grid(predicted, points)
+    for figure in AC_FIGURES:
+        for name, series in (("predicted", predicted.get(figure)), ("measured", points.get(figure))):
+            if not isinstance(series, list) or len(series) != len(predicted["vcm"]):
+                raise LerailError(f"the {name} {figure} does not have one figure a common-mode point")
+    for figure in AC_FIGURES:
+        for vcm, guess, value in zip(predicted["vcm"], predicted[figure], points[figure]):
+            good, allowed = within(guess, value, tolerances[figure])
+            if not (math.isfinite(value) and good):
+                misses.append((figure, round(vcm, 3), guess, value, allowed))
+    if "gm_ratio" not in once:
+        raise LerailError("the bench printed no gm_ratio")
+    good, allowed = within(predicted["gm_ratio"], once["gm_ratio"], tolerances["gm_ratio"])
+    if not (math.isfinite(once["gm_ratio"]) and good):
+        misses.append(("gm_ratio", None, predicted["gm_ratio"], once["gm_ratio"], allowed))
+    return misses
+
+
+def ac_rows(name, predicted, output, tolerances):
+    measured = read_points(output, AC_POINTS)
+    misses = compare_ac(predicted, measured, tolerances)
+    points, once = measured
+    worst_ugf = max(abs(g - m) / m for g, m in zip(predicted["ugf_mhz"], points["ugf_mhz"]))
+    worst_pm = max(abs(g - m) for g, m in zip(predicted["pm_deg"], points["pm_deg"]))
+    worst_gain = max(abs(g - m) for g, m in zip(predicted["gain_db"], points["gain_db"]))
+    worst_idd = max(abs(g - m) / m for g, m in zip(predicted["idd_ua"], points["idd_ua"]))
+    line = (f"| {name} | {min(predicted['gain_db']):.1f} | {min(points['gain_db']):.1f} | "
+            f"{min(predicted['ugf_mhz']):.2f} | {min(points['ugf_mhz']):.2f} | {min(predicted['pm_deg']):.1f} | "
+            f"{min(points['pm_deg']):.1f} | {min(predicted['pm_no_rc_deg']):.1f} | {max(predicted['idd_ua']):.1f} | "
+            f"{max(points['idd_ua']):.1f} | {predicted['gm_ratio']:.3f} | {once['gm_ratio']:.3f} | "
+            f"{worst_gain:.2f} | {worst_ugf:.1%} | {worst_pm:.2f} | {worst_idd:.1%} | {len(misses)} |")
+    said = (f"least phase margin {min(predicted['pm_deg']):.1f} deg predicted, {min(points['pm_deg']):.1f} deg "
+            f"simulated; least unity-gain frequency {min(predicted['ugf_mhz']):.2f} MHz predicted, "
+            f"{min(points['ugf_mhz']):.2f} MHz simulated")
+    return misses, line, said
+
+
+def read_probe(output):
+    """The loop probe's figures, each printed once and a number."""
+    found = {}
+    for name, value in spice.figures(output):
+        if name in PROBE_FIGURES:
+            if name in found:
+                raise LerailError(f"the loop probe printed {name} twice")
+            found[name] = value
+    lacking = [name for name in PROBE_FIGURES if name not in found]
+    if lacking:
+        raise LerailError(f"the loop probe printed no {', '.join(lacking)}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise LerailError("the loop probe printed a figure that is not a number")
+    return found
+
+
+def compare_probe(bench_pm, probe_pm, tolerance=PROBE_TOLERANCE_DEG):
+    """A miss where the bench's phase margin and the loop probe's differ by more than tolerance degrees."""
+    if not (math.isfinite(bench_pm) and math.isfinite(probe_pm)):
+        raise LerailError("the bench's or the probe's phase margin is not a number")
+    if abs(bench_pm - probe_pm) <= tolerance:
+        return []
+    return [("probe_pm_deg", None, bench_pm, probe_pm, tolerance)]
+
+
+def ac_probes(text_root, corners, included, folder, outputs, results):
+    """The loop probe on the closed follower at VDD/2 at one corner, against the ac bench's point there."""
+    chosen = [corner for corner in corners if corner.name == PROBE_CORNER]
+    if not chosen:
+        return []
+    corner = chosen[0]
+    probe = spice.read_deck(Path(text_root) / PROBE_DECK)
+    output = simulate((probe, corner, [str(path) for path in included], str(folder / f"{corner.name}_probe")))[1]
+    found = read_probe(output)
+    points, _ = read_points(outputs[corner.name], AC_POINTS)
+    middle = probe_points(corner.vdd)["middle"]
+    index = min(range(len(points["vcm_v"])), key=lambda k: abs(points["vcm_v"][k] - middle))
+    if abs(points["vcm_v"][index] - corner.vdd / 2) > 0.05:
+        raise LerailError(f"the ac bench has no point near VDD/2 at {corner.name}")
+    misses = compare_probe(points["pm_deg"][index], found["probe_pm_deg"])
+    results[corner.name] += misses
+    return ["", f"Phase margin of the ac bench at Vcm = {points['vcm_v'][index]:.2f} V against the loop probe on the "
+            f"closed follower at VDD/2 ({PROBE_DECK}, double injection), at {corner.name} "
+            f"(tolerance {PROBE_TOLERANCE_DEG:g} deg):", "",
+            "| figure | ac bench | loop probe |", "|---|---|---|",
+            f"| gain (dB) | {points['gain_db'][index]:.2f} | {found['probe_gain_db']:.2f} |",
+            f"| unity-gain frequency (MHz) | {points['ugf_mhz'][index]:.3f} | {found['probe_ugf_mhz']:.3f} |",
+            f"| phase margin (deg) | {points['pm_deg'][index]:.2f} | {found['probe_pm_deg']:.2f} |"]
+
+
 # Figures that a listed miss may name
-FIGURES = ("gm_us", "idd_ua", "gm_ratio", *(f"i_{name}_ua" for name in OUTPUTS),
+FIGURES = ("gm_us", "idd_ua", "gm_ratio", "ugf_mhz", "pm_deg", "probe_pm_deg", *(f"i_{name}_ua" for name in OUTPUTS),
            *(f"startup_us_{name}" for name in OUTPUTS), "gain_db", *(f"v_{net}" for net in FOLDING_NODES),
            *(f"margin_{name}" for name in MARGIN_DEVICES), *(f"step_gm_{where}" for where in ("lower", "middle", "upper")))
 
@@ -421,6 +522,11 @@ BENCHES = {
                                       "greatest lag predicted (deg) | greatest lag simulated (deg) | "
                                       "worst supply current error | worst folding-node error (mV) | "
                                       "figures outside tolerance |", 12),
+    "ac": (ac_rows, "| corner | least gain predicted (dB) | least gain simulated (dB) | least unity-gain frequency "
+                    "predicted (MHz) | simulated (MHz) | least phase margin predicted (deg) | simulated (deg) | "
+                    "phase margin without Rc predicted (deg) | greatest supply predicted (uA) | simulated (uA) | "
+                    "gm ratio predicted | simulated | worst gain error (dB) | worst unity-gain frequency error | "
+                    "worst phase margin error (deg) | worst supply error | figures outside tolerance |", 17),
     "bias": (bias_rows, "| corner | ib_input predicted (uA) | ib_input simulated (uA) | worst output current error | "
                         "supply predicted (uA) | supply simulated (uA) | start-up estimated (us) | "
                         "start-up simulated, slowest output (us) | after the ramp (us) | pd asserted (nA) | "
@@ -463,22 +569,48 @@ def first_stage_probes(pool, text, corners, included, folder, prediction, output
 
 
 # Benches whose comparison is also kept as a short report of the run
-RUN_REPORTS = {"bias": "bias_prediction.md"}
+RUN_REPORTS = {"bias": "bias_prediction.md", "ac": "ac_prediction.md"}
+
+# Corner of the hand figure of the unity-gain frequency in the ac report
+HAND_CORNER = "ss_cold"
 
 
-def run_report(args, shown, lines, columns, heading, unlisted):
-    """The bias bench's prediction against ngspice, as a report that names its run."""
-    text = [f"<!-- generated by lerailsizer verify --bench {args.bench} -->", "",
-            "# Bias cell: prediction against ngspice", "",
-            f"The sizer's prediction of the bias cell, against `lerailsizer verify --bench {args.bench}` on {shown} "
-            f"(the schematic netlists) at every corner, run on {time.strftime('%Y-%m-%d')}. Currents are the "
-            "ib_input output into its diode load after pd falls; the worst output error is over all five outputs "
-            "and both phases. The start-up time is the slowest output's after pd falls, against the sizer's "
-            "estimate; the time after the ramp is counted from the moment VDD reaches its final value.", "",
-            heading, "|---" * columns + "|", *lines, ""]
-    text.append(f"{len(unlisted)} figures lay outside the locked tolerances (5% for currents, 30% for the "
-                "start-up time) and were not listed as known misses." if unlisted else
-                "Every figure lay within the locked tolerances: 5% for the currents and 30% for the start-up time.")
+def hand_lines(prediction, outputs):
+    """The hand figure gm A2 / ((1 + A2) 2 pi Cc) at one corner against the model and the bench, as report lines."""
+    if HAND_CORNER not in prediction or HAND_CORNER not in outputs:
+        return []
+    entry = prediction[HAND_CORNER]
+    hand = output_cell.hand_frequency(entry)
+    points, _ = read_points(outputs[HAND_CORNER], AC_POINTS)
+    return ["", f"At {HAND_CORNER} the least first-stage gm, {min(entry['gm_us']):.1f} uS, gives "
+            f"gm A2 / ((1 + A2) 2 pi Cc) = {hand:.2f} MHz by hand, with A2 = {entry['a2']:.2f} and "
+            f"Cc = {entry['cc_pf']:.3f} pF. The sizer's model predicts a least unity-gain frequency of "
+            f"{min(entry['ugf_mhz']):.2f} MHz there, and the bench gave {min(points['ugf_mhz']):.2f} MHz."]
+
+
+def run_report(args, shown, lines, columns, heading, unlisted, extra=()):
+    """A bench's prediction against ngspice, as a report that names its run."""
+    if args.bench == "ac":
+        title = "Amplifier: prediction against ngspice"
+        about = ("The sizer's prediction of the ac bench, against `lerailsizer verify --bench ac` on {shown} (the "
+                 "schematic netlists) at every corner, run on {day}. Each figure is the least (or, for the supply "
+                 "current, the greatest) over the common-mode points, and the errors are the worst over the points. "
+                 "The phase margin without Rc is predicted only; the no_rc fault runs it on the bench.")
+        tolerances = "3 dB for the gain, 15% for the unity-gain frequency, 5 deg for the phase margin, 5% for the "
+        tolerances += "supply current and 0.05 for the gm ratio"
+    else:
+        title = "Bias cell: prediction against ngspice"
+        about = ("The sizer's prediction of the bias cell, against `lerailsizer verify --bench {bench}` on {shown} "
+                 "(the schematic netlists) at every corner, run on {day}. Currents are the ib_input output into its "
+                 "diode load after pd falls; the worst output error is over all five outputs and both phases. The "
+                 "start-up time is the slowest output's after pd falls, against the sizer's estimate; the time after "
+                 "the ramp is counted from the moment VDD reaches its final value.")
+        tolerances = "5% for currents, 30% for the start-up time"
+    text = [f"<!-- generated by lerailsizer verify --bench {args.bench} -->", "", f"# {title}", "",
+            about.format(bench=args.bench, shown=shown, day=time.strftime('%Y-%m-%d')), "",
+            heading, "|---" * columns + "|", *lines, *extra, ""]
+    text.append(f"{len(unlisted)} figures lay outside the locked tolerances ({tolerances}) and were not listed as "
+                "known misses." if unlisted else f"Every figure lay within the locked tolerances: {tolerances}.")
     return "\n".join(text) + "\n"
 
 
@@ -522,6 +654,8 @@ def command(args):
             print(f"verify: {name}: {said}; {len(results[name])} figures outside tolerance", flush=True)
         if args.bench == "first_stage":
             lines += first_stage_probes(pool, text, corners, included, folder, prediction, outputs, results)
+        if args.bench == "ac":
+            lines += ac_probes(root, corners, included, folder, outputs, results)
 
     unlisted, passing = judge(args.bench, results, listed)
     shown = ", ".join(path.name for path in included)
@@ -538,7 +672,8 @@ def command(args):
     if args.bench in RUN_REPORTS:
         runs = root / args.runs
         runs.mkdir(parents=True, exist_ok=True)
-        (runs / RUN_REPORTS[args.bench]).write_text(run_report(args, shown, lines, columns, heading, unlisted))
+        extra = hand_lines(prediction, outputs) if args.bench == "ac" else ()
+        (runs / RUN_REPORTS[args.bench]).write_text(run_report(args, shown, lines, columns, heading, unlisted, extra))
     for line in report[6:]:
         print(f"verify: {line}")
     if unlisted or passing:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from lerailsizer import cells, spec
+from lerailsizer import cells, resistors, spec
 from lerailsizer.errors import LerailError
 from lerailsizer.layout import build
 from lerailsizer.sizing.run import params_text
@@ -32,12 +32,22 @@ def test_missing_garbled_or_unknown_cell_list_is_refused(choices):
 
 def test_every_cell_has_its_packages_parts():
     for entry in cells.REGISTRY.values():
-        print(f"{entry.name}: benches {sorted(entry.benches)}, predicted {entry.predicted}")
+        print(f"{entry.name}: benches {sorted(entry.benches)}, predicted {entry.predicted}, drawn {entry.drawn}")
         assert callable(entry.module("size").size)
-        assert callable(entry.module("layout").draw)
+        if entry.drawn:
+            assert callable(entry.module("layout").draw)
         assert set(entry.predicted) <= set(entry.benches)
         for deck in entry.benches.values():
             assert (ROOT / deck).is_file()
+
+
+def test_a_cell_not_drawn_yet_is_left_to_the_schematic():
+    args = argparse.Namespace(root=str(ROOT), build="build", design="rropamp", cells=None, cell=None)
+    drawn = set(build.generators(args))
+    undrawn = {entry.name for entry in cells.REGISTRY.values() if not entry.drawn}
+    print(f"drawn {sorted(drawn)}, not drawn {sorted(undrawn)}")
+    assert undrawn and not (drawn & undrawn)
+    assert {name for name, *_ in resistors.cells(args)} == drawn
 
 
 def test_bench_is_found_by_name():

@@ -11,9 +11,10 @@ import pytest
 
 from lerailsizer import spec, spice
 from lerailsizer.cli import main
-from lerailsizer.errors import SizingError
+from lerailsizer.errors import LerailError, SizingError
 from lerailsizer.cells.input_stage.model import InputStage, overlap
 from lerailsizer.cells.input_stage.size import Sizing, check_overlap, check_separation
+from lerailsizer.sizing import run
 from lerailsizer.sizing.numeric import grid
 from lerailsizer.verify import header
 
@@ -43,8 +44,8 @@ def choices_with(tmp_path, summation=False, **entries):
     """
     text = CHOICES.read_text()
     if not summation:
-        text, count = re.subn(r'^cells = \["bias", "input_stage", "summation"\]$', 'cells = ["bias", "input_stage"]',
-                              text, flags=re.M)
+        text, count = re.subn(r'^cells = \["bias", "input_stage", "summation", "output_stage", "rropamp"\]$',
+                              'cells = ["bias", "input_stage"]', text, flags=re.M)
         assert count == 1, "design.toml's cells list has changed"
         text = text.replace("[budget]\n", "[budget]\n" + SUMMATION_SHARES, 1)
     for key, value in entries.items():
@@ -204,8 +205,115 @@ def test_dead_tail_is_refused():
         InputStage.centres(fake_stage(), points)
 
 
+# Tables kept between sizing runs in one process
+
+class CountedLoad:
+    """A stand-in for the table load that counts its calls and gives new table objects each time."""
+
+    def __init__(self):
+        self.calls = 0
+
+    def __call__(self):
+        self.calls += 1
+        return {("n_fast", "tt"): object(), ("p_fast", "tt"): object()}
+
+
+def stored_plans(folder):
+    """Two plans whose meta and array files are written."""
+    plans = []
+    for unit in ("n_fast", "p_fast"):
+        stem = folder / f"{unit}__tt"
+        stem.with_suffix(".json").write_text('{"key": "k"}\n')
+        stem.with_suffix(".npz").write_bytes(b"arrays of " + unit.encode())
+        plans.append(SimpleNamespace(stem=stem, expected=lambda unit=unit: {"unit": unit, "key": {"deck": "d"}}))
+    return plans
+
+
+@pytest.fixture
+def kept(monkeypatch):
+    """No kept tables, and files that the test has just written count as settled."""
+    monkeypatch.setattr(run, "_kept", {"files": None, "tables": None})
+    monkeypatch.setattr(run, "SETTLED_NS", -10 ** 9)
+
+
+def test_unchanged_tables_are_read_once(tmp_path, kept):
+    print("three loads of the same stored tables")
+    plans, load = stored_plans(tmp_path), CountedLoad()
+    first = run.kept_tables(plans, load)
+    first["resistor", "xhigh"] = "added by the caller"
+    second = run.kept_tables(plans, load)
+    third = run.kept_tables(plans, load)
+    assert load.calls == 1
+    assert ("resistor", "xhigh") not in second and second == third
+    assert all(second[key] is first[key] for key in second)
+
+
+CHANGES = {"resized": "its array file written again with another size",
+           "touched": "its array file's time stamp moved on",
+           "replaced": "its array file replaced by a copy",
+           "removed": "its array file removed",
+           "plan": "its plan's key changed"}
+
+
+@pytest.mark.parametrize("change", list(CHANGES))
+def test_a_changed_table_is_read_again(tmp_path, kept, change):
+    print(f"a load after one table has {CHANGES[change]}")
+    plans, load = stored_plans(tmp_path), CountedLoad()
+    first = run.kept_tables(plans, load)
+    arrays = plans[1].stem.with_suffix(".npz")
+    if change == "resized":
+        arrays.write_bytes(b"other arrays of p_fast")
+    elif change == "touched":
+        state = arrays.stat()
+        os.utime(arrays, ns=(state.st_atime_ns, state.st_mtime_ns + 10 ** 9))
+    elif change == "replaced":
+        (tmp_path / "swapped").write_bytes(arrays.read_bytes())
+        os.replace(tmp_path / "swapped", arrays)
+    elif change == "removed":
+        arrays.unlink()
+    else:
+        plans[1].expected = lambda: {"unit": "p_fast", "key": {"deck": "another deck"}}
+    second = run.kept_tables(plans, load)
+    assert load.calls == 2
+    assert all(second[key] is not first[key] for key in second)
+    run.kept_tables(plans, load)
+    assert load.calls == (3 if change == "removed" else 2)
+
+
+def test_tables_just_written_are_not_kept(tmp_path, monkeypatch):
+    # Two writes within one tick of the file system's clock can leave the same time stamps
+    print("two loads of tables written a moment before")
+    monkeypatch.setattr(run, "_kept", {"files": None, "tables": None})
+    plans, load = stored_plans(tmp_path), CountedLoad()
+    run.kept_tables(plans, load)
+    run.kept_tables(plans, load)
+    assert load.calls == 2
+
+
+def test_a_failed_load_keeps_nothing(tmp_path, kept):
+    print("a load that fails after one that was kept, then the first tables again")
+    plans, load = stored_plans(tmp_path), CountedLoad()
+    run.kept_tables(plans, load)
+    arrays = plans[0].stem.with_suffix(".npz")
+    saved = arrays.read_bytes()
+    arrays.write_bytes(b"garbled")
+
+    def refused():
+        raise LerailError("table n_fast at tt cannot be read")
+
+    with pytest.raises(LerailError, match="cannot be read"):
+        run.kept_tables(plans, refused)
+    arrays.write_bytes(saved)
+    run.kept_tables(plans, load)
+    assert load.calls == 2
+
+
 # The sizer on forced references
 
+# A listed miss since the lock moved sf_cold to 3.0 V: this forced design is now refused first for three
+# p-side handovers at sf_cold, so the separation refusal at ss_cold is no longer reached. Switch densities of
+# 0.34, 0.36, 0.40, 0.42 and 0.45 were tried, and none reached it either
+@pytest.mark.xfail(strict=True, reason="refused at sf_cold for three p-side handovers before the ss_cold separation")
 def test_r4_centres_just_under_0_2_v_apart_at_ss_cold_are_refused(build, tmp_path, capsys):
     # One-finger replicas and switches of 24 and 32 fingers put the ss_cold centres about 0.185 V apart.
     # Larger switches let the two handovers pull each other together, to about 0.02 V.

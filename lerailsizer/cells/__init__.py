@@ -13,6 +13,7 @@ class Entry:
     package: str
     benches: dict
     predicted: tuple = ()
+    drawn: bool = True
 
     def module(self, part):
         return importlib.import_module(f"{self.package}.{part}")
@@ -33,6 +34,7 @@ class Sized:
     runs: dict = field(default_factory=dict)
     params: dict = field(default_factory=dict)
     log: list = field(default_factory=list)
+    sizing: object = None
 
 
 REGISTRY = {
@@ -41,6 +43,8 @@ REGISTRY = {
                          {"input": "benches/input.sp", "restart": "benches/input_restart.sp"}, ("input",)),
     "summation": Entry("summation", "lerailsizer.cells.summation", {"first_stage": "benches/first_stage.sp"},
                        ("first_stage",)),
+    "output_stage": Entry("output_stage", "lerailsizer.cells.output_stage", {}),
+    "rropamp": Entry("rropamp", "lerailsizer.cells.rropamp", {"ac": "benches/ac.sp"}, ("ac",), drawn=False),
 }
 
 

@@ -6,6 +6,7 @@ import json
 import os
 import secrets
 import zipfile
+from bisect import bisect_right
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,9 @@ LOGARITHMIC = {"id", "isub", "gm", "gmb", "gds"}
 # Grid values come back from ngspice with rounding noise, so an axis end is matched within this margin
 SLACK = 1e-9
 
+# Arrays of up to this many points are looked up point by point, which costs less than the array path's set-up
+POINTWISE = 8
+
 
 class Table:
     """One finger of one unit at one corner, on a (vgs, vds, vsb) grid.
@@ -47,6 +51,8 @@ class Table:
         for name, grid in self.axes.items():
             if grid.ndim != 1 or len(grid) == 0 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
                 raise LerailError(f"table {self.name}: axis {name} is not a rising list of voltages")
+        self._points = {name: grid.tolist() for name, grid in self.axes.items()}
+        self._widths = {name: np.diff(grid) for name, grid in self.axes.items()}
         self.data = {}
         for quantity in QUANTITIES:
             if quantity not in data:
@@ -121,15 +127,28 @@ class Table:
     def _locate(self, axis, values):
         grid = self.axes[axis]
         values = np.asarray(values, dtype=float)
-        outside = ~np.isfinite(values) | (values < grid[0] - SLACK) | (values > grid[-1] + SLACK)
-        if np.any(outside):
-            wrong = float(values[outside].flat[0])
-            raise AxisError(f"{axis} = {wrong:.6g} V is outside the {axis} axis of {self.name}, "
-                            f"which runs from {grid[0]:g} V to {grid[-1]:g} V")
+
+        # Check the extremes first, and look for the first point outside only when one is; NaN fails both
+        inside = True
+        if values.size:
+            least, most = values.min(), values.max()
+            if not (grid[0] - SLACK <= least and most <= grid[-1] + SLACK):
+                outside = ~np.isfinite(values) | (values < grid[0] - SLACK) | (values > grid[-1] + SLACK)
+                wrong = float(values[outside].flat[0])
+                raise AxisError(f"{axis} = {wrong:.6g} V is outside the {axis} axis of {self.name}, "
+                                f"which runs from {grid[0]:g} V to {grid[-1]:g} V")
+            inside = grid[0] <= least and most <= grid[-1]
         if len(grid) == 1:
             return np.zeros(values.shape, dtype=int), np.zeros(values.shape), 0
-        index = np.clip(np.searchsorted(grid, values, side="right") - 1, 0, len(grid) - 2)
-        fraction = np.clip((values - grid[index]) / (grid[index + 1] - grid[index]), 0.0, 1.0)
+
+        # Searching the inner points gives the lower end's index already held to 0 .. len(grid) - 2
+        index = np.searchsorted(grid[1:-1], values, side="right")
+        fraction = (values - grid.take(index)) / self._widths[axis].take(index)
+
+        # Only a voltage in the margin beyond an axis end gives a fraction outside 0 to 1. np.clip keeps a
+        # fraction of -0.0, where np.maximum would turn it to +0.0
+        if not inside:
+            fraction = np.clip(fraction, 0.0, 1.0)
         return index, fraction, 1
 
     def _reduce(self, quantity, vds, vsb, shape):
@@ -149,6 +168,38 @@ class Table:
         # Blend along vsb
         return _blend(rows[0], rows[1], body_fraction, logarithmic)
 
+    def _place(self, axis, value):
+        """_locate for one voltage, in plain floats, with the same index, fraction and step."""
+        grid = self._points[axis]
+        if not grid[0] - SLACK <= value <= grid[-1] + SLACK:
+            raise AxisError(f"{axis} = {value:.6g} V is outside the {axis} axis of {self.name}, "
+                            f"which runs from {grid[0]:g} V to {grid[-1]:g} V")
+        last = len(grid) - 2
+        if last < 0:
+            return 0, 0.0, 0
+        index = min(max(bisect_right(grid, value) - 1, 0), last)
+        fraction = (value - grid[index]) / (grid[index + 1] - grid[index])
+        return index, min(max(fraction, 0.0), 1.0), 1
+
+    def _point(self, quantity, vgs, vds, vsb):
+        """lookup at a single point, in plain floats, step for step as the array path computes it."""
+        values = self.data[quantity]
+        logarithmic = quantity in LOGARITHMIC
+        gate, gate_fraction, gate_step = self._place("vgs", vgs)
+        drain, drain_fraction, drain_step = self._place("vds", vds)
+        body, body_fraction, body_step = self._place("vsb", vsb)
+
+        # Subtract in the table's single precision, as the array path does
+        ends = []
+        for gate_offset in (0, gate_step):
+            rows = []
+            for body_offset in (0, body_step):
+                low = values[gate + gate_offset, drain, body + body_offset]
+                high = values[gate + gate_offset, drain + drain_step, body + body_offset]
+                rows.append(float(low) + drain_fraction * float(high - low))
+            ends.append(_blend_point(rows[0], rows[-1], body_fraction, logarithmic))
+        return _blend_point(ends[0], ends[-1], gate_fraction, logarithmic)
+
     def lookup(self, quantity, vgs, vds, vsb=0.0):
         """Interpolated value at (vgs, vds, vsb); scalars or numpy arrays that broadcast together."""
         if quantity in DERIVED:
@@ -156,24 +207,50 @@ class Table:
             return self.lookup(numerator, vgs, vds, vsb) / self.lookup(denominator, vgs, vds, vsb)
         if quantity not in self.data:
             raise LerailError(f"no quantity {quantity} in the tables; known: {', '.join(QUANTITIES)}")
-        shape = np.broadcast_shapes(np.shape(vgs), np.shape(vds), np.shape(vsb))
+        if single(vgs) and single(vds) and single(vsb):
+            return self._point(quantity, float(vgs), float(vds), float(vsb))
+        points = np.broadcast(vgs, vds, vsb)
+        if points.size <= POINTWISE:
+            found = self._pointwise(quantity, points)
+            if found is not None:
+                return found
+        return self._array(quantity, vgs, vds, vsb, points.shape)
+
+    def _pointwise(self, quantity, points):
+        """The values at a few broadcast points, one at a time, or None when one lies off the axes.
+
+        The array path then raises, so that the error names the same point as for a long array.
+        """
+        try:
+            found = [self._point(quantity, float(vgs), float(vds), float(vsb)) for vgs, vds, vsb in points]
+        except AxisError:
+            return None
+        return np.array(found, dtype=float).reshape(points.shape)
+
+    def _array(self, quantity, vgs, vds, vsb, shape):
         values = self.data[quantity]
         logarithmic = quantity in LOGARITHMIC
-        gate, gate_fraction, gate_step = self._locate("vgs", np.broadcast_to(vgs, shape))
-        drain, drain_fraction, drain_step = self._locate("vds", np.broadcast_to(vds, shape))
-        body, body_fraction, body_step = self._locate("vsb", np.broadcast_to(vsb, shape))
+
+        # Locate each voltage in its own shape, so that one held fixed is located once; the gathers broadcast
+        if not all(shape):
+            vgs, vds, vsb = (np.broadcast_to(voltage, shape) for voltage in (vgs, vds, vsb))
+        gate, gate_fraction, gate_step = self._locate("vgs", vgs)
+        drain, drain_fraction, drain_step = self._locate("vds", vds)
+        body, body_fraction, body_step = self._locate("vsb", vsb)
+
+        # Gather the four (vgs, vsb) corners at both vds ends by flat index, corners along a new first axis
+        _, drains, bodies = values.shape
+        start = (gate * drains + drain) * bodies + body
+        corners = np.array([gate_offset * drains * bodies + body_offset
+                            for gate_offset in (0, gate_step) for body_offset in (0, body_step)])
+        corners = corners.reshape((4,) + (1,) * len(shape)) + start
+        low = values.take(corners)
+        high = values.take(corners + drain_step * bodies)
 
         # Blend along vds, then vsb, then vgs, in the order that vgs_for inverts
-        ends = []
-        for gate_offset in (0, gate_step):
-            rows = []
-            for body_offset in (0, body_step):
-                low = values[gate + gate_offset, drain, body + body_offset]
-                high = values[gate + gate_offset, drain + drain_step, body + body_offset]
-                rows.append(_blend(low, high, drain_fraction, False))
-            ends.append(_blend(rows[0], rows[1], body_fraction, logarithmic))
-        result = _blend(ends[0], ends[1], gate_fraction, logarithmic)
-        return result if shape else float(result)
+        rows = _blend(low, high, drain_fraction, False).reshape((2, 2) + shape)
+        ends = _blend(rows[:, 0], rows[:, 1], body_fraction, logarithmic)
+        return _blend(ends[0], ends[1], gate_fraction, logarithmic)
 
     def vgs_for(self, id, vds, vsb=0.0):
         """Gate voltage at which the drain current equals id; the inverse of lookup("id", ...)."""
@@ -207,13 +284,32 @@ class Table:
         return result if shape else float(result)
 
 
+def single(value):
+    """Whether a voltage is one number: a float, a numpy scalar or a 0-d array."""
+    return isinstance(value, float) or np.ndim(value) == 0
+
+
+def _blend_point(low, high, fraction, logarithmic):
+    """_blend of two plain floats; numpy's log and exp, so the result matches the array path bit for bit."""
+    linear = low + fraction * (high - low)
+    if not logarithmic or not (low > 0 and high > 0):
+        return linear
+    start = np.log(low)
+    return float(np.exp(start + fraction * (np.log(high) - start)))
+
+
 def _blend(low, high, fraction, logarithmic):
+    # Skip the linear blend when every value is positive, because the log blend is then taken at every point
+    if logarithmic and np.size(low) and np.size(high) and np.min(low) > 0 and np.min(high) > 0:
+        start = np.log(low)
+        return np.exp(start + fraction * (np.log(high) - start))
     linear = low + fraction * (high - low)
     if not logarithmic:
         return linear
     positive = (low > 0) & (high > 0)
     with np.errstate(divide="ignore", invalid="ignore"):
-        logs = np.exp(np.log(low) + fraction * (np.log(high) - np.log(low)))
+        start = np.log(low)
+        logs = np.exp(start + fraction * (np.log(high) - start))
     return np.where(positive, logs, linear)
 
 

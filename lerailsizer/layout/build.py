@@ -76,7 +76,8 @@ def generators(args):
     found = {DEVICES: lambda layout: devices.generate(layout)}
     choices = spec.read_toml(Path(args.root) / "designs" / args.design / "design.toml")
     for entry in cells.of_design(choices, args.design):
-        found[entry.name] = lambda layout, entry=entry: draw(entry, layout, load(cells_path(args), entry.name))
+        if entry.drawn:
+            found[entry.name] = lambda layout, entry=entry: draw(entry, layout, load(cells_path(args), entry.name))
     return found
 
 

@@ -73,11 +73,13 @@ def arrange(groups):
 
 # Rows and groups
 
-def rows_of(cell):
+def rows_of(cell, quiet=()):
     """One row per matched set, body and finger length, in order of first appearance.
 
     A matched set must use one device and one finger width. A member of another length (a long
-    replica, say) gets a row of its own.
+    replica, say) gets a row of its own. A row with a diffusion that ends on a quiet net is drawn
+    without dummies, as Magic puts the whole of a net's diffusion on a dummy shorted to it, which
+    then couples the net to the dummy's body.
     """
     rows = []
     for match, groups in cell.matched().items():
@@ -91,10 +93,28 @@ def rows_of(cell):
             units.setdefault((group.polarity, group.b, float(group.l)), []).append(group)
         for (_, body, _), members in units.items():
             kind, fingers = arrange(members)
-            row = mos_row(members[0].device, members[0].w, members[0].l, split(fingers), join=False)
+            fingers = split(fingers)
+            row = mos_row(members[0].device, members[0].w, members[0].l, fingers, join=False)
+            if set(ends(row, fingers)) & set(quiet):
+                row = mos_row(members[0].device, members[0].w, members[0].l, fingers, dummies=0, join=False)
             row.match, row.body, row.arrangement, row.groups = match, body, kind, [group.name for group in members]
             rows.append(row)
     return rows
+
+
+def ends(row, fingers):
+    """Nets at the outer columns of every diffusion of a row drawn from fingers (None between diffusions)."""
+    found, cursor, count = [], 0, 0
+    for finger in list(fingers) + [None]:
+        if finger is not None:
+            count += 1
+            continue
+        if count:
+            columns = count + 1 + 2 * row.dummies
+            found += [row.diffusions[cursor], row.diffusions[cursor + columns - 1]]
+            cursor += columns
+        count = 0
+    return found
 
 
 def widen(row, width):
@@ -108,6 +128,46 @@ def widen(row, width):
                 if terminal.net == net and terminal.box == box:
                     terminal.box = wide
             tracks[net] = wide
+
+
+def _carry(row, net, box, left, right):
+    """Replace a track of a row by one from x = left to right."""
+    wide = db.Box(left, box.bottom, right, box.top)
+    metal = row.shapes[layers.MET1]
+    metal[metal.index(box)] = wide
+    for terminal in row.terminals:
+        if terminal.net == net and terminal.box == box:
+            terminal.box = wide
+    return wide
+
+
+def flush(row, zone, width):
+    """Tracks of a row cut back to their last contact and carried left across a zone of zone nm.
+
+    The zone is left for the met2 columns. The track of the body net runs on to a content width of
+    width nm, so that rows of any length stand flush left in their group. A row with no track on
+    its body net has every track carried across the width instead.
+    """
+    content = row.bbox(CONTENT)
+    if content.width() + zone > width:
+        raise LayoutError(f"a row {content.width() / 1000} um wide and its columns' zone of {zone / 1000} um "
+                          f"do not fit in {width / 1000} um")
+    left = content.left - zone
+    if row.body not in row.sd_tracks:
+        for tracks in (row.gate_tracks, row.sd_tracks):
+            for net, box in tracks.items():
+                tracks[net] = _carry(row, net, box, left, left + width)
+        return
+    cuts = row.shapes.get(layers.MCON, [])
+    for tracks in (row.gate_tracks, row.sd_tracks):
+        for net, box in tracks.items():
+            if net == row.body:
+                right = left + width
+            else:
+                on = [cut.right for cut in cuts if box.bottom <= cut.center().y <= box.top
+                      and cut.left >= box.left and cut.right <= box.right]
+                right = max(on, default=box.right - TRACK_OVERHANG) + TRACK_OVERHANG
+            tracks[net] = _carry(row, net, box, left, right)
 
 
 def groups_of(cell, rows):
@@ -237,13 +297,14 @@ def extent(band, core=False):
     return total
 
 
-def column(items):
+def column(items, inset=None):
     """Groups and bands of passive blocks moved into one column from the bottom up, in the order given.
 
     Groups have their rings' left sides on x = 0. A band (a list of blocks, as bands() gives)
-    keeps PASSIVE_CLEAR from its neighbours and stands against the right side of the rows, with
-    its tracks carried left across the rows, so that the met2 columns at the rows' left side can
-    land on them. Returns the groups and blocks placed, in order, the bands flattened.
+    keeps PASSIVE_CLEAR from its neighbours and stands against the right side of the rows, or with
+    inset its left side that many nm right of the rows' left side, with its tracks carried left
+    across the rows, so that the met2 columns at the rows' left side can land on them. Returns the
+    groups and blocks placed, in order, the bands flattened.
     """
     placed, cursor, previous = [], 0, None
     for item in items:
@@ -269,7 +330,7 @@ def column(items):
     if not groups:
         raise LayoutError("passive blocks stand beside rows of transistors, and the cell has none")
 
-    # Right-align each band on the rows
+    # Right-align each band on the rows, or inset it from their left side
     content = groups[0].rows[0].bbox(CONTENT)
     found = []
     for item in placed:
@@ -277,15 +338,17 @@ def column(items):
             found.append(item)
             continue
         core = extent(item, core=True)
-        if core.width() > content.width():
+        if core.width() + (inset or 0) > content.width():
             names = ", ".join(f"{block.kind} {block.element}" for block in item)
+            kept = f" less the {inset / 1000} um kept for the columns" if inset else ""
             raise LayoutError(f"{names}: {core.width() / 1000} um wide, wider than the rows of "
-                              f"{content.width() / 1000} um beside them")
-        found += [_beside_rows(block, content.right - core.right, content) for block in item]
+                              f"{content.width() / 1000} um beside them{kept}")
+        dx = content.right - core.right if inset is None else content.left + inset - core.left
+        found += [_beside_rows(block, dx, content) for block in item]
     return found
 
 
-def stack_passives(groups, blocks):
+def stack_passives(groups, blocks, inset=None):
     """Groups and bands of blocks in one column, the bands above the first group; returns both, placed."""
-    placed = column(groups[:1] + bands(blocks) + groups[1:])
+    placed = column(groups[:1] + bands(blocks) + groups[1:], inset)
     return [item for item in placed if _is_group(item)], [item for item in placed if not _is_group(item)]

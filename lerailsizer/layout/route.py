@@ -17,17 +17,25 @@ COLUMN_SPACE = 300
 VIA1 = 150
 
 
+def zone(nets):
+    """Width at the rows' left side that holds one column for every net and keeps blocks clear of them."""
+    return COLUMN_MARGIN + len(nets) * COLUMN_PITCH + COLUMN_SPACE
+
+
 def room(blocks, nets):
     """Content width that leaves one column for every net left of the widest band of blocks."""
     widest = max((place.extent(band, core=True).width() for band in place.bands(blocks)), default=0)
-    return COLUMN_MARGIN + len(nets) * COLUMN_PITCH + COLUMN_SPACE + widest
+    return zone(nets) + widest
 
 
-def columns(groups, blocks=(), ports=()):
+def columns(groups, blocks=(), ports=(), first=(), last=()):
     """Net -> (x, low, high, tracks) for every net whose tracks are not already joined, by the left-edge rule.
 
     The tracks of passive blocks are joined as the rows' are. A block's net that reaches nothing
     else is refused unless it is a port, and no column may come within COLUMN_SPACE of a block.
+    Nets in first take their slots before the others, in the order given, and nets in last after
+    them, so that the first lie at the left and the last away from them where other columns fill
+    the slots between.
     """
     tracks, pieces = {}, {}
     for number, group in enumerate(groups):
@@ -63,19 +71,26 @@ def columns(groups, blocks=(), ports=()):
             low = min(box.center().y for box in boxes) - VIA1 // 2 - COLUMN_END
             high = max(box.center().y for box in boxes) + VIA1 // 2 + COLUMN_END
             spans.append((low, high, net))
-    spans.sort()
 
-    # Left-edge assignment: each net takes the first slot that is free below it
+    def rank(span):
+        net = span[2]
+        if net in first:
+            return (0, list(first).index(net), span)
+        return (2 if net in last else 1, 0, span)
+
+    spans.sort(key=rank)
+
+    # Left-edge assignment: each net takes the first slot that is free along it
     content = groups[0].rows[0].bbox(CONTENT)
     slots, chosen = [], {}
     for low, high, net in spans:
-        for slot, top in enumerate(slots):
-            if top + COLUMN_SPACE <= low:
+        for slot, taken in enumerate(slots):
+            if all(top + COLUMN_SPACE <= low or high + COLUMN_SPACE <= bottom for bottom, top in taken):
                 break
         else:
             slot = len(slots)
-            slots.append(None)
-        slots[slot] = high
+            slots.append([])
+        slots[slot].append((low, high))
         x = content.left + COLUMN_MARGIN + slot * COLUMN_PITCH + COLUMN // 2
         if x + COLUMN // 2 + COLUMN_MARGIN > content.right:
             raise LayoutError(f"{len(slots)} met2 columns do not fit across rows {content.width() / 1000} um wide")

@@ -7,21 +7,28 @@ from lerailsizer.errors import SizingError
 RAILS = ("lower", "upper")
 
 
-# Bias outputs that the first_stage bench's supply current already counts
+# Bias outputs that the first_stage bench's supply current already counts, and the output stage's
 FIRST_STAGE_OUTPUTS = ("ib_input", "ib_ncas", "ib_psrc", "ib_pcas")
+OUTPUT_STAGE_OUTPUTS = ("ib_out",)
 
 
 def whole_supply(choices, prediction):
     """Predicted supply current of the whole amplifier at each corner and common-mode extreme, in uA.
 
     The built cells give their own predictions. Once the summation stage exists, its first_stage figure
-    counts the input stage, the summation stage and the bias outputs that feed them. A cell not built yet
-    takes its share from the design's [budget] table, and the output stage follows the generator's scale.
+    counts the input stage, the summation stage and the bias outputs that feed them. Once the output stage
+    exists, the first stage is taken at N15's gate level from the ac prediction, and the output stage counts
+    P15 and the diode that ib_out runs through. A cell not built yet takes its share from the design's
+    [budget] table, and the output stage follows the generator's scale.
     """
     budget = choices.get("budget")
     if not isinstance(budget, dict):
         raise SizingError("design.toml has no [budget] table for the supply current")
     first = prediction.get("summation", {}).get("first_stage")
+    amplifier = prediction.get("rropamp", {}).get("ac")
+    built = prediction.get("output_stage", {}).get("output")
+    if (amplifier is None) != (built is None):
+        raise SizingError("the output stage and the amplifier must both be predicted, or neither")
     try:
         output = float(budget["output_stage_ua"])
         ratio = float(choices["bias"]["branch_ratio"])
@@ -39,7 +46,11 @@ def whole_supply(choices, prediction):
         try:
             inom = entry["outputs"]["ib_input"]["ua"] * ratio
             scale = entry["outputs"]["ib_input"]["ua"] / branch
-            if first is None:
+            if amplifier is not None:
+                stages = {rail: {"first_stage": amplifier[name]["first_stage_ua"][index],
+                                 "output_stage": built[name]["output_ua"]} for rail, index in (("lower", 0), ("upper", -1))}
+                counted = FIRST_STAGE_OUTPUTS + OUTPUT_STAGE_OUTPUTS
+            elif first is None:
                 stages = {rail: {"input_stage": stage[name]["idd_ua"][index], "summation": shares[rail] * inom}
                           for rail, index in (("lower", 0), ("upper", -1))}
                 counted = ("ib_input",)
@@ -53,7 +64,11 @@ def whole_supply(choices, prediction):
             raise SizingError(f"the prediction at {name} lacks a figure of the budget: {error}") from error
         found[name] = {}
         for rail in RAILS:
-            parts = dict(stages[rail], output_stage=output * scale, bias=generator)
+            parts = dict(stages[rail], bias=generator)
+            parts.setdefault("output_stage", output * scale)
+            for part, value in parts.items():
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise SizingError(f"at {name} the {rail} supply current of {part} is not a number: {value!r}")
             found[name][rail] = {"parts": parts, "total": sum(parts.values()), "inom": inom}
     return found
 
@@ -84,12 +99,13 @@ def worst(supplies):
 def report(supplies, limit):
     columns = list(next(iter(next(iter(supplies.values())).values()))["parts"])
     titles = {"input_stage": "input stage", "summation": "summation (plan)", "first_stage": "first stage",
-              "output_stage": "output stage (plan)", "bias": "bias cell less the outputs counted"}
+              "output_stage": "output stage", "bias": "bias cell less the outputs counted"}
     lines = ["# Supply current of the whole amplifier", "",
-             "Predicted by `lerailsizer size`. The built cells give their own predictions (the first stage is the "
-             "first_stage bench's figure, which counts the input stage, the summation stage and the bias outputs "
-             "that feed them); a stage not built yet takes its plan share, and the output stage its plan current "
-             "times the generator's scale.", "",
+             "Predicted by `lerailsizer size`. The built cells give their own predictions. The first stage counts "
+             "the input stage, the summation stage and the bias outputs that feed them, at N15's gate level once the "
+             "output stage exists, and the output stage counts P15 and the diode that ib_out runs through. A stage "
+             "not built yet takes its plan share, and an output stage not built yet its plan current times the "
+             "generator's scale.", "",
              "| corner | rail | Inom (uA) | " + " | ".join(titles[column] for column in columns) + " | total (uA) |",
              "|---" * (4 + len(columns)) + "|"]
     for name, rails in supplies.items():

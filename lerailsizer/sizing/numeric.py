@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from lerailsizer.gmid.table import JUNCTIONS, MATRIX, OVERLAPS
+from lerailsizer.errors import AxisError
+from lerailsizer.gmid.table import JUNCTIONS, MATRIX, OVERLAPS, POINTWISE, single
 
 BISECTIONS = 40
 
@@ -39,14 +40,37 @@ class Device:
     def __init__(self, table, fingers):
         self.table = table
         self.fingers = fingers
+        self._last_diode = None
 
     def _read(self, quantity, vgs, vds, vsb):
-        vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float), np.asarray(vsb, float))
+        if single(vgs) and single(vds) and single(vsb):
+            return self._read_point(quantity, float(vgs), float(vds), float(vsb))
+
+        # Read a few points one at a time; one off the axes goes by the array path, which names it
+        points = np.broadcast(vgs, vds, vsb)
+        if points.size <= POINTWISE:
+            try:
+                found = [self._read_point(quantity, float(g), float(d), float(b)) for g, d, b in points]
+            except AxisError:
+                pass
+            else:
+                return np.array(found, dtype=float).reshape(points.shape)
+        vgs, vds, vsb = np.asarray(vgs, float), np.asarray(vds, float), np.asarray(vsb, float)
 
         # Reverse or cut-off bias carries no current here, because the tables start at 0 V
         off = (vgs <= 0.0) | (vds <= 0.0)
+        if not off.any():
+            return self.table.lookup(quantity, vgs, vds, vsb)
+        vgs, vds, vsb, off = np.broadcast_arrays(vgs, vds, vsb, off)
         value = self.table.lookup(quantity, np.where(off, 0.0, vgs), np.where(off, 0.0, vds), vsb)
         return np.where(off, 0.0, value)
+
+    def _read_point(self, quantity, vgs, vds, vsb):
+        """_read at a single point, without the array set-up that costs more than the look-up itself."""
+        if vgs <= 0.0 or vds <= 0.0:
+            self.table.lookup(quantity, 0.0, 0.0, vsb)
+            return np.float64(0.0)
+        return np.float64(self.table.lookup(quantity, vgs, vds, vsb))
 
     def current(self, vgs, vds, vsb=0.0):
         return self.fingers * self._read("id", vgs, vds, vsb)
@@ -91,7 +115,14 @@ class Device:
     def diode(self, current, vsb=0.0, top=3.6):
         """Gate voltage of the group wired as a diode at the given current."""
         current = np.asarray(current, float)
-        return bisect(lambda v: current - self.current(v, v, vsb), np.zeros_like(current), np.full_like(current, top))
+
+        # Return the last solve again when asked the same, as the loops of the stage models often do
+        asked = tuple((np.shape(value), np.asarray(value, float).tobytes()) for value in (current, vsb, top))
+        if self._last_diode is not None and self._last_diode[0] == asked:
+            return self._last_diode[1].copy()
+        found = bisect(lambda v: current - self.current(v, v, vsb), np.zeros_like(current), np.full_like(current, top))
+        self._last_diode = (asked, found.copy())
+        return found
 
 
 def settle(feed, load, start=1.0, passes=40):

@@ -17,11 +17,52 @@ def options(parser):
     parser.add_argument("--runs", default="runs", help="folder of the short reports, relative to the root")
 
 
+# The gm/ID tables of the last load and the state of their files then. Sizing several times in one process, as
+# the tests do, reads the tables again only when one of their files has changed since
+_kept = {"files": None, "tables": None}
+
+# A file changed this recently may change again within the same tick of the file system's clock and keep its
+# time stamps, so tables with such a file are not kept
+SETTLED_NS = 2_000_000_000
+
+
+def table_files(plans):
+    """Each plan's facts and the identity and state of its two files, or None when a file is missing."""
+    found = []
+    for plan in plans:
+        facts = json.dumps(plan.expected(), sort_keys=True, default=str)
+        for suffix in (".json", ".npz"):
+            try:
+                state = plan.stem.with_suffix(suffix).stat()
+            except OSError:
+                return None
+            found.append((str(plan.stem), suffix, facts, state.st_dev, state.st_ino, state.st_size,
+                          state.st_mtime_ns, state.st_ctime_ns))
+    return tuple(found)
+
+
+def kept_tables(plans, load):
+    """What load() gives, or what it gave last time when no file of the plans has changed since."""
+    started = time.time_ns()
+    before = table_files(plans)
+    if before is not None and before == _kept["files"]:
+        return dict(_kept["tables"])
+
+    # Drop the kept tables before reading, so that two sets are never held at once
+    _kept.update(files=None, tables=None)
+    tables = load()
+    settled = before is not None and all(max(entry[-2:]) < started - SETTLED_NS for entry in before)
+    if settled and table_files(plans) == before:
+        _kept.update(files=before, tables=dict(tables))
+    return tables
+
+
 def load_tables(design, build):
     """gm/ID tables keyed by (unit, corner), and resistor units keyed by ("resistor", unit)."""
     from lerailsizer.gmid import resistor
+    from lerailsizer.gmid.catalogue import plans
     from lerailsizer.gmid.library import load
-    tables = load(design, build)
+    tables = kept_tables(plans(design, build), lambda: load(design, build))
     for unit, model in resistor.load(design, build).items():
         tables["resistor", unit] = model
     return tables

@@ -1,5 +1,7 @@
 # Input stage operating point from the tables
 
+import weakref
+
 import numpy as np
 
 from lerailsizer.errors import SizingError
@@ -10,6 +12,20 @@ CENTRE_STEP = 0.005
 LOOP_PASSES = 40
 LOOP_CEILING = 20
 LOOP_BISECTIONS = 40
+
+# Reference solves kept for stages built again with the same reference devices and bias, as the sizer's
+# searches and the summation cell's refolds build them; the oldest is dropped past this many
+REMEMBERED = 256
+_references = {}
+
+
+def remembered(key, solve):
+    """What solve() gives for key, solved only the first time the key is asked for."""
+    if key not in _references:
+        while len(_references) >= REMEMBERED:
+            del _references[next(iter(_references))]
+        _references[key] = solve()
+    return _references[key]
 
 
 class InputStage:
@@ -51,7 +67,20 @@ class InputStage:
             self._reference_p()
         return self._vrefp
 
+    def _devices_key(self, *names):
+        """The named devices' tables, held weakly so that a table read again is not taken for a freed one, and
+        their fingers."""
+        return tuple((weakref.ref(self.dev[name].table), self.dev[name].fingers) for name in names)
+
     def _reference_n(self):
+        key = ("n", self.vdd, self.v_pbias) + self._devices_key("PR", "MRN1", "MRN2")
+        self._vrefn, self.xn, self.i_refn = remembered(key, self._solve_reference_n)
+
+    def _reference_p(self):
+        key = ("p", self.vdd, self.v_nbias) + self._devices_key("NR", "MRP1", "MRP2")
+        self._vrefp, self.xp, self.i_refp = remembered(key, self._solve_reference_p)
+
+    def _solve_reference_n(self):
         d, vdd = self.dev, self.vdd
 
         def node(vref):
@@ -62,11 +91,10 @@ class InputStage:
             x = node(vref)
             return d["PR"].current(self.v_pbias, vdd - vref) - d["MRN2"].current(vref, x)
 
-        self._vrefn = float(bisect(excess, np.array(0.0), np.array(vdd), steps=REFERENCE_BISECTIONS))
-        self.xn = float(node(np.array(self._vrefn)))
-        self.i_refn = float(d["PR"].current(self.v_pbias, vdd - self._vrefn))
+        vrefn = float(bisect(excess, np.array(0.0), np.array(vdd), steps=REFERENCE_BISECTIONS))
+        return vrefn, float(node(np.array(vrefn))), float(d["PR"].current(self.v_pbias, vdd - vrefn))
 
-    def _reference_p(self):
+    def _solve_reference_p(self):
         d, vdd = self.dev, self.vdd
 
         # In magnitudes from VDD
@@ -79,9 +107,7 @@ class InputStage:
             return d["NR"].current(self.v_nbias, vdd - u) - d["MRP2"].current(u, y)
 
         u = float(bisect(excess, np.array(0.0), np.array(vdd), steps=REFERENCE_BISECTIONS))
-        self._vrefp = vdd - u
-        self.xp = vdd - float(node(np.array(u)))
-        self.i_refp = float(d["NR"].current(self.v_nbias, self._vrefp))
+        return vdd - u, vdd - float(node(np.array(u))), float(d["NR"].current(self.v_nbias, vdd - u))
 
     # Handover centres with the other switch off
     def centre_n(self):

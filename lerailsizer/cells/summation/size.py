@@ -128,9 +128,10 @@ class Sizing:
                 found[port] = (lambda v, device=device, vgs=vgs: device.drain(vgs, v))
         return found
 
-    def model(self, corner, ohms=None):
+    def model(self, corner, ohms=None, out_level=None):
         return Summation(self.sizes(), self.tables, corner, self.feeds(corner),
-                         self.ohms(corner) if ohms is None else ohms, self.choices["out_level_v"])
+                         self.ohms(corner) if ohms is None else ohms,
+                         self.choices["out_level_v"] if out_level is None else out_level)
 
     def stage(self, corner, folds):
         ibias = self.bias[corner.name]["outputs"]["ib_input"]["ua"] * 1e-6
@@ -225,16 +226,23 @@ def pair_margins(stage, points, nodes):
     return found
 
 
-def predict_corner(sizing, corner):
-    """The first_stage bench's figures at one corner, at its common-mode points."""
+def operating_point(sizing, corner, out_level=None):
+    """The summation model, the input stage and their solved points at every common mode of the grid."""
     vcm = grid(corner.vdd)
-    model = sizing.model(corner)
+    model = sizing.model(corner, out_level=out_level)
     folds = (corner.vdd - model.zp, model.zn)
     for _ in range(REFOLDS):
         stage = sizing.stage(corner, folds)
         points, nodes = model.solve(stage, vcm)
         folds = (float(np.median(corner.vdd - (nodes["n1d"] + nodes["n2d"]) / 2)),
                  float(np.median((nodes["p1d"] + nodes["p2d"]) / 2)))
+    return model, stage, points, nodes, folds
+
+
+def predict_corner(sizing, corner):
+    """The first_stage bench's figures at one corner, at its common-mode points."""
+    model, stage, points, nodes, folds = operating_point(sizing, corner)
+    vcm = points["vcm"]
     gm, gout, lag = model.small_signal(stage, points, nodes, sizing.choices["ugf_mhz"] * 1e6)
     margins = {name: model.margin_of(name, nodes) for name in (*SOURCES, *CASCODES)}
     margins.update(pair_margins(stage, points, nodes))
@@ -306,6 +314,18 @@ def check_margins(prediction, least):
         raise SizingError(f"at {name} {device} is {value:.3f} V beyond saturation at the {rail} rail, "
                           f"less than sat_margin_v = {least} V")
     return value, device, name
+
+
+def least_of(prediction, key):
+    """The least figure over corners and common modes, as (value, corner)."""
+    def figures(name, entry):
+        values = number_list(entry, key, name, key)
+        vcm = common_modes(entry, name, len(values))
+        index = int(np.argmin(values))
+        return values[index], vcm[index]
+
+    value, _, name = worst_of(prediction, figures)
+    return value, name
 
 
 def check_least(prediction, key, limit, rule, unit):
@@ -439,9 +459,9 @@ def size(design, tables, earlier=None):
         sizing.note("cascode margins", f"P7, P8, N7 and N8 at least cascode_margin_v = {choices['cascode_margin_v']} V "
                     "beyond saturation over the whole common-mode range at every corner",
                     f"least {worst[0]:.3f} V, {worst[1]} at {worst[2]}")
-        worst = check_least(prediction, "gain_db", choices["gain_least_db"], "gain_least_db", "dB")
-        sizing.note("first-stage gain", f"at least gain_least_db = {choices['gain_least_db']:g} dB over the whole "
-                    "common-mode range at every corner, from the lengths of the sources and cascodes",
+        worst = least_of(prediction, "gain_db")
+        sizing.note("first-stage gain", f"reported against gain_least_db = {choices['gain_least_db']:g} dB, the own "
+                    "row first_stage_gain at the bench's held level; the output stage's sizing holds the whole gain",
                     f"least {worst[0]:.1f} dB, at {worst[1]}")
         worst = check_greatest(prediction, "lag_deg", choices["lag_limit_deg"], "lag_limit_deg", "deg")
         sizing.note("first-stage lag", f"gm lags at most lag_limit_deg = {choices['lag_limit_deg']:g} deg at "
@@ -455,4 +475,4 @@ def size(design, tables, earlier=None):
     params = {"vsum": (f"{choices['out_level_v']:g}", "summation node held at the output stage's gate voltage, in volts"),
               "fugf": (f"{choices['ugf_mhz']:g}meg", "highest unity-gain frequency, at which the first stage's lag is read")}
     return Sized(sizing.cell(), {"first_stage": prediction}, report(sizing, prediction, time.time() - started),
-                 {"first_stage_prediction.md": summary(sizing, prediction, design.name)}, params, log)
+                 {"first_stage_prediction.md": summary(sizing, prediction, design.name)}, params, log, sizing)

@@ -1,0 +1,174 @@
+* ac bench: open-loop gain, unity-gain frequency, phase margin and supply current, 0 V to VDD
+
+* Load of the specification, as sized
+.include params.spice
+
+.csparam top = {vdd}
+
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+
+* Load returned to VDD/2
+Vhalf half 0 {vdd / 2}
+Cload out half {cload}
+Rload out half {rload}
+
+* Common mode on inp, with the AC drive of 1 V
+Vcm cm 0 0
+Vip inp cm dc 0 ac 1
+
+* DC servo: through the inductor the loop is closed for DC, so out rests at VDD/2 while inn follows Vcm;
+* the capacitor grounds inn for AC, so the loop is open there
+Lservo out fb 1meg
+Eshift inn fb cm half 1
+Cservo inn 0 1
+
+Xamp vdd 0 pd inp inn out rropamp
+
+* Starting levels of the nodes that hold still over the common-mode range. The bias generator also rests
+* at zero, so the first operating point starts from these guesses near its running state, and every later
+* one from the levels that the first one found
+.param start_out = {vdd / 2} start_sum = 1.06 start_zc = 1.06
+.param start_nb = 0.8 start_pb = {vdd - 1.2} start_su = {vdd}
+.param start_ib_input = 0.91 start_ib_ncas = 1.64 start_ib_pcas = {vdd - 1.61}
+.param start_ib_psrc = {vdd - 1.26} start_ib_out = {vdd - 1.26} start_m = 1.16
+.param start_n1d = {vdd - 0.5} start_n2d = {vdd - 0.5} start_p1d = 0.51 start_p2d = 0.51
+.param start_zn = 0.51 start_zp = {vdd - 0.49}
+.param start_vrefn = 1.08 start_vrefp = {vdd - 1.21} start_pbg = {vdd - 1.16}
+.nodeset v(out) = {start_out} v(xamp.sum) = {start_sum} v(xamp.xoutput.zc) = {start_zc}
+.nodeset v(xamp.xbias.nb) = {start_nb} v(xamp.xbias.pb) = {start_pb} v(xamp.xbias.su) = {start_su}
+.nodeset v(xamp.ib_input) = {start_ib_input} v(xamp.ib_ncas) = {start_ib_ncas} v(xamp.ib_pcas) = {start_ib_pcas}
+.nodeset v(xamp.ib_psrc) = {start_ib_psrc} v(xamp.ib_out) = {start_ib_out} v(xamp.xsummation.m) = {start_m}
+.nodeset v(xamp.n1d) = {start_n1d} v(xamp.n2d) = {start_n2d} v(xamp.p1d) = {start_p1d} v(xamp.p2d) = {start_p2d}
+.nodeset v(xamp.xsummation.zn) = {start_zn} v(xamp.xsummation.zp) = {start_zp}
+.nodeset v(xamp.xinput.vrefn) = {start_vrefn} v(xamp.xinput.vrefp) = {start_vrefp} v(xamp.xinput.pbg) = {start_pbg}
+
+.control
+* Solve VDD/2 once and keep its levels as the starting point of every later solve. ngspice in HSPICE
+* mode solves each point of a DC sweep afresh, and from the guesses alone most points fall back to
+* gmin stepping, which takes four times as long and can overflow the poly resistors' voltage terms
+let middle = top / 2
+alter Vcm dc = $&middle
+op
+let level = v(out)
+alterparam start_out = $&level
+let level = v(xamp.sum)
+alterparam start_sum = $&level
+let level = v(xamp.xoutput.zc)
+alterparam start_zc = $&level
+let level = v(xamp.xbias.nb)
+alterparam start_nb = $&level
+let level = v(xamp.xbias.pb)
+alterparam start_pb = $&level
+let level = v(xamp.xbias.su)
+alterparam start_su = $&level
+let level = v(xamp.ib_input)
+alterparam start_ib_input = $&level
+let level = v(xamp.ib_ncas)
+alterparam start_ib_ncas = $&level
+let level = v(xamp.ib_pcas)
+alterparam start_ib_pcas = $&level
+let level = v(xamp.ib_psrc)
+alterparam start_ib_psrc = $&level
+let level = v(xamp.ib_out)
+alterparam start_ib_out = $&level
+let level = v(xamp.xsummation.m)
+alterparam start_m = $&level
+let level = v(xamp.n1d)
+alterparam start_n1d = $&level
+let level = v(xamp.n2d)
+alterparam start_n2d = $&level
+let level = v(xamp.p1d)
+alterparam start_p1d = $&level
+let level = v(xamp.p2d)
+alterparam start_p2d = $&level
+let level = v(xamp.xsummation.zn)
+alterparam start_zn = $&level
+let level = v(xamp.xsummation.zp)
+alterparam start_zp = $&level
+let level = v(xamp.xinput.vrefn)
+alterparam start_vrefn = $&level
+let level = v(xamp.xinput.vrefp)
+alterparam start_vrefp = $&level
+let level = v(xamp.xinput.pbg)
+alterparam start_pbg = $&level
+reset
+destroy all
+
+let step = 0.05
+let count = floor(top / step + 0.5) + 1
+
+* Operating points and supply current of the whole range in one sweep
+dc Vcm 0 $&top $&step
+let idds = -i(Vdd) * 1e6
+if length(idds) <> count
+  echo "ac: the sweep gave a point count other than the grid's"
+  quit 1
+end
+let index = 0
+while index < count
+  let vcm = v(cm)[index]
+  let idd = idds[index]
+  echo "vcm_v = $&vcm"
+  echo "idd_ua = $&idd"
+  let index = index + 1
+end
+destroy all
+setplot const
+let ratios = vector(count) * 0
+
+* One AC analysis at each point, its operating point solved afresh
+let index = 0
+while index < count
+  let vcm = index * step
+  if index = count - 1
+    let vcm = top
+  end
+  alter Vcm dc = $&vcm
+  ac dec 10 1 1g
+
+  * Gain at 1 Hz, and the magnitude at 1 MHz, where the loop falls at 20 dB a decade. The gain is taken
+  * over v(inp) - v(inn), because the servo returns a little of out to inn at the lowest frequencies
+  let loop = v(out) / (v(inp) - v(inn))
+  let mag = mag(loop)
+  let level = db(loop)
+  let phase = cph(loop) * 180 / pi
+  let decade = log10(real(frequency))
+  let gain = level[0]
+  if abs(phase[0]) > 90
+    echo "ac: the gain at 1 Hz is inverted at Vcm = $&vcm V"
+    quit 1
+  end
+  let ratio = -1
+  meas ac ratio find mag at=1e6
+  if ratio <= 0
+    echo "ac: no magnitude at 1 MHz at Vcm = $&vcm V"
+    quit 1
+  end
+
+  * First fall through 0 dB, with the decade and the unwrapped phase read there, so that both are
+  * interpolated in log frequency; a point with no crossing stops the run
+  let crossing = -100
+  meas ac crossing find decade when level=0 fall=1
+  if crossing < -50
+    echo "ac: no unity-gain crossing at Vcm = $&vcm V"
+    quit 1
+  end
+  meas ac phase_at find phase when level=0 fall=1
+  let pm = 180 + phase_at
+  let ugf_mhz = 10 ^ crossing / 1e6
+  echo "gain_db = $&gain"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm"
+  set ratio_now = "$&ratio"
+  setplot const
+  let ratios[index] = $ratio_now
+  destroy all
+  let index = index + 1
+end
+
+let gm_ratio = vecmax(ratios) / vecmin(ratios)
+echo "gm_ratio = $&gm_ratio"
+.endc
+.end

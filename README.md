@@ -28,7 +28,7 @@ The tool runs as `python -m lerailsizer`, or as `lerailsizer` from .venv/bin. Th
 | views | writes the xschem schematic, symbol and netlist of each sized cell to build/cells |
 | layout | draws the devices cell and the layout of each cell of the design to build/gds |
 | resistors | reads every resistor body of the devices cell and of each design cell from its GDS, refuses a contact inside a body, and compares each series chain of bodies with the schematic's chain of segments between the same pins: count, width and length, within 1% |
-| verify | runs a bench (`--bench input`, `--bench bias` or `--bench first_stage`) on the schematic netlists in ngspice and compares the results point by point with the prediction, within the locked tolerances; known misses are listed in designs/rropamp/verify_misses.toml |
+| verify | runs a bench (`--bench input`, `--bench bias`, `--bench first_stage` or `--bench ac`) on the schematic netlists in ngspice and compares the results point by point with the prediction, within the locked tolerances; known misses are listed in designs/rropamp/verify_misses.toml |
 
 | option | default | meaning |
 |---|---|---|
@@ -47,7 +47,7 @@ To add a cell, you write its package, add it to the registry and to the `cells` 
 
 The design's currents and other choices are set once, in design.toml (the typical tail current is `inom_ua` in its [bias] table). The benches never repeat them. `lerailsizer size` writes the parameters that the benches need to build/sizing/params.spice, a copy of it is committed as benches/params.spice, and each bench includes it. A `[[rebuilt]]` entry holds the committed copy to the one just built, so after a change of the design you copy the new file over the committed one.
 
-Once the bias cell and the input stage are sized, the sizer adds up the whole amplifier's supply current at every corner and at both common-mode extremes, and writes it to build/sizing/budget_report.md. The built cells give their own predictions. The first stage counts as the first_stage bench's supply current, which holds the input stage, the summation stage and the bias outputs that feed them, while the output stage, which is not built yet, takes the plan current in the [budget] table of design.toml, scaled by the generator's current at that corner. The sizer stops when the total is over `supply_limit_ua` (620 uA) anywhere, and in that case Inom must come down first.
+Once the bias cell and the input stage are sized, the sizer adds up the whole amplifier's supply current at every corner and at both common-mode extremes, and writes it to build/sizing/budget_report.md. The built cells give their own predictions. The first stage counts the input stage, the summation stage and the bias outputs that feed them, with the summation node at N15's gate level, and the output stage counts P15 and the diode that ib_out runs through. A design without an output stage takes the plan current in the [budget] table of design.toml instead, scaled by the generator's current at that corner. The sizer stops when the total is over `supply_limit_ua` (620 uA) anywhere, and in that case Inom must come down first.
 
 ### Passive primitives
 
@@ -87,6 +87,41 @@ The summation stage's floorplan and router are its own (lerailsizer/cells/summat
 The sizer predicts the first_stage bench at every corner and common-mode point from the tables: the DC operating point of every folding node, and a nodal small-signal model of the five internal nodes (n1d, n2d, p1d, p2d, m) with each device's conductances and capacitance matrix. The small-signal model gives gm into the held node, its lag at 30 MHz and the node's conductance. The sizer stops when a folding source or a pair is less than 0.15 V beyond saturation at a rail, a cascode less than 0.1 V anywhere, the gain is under 60 dB or the lag over 10 degrees.
 
 The testbench benches/first_stage.sp runs the bias cell, the input stage and the summation stage, with `out` held by a voltage source at the output stage's expected gate voltage (vsum, 1.2 V). One DC sweep of the common mode gives the supply current and the folding-node voltages. At every point an AC run at 1 kHz and 30 MHz then gives gm and its lag, and a second one, with the inputs at rest and 1 V on `out`, gives the output conductance. The bench prints vcm_v, idd_ua, v_n1d to v_p2d, gm_us, gout_ns, gain_db and lag_deg at every point and gm_ratio once. A point whose gm or output conductance is not positive stops the run. `lerailsizer verify --bench first_stage` compares gm, gain and the supply current with the locked tolerances, the folding-node voltages within 20 mV, and the margins beyond saturation of the held devices within 30 mV at 0 V, mid-range and VDD. At tt it also compares gm from the AC run with a DC step of 1 mV either way at those three points, within 3%. The project's rows hold the first stage's gm ratio to at most 1.3 at every corner and in 15 mismatch samples at tt, its gain to at least 60 dB and its lag at 30 MHz to at most 10 degrees.
+
+## Output stage and compensation
+
+The output stage is a common-source N15 from the summation node (`sum`) to `out`, with P15 as its current source. P15 copies the diode PB15, through which the bias cell's sunk output ib_out runs, so its current follows the generator's T/R at every corner. Cc, a MIM capacitor, and Rc, one high-resistance poly segment, form the R-C Miller compensation from `out` back to `sum`: Rc runs from `sum` to the zero node `zc`, and Cc's top plate is on `zc` and its bottom plate on `out`. When pd is asserted, NC15 pulls N15's gate to vss, and PC15, driven through the inverter PI15, NI15, pulls P15's gate to vdd, so the output floats. Until the level shifter exists, pd is at VDD level.
+
+| port | kind | function |
+|---|---|---|
+| vdd, vss | supply | |
+| pd | input at VDD level | asserted high: N15 and P15 off |
+| ib_out | sunk by the bias cell | the diode PB15, which sets P15's gate |
+| sum | input | the summation node, N15's gate |
+| out | output | the amplifier's output |
+
+The sizer works on the rows and the tables, and every rule and its figures stand in build/sizing/output_stage_report.md.
+
+| choice | rule |
+|---|---|
+| P15 and N15 | The fewest P15 fingers, each at the branch current, whose gm15 puts the output pole gm15·Cc/(C1·C2 + Cc·(C1 + C2)) at least `pole_ratio` (2) times above each corner's own highest unity-gain frequency. N15 takes P15's typical current at `n15_ua_per_square`, which sets the summation node's level. |
+| Cc | The largest square whose least unity-gain frequency by gm·A2/((1 + A2)·2π·Cc) reaches the 10 MHz row with the 10% extraction and 15% prediction allowances, 12.65 MHz, at every corner, then trimmed until the amplifier model agrees at the binding corner. |
+| Rc | The zero 1/(Cc·(Rc − 1/gm15)) on the output pole at tt. |
+
+The sizer then predicts the ac bench at every corner and common-mode point. N15's gate voltage at P15's current gives the summation node's level, the first stage is solved at that level, and a nodal model of the whole open loop (the five first-stage nodes, `sum`, `zc`, `out` and P15's gate, with each device's conductances and capacitance matrix, Cc, Rc with its body capacitance, the load and the servo's inductor) gives the gain at 1 Hz, the first crossing of unity and the phase there, and the magnitude at 1 MHz. The sizer stops when the whole gain is under 73 dB, the unity-gain frequency under 12.65 MHz, the phase margin under 60 degrees, the first stage's lag at its corner's highest unity-gain frequency over 10 degrees or a cascode less than 0.1 V beyond saturation at the real level, anywhere. It also predicts the phase margin with Rc shorted, which must stay under 45 degrees at every point at ff_hot so that the no_rc fault fails the margin row. The sizer reports that figure but does not stop on it, because the mirror_one_to_one fault raises it, and tests/test_output_stage.py holds the built design to it.
+
+## Amplifier and the ac bench
+
+The top cell rropamp places the bias cell, the input stage, the summation stage and the output stage, and its rows run on its schematic until its layout exists.
+
+| port | kind | function |
+|---|---|---|
+| vdd, vss | supply | 3.0 V to 3.6 V, and ground |
+| pd | input at VDD level | power-down, asserted high |
+| inp, inn | input | 0 V to VDD |
+| out | output | class-A, high impedance while powered down |
+
+The testbench benches/ac.sp loads the output with 1 pF in parallel with 20 kOhm returned to VDD/2. A DC servo (a 1 MH inductor from `out` and a source of Vcm − VDD/2 to `inn`, which 1 F grounds for AC) holds the output at VDD/2 while `inp` sits at Vcm. One DC sweep of Vcm from 0 V to VDD in 50 mV steps gives the supply current, and one AC analysis from 1 Hz to 1 GHz at each point gives the open-loop gain v(out)/(v(inp) − v(inn)). The bench prints gain_db at 1 Hz, ugf_mhz and pm_deg (180 degrees plus the unwrapped phase at the first crossing of 0 dB, both read in log frequency) and idd_ua at every point, and gm_ratio once, from the magnitude at 1 MHz, where the loop falls at 20 dB a decade. A point with no crossing, or with a gain at 1 Hz that is inverted, stops the run with an error. ngspice in HSPICE mode, which the kit's models need, solves every point of a DC sweep afresh, and from guesses alone most points of this circuit fall back to gmin stepping. The bench therefore solves VDD/2 once, keeps the levels of the 21 nodes that hold still over the common-mode range (the bias lines, the folding nodes, `sum`, `zc` and `out`) as nodesets through alterparam and reset, and then runs the sweep and the AC analyses from them. In a trial on the schematic, a run at tt took 15 s of one core this way and 64 s from the guesses alone, and at tt and ss_cold the two ways agreed within 0.004 dB, 0.002 degrees, 0.0001 MHz and 0.001 uA at every point. `lerailsizer verify --bench ac` compares every figure with the prediction within the locked tolerances, and at tt it compares the bench's phase margin at VDD/2 with that of the closed follower by double injection (benches/loop_probe.sp), within 3 degrees. It writes runs/ac_prediction.md.
 
 ## Tools
 
