@@ -29,14 +29,14 @@ Xamp vdd 0 pd inp inn out rropamp
 * Starting levels of the nodes that hold still over the common-mode range. The bias generator also rests
 * at zero, so the first operating point starts from these guesses near its running state, and every later
 * one from the levels that the first one found
-.param start_out = {vdd / 2} start_sum = 1.06 start_zc = 1.06
+.param start_out = {vdd / 2} start_sum = 1.06
 .param start_nb = 0.8 start_pb = {vdd - 1.2} start_su = {vdd}
 .param start_ib_input = 0.91 start_ib_ncas = 1.64 start_ib_pcas = {vdd - 1.61}
 .param start_ib_psrc = {vdd - 1.26} start_ib_out = {vdd - 1.26} start_m = 1.16
 .param start_n1d = {vdd - 0.5} start_n2d = {vdd - 0.5} start_p1d = 0.51 start_p2d = 0.51
 .param start_zn = 0.51 start_zp = {vdd - 0.49}
 .param start_vrefn = 1.08 start_vrefp = {vdd - 1.21} start_pbg = {vdd - 1.16}
-.nodeset v(out) = {start_out} v(xamp.sum) = {start_sum} v(xamp.xoutput.zc) = {start_zc}
+.nodeset v(out) = {start_out} v(xamp.sum) = {start_sum}
 .nodeset v(xamp.xbias.nb) = {start_nb} v(xamp.xbias.pb) = {start_pb} v(xamp.xbias.su) = {start_su}
 .nodeset v(xamp.ib_input) = {start_ib_input} v(xamp.ib_ncas) = {start_ib_ncas} v(xamp.ib_pcas) = {start_ib_pcas}
 .nodeset v(xamp.ib_psrc) = {start_ib_psrc} v(xamp.ib_out) = {start_ib_out} v(xamp.xsummation.m) = {start_m}
@@ -55,8 +55,6 @@ let level = v(out)
 alterparam start_out = $&level
 let level = v(xamp.sum)
 alterparam start_sum = $&level
-let level = v(xamp.xoutput.zc)
-alterparam start_zc = $&level
 let level = v(xamp.xbias.nb)
 alterparam start_nb = $&level
 let level = v(xamp.xbias.pb)

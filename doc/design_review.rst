@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the rropamp plan reported R1 to R11, and its second round, on the input stage as built, reported R12 to R16. A second review of the plan added C1 and C2, and an independent review of the input stage as built added V1 to V7. Reviewers with no part in the work, who ran each case, added Q1 to Q9 on the passive primitives and the package of build step 2, B1 to B9 on the bias cell of build step 3 and the input stage at the generator's current, and S1 to S3 on the extracted netlists of the summation stage of build step 4. A sign-off run added B10. The last column names the test or the run behind each figure, and a row not yet run names the build step that it waits for (the lerailsizer architecture, Build order). The full accounts are kept in runs/design_review_accounts.md.
+The review of the rropamp plan reported R1 to R11, its second round, on the input stage as built, reported R12 to R16, and its third round, on a trial amplifier, reported R17 to R20. A second review of the plan added C1 and C2, and an independent review of the input stage as built added V1 to V7. Reviewers with no part in the work, who ran each case, added Q1 to Q9 on the passive primitives and the package of build step 2, B1 to B9 on the bias cell of build step 3 and the input stage at the generator's current, and S1 to S3 on the extracted netlists of the summation stage of build step 4. A sign-off run added B10. The last column names the test or the run behind each figure, and a row not yet run names the build step that it waits for (the lerailsizer architecture, Build order). The full accounts are kept in runs/design_review_accounts.md.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The review of the rropamp plan reported R1 to R11, and its second round, on the 
      - high
      - The plan set gm15 by two rules, and the gain rule asks for more gm15 than the pole rule. With the larger gm15 and Rc removed, the margin at ff_hot stays near 50° to 60°, so the no_rc fault could pass phase_margin.
      - gm15 follows the pole rule alone, and the folded cascode carries the DC gain. The sizing report predicts the phase margin with Rc at zero at every corner and common-mode point (the lerailsizer architecture, Output stage and compensation).
-     - Not yet run. The output stage, the ac bench and the no_rc fault come with build step 5.
+     - ``tests/test_output_stage.py::test_r1_margin_without_rc_is_below_45_deg_at_every_point_at_ff_hot``. The ``lerailsizer size`` run of 2026-12-25 in main predicted at most 28.9° at ff_hot with Rc at zero, against 76.9° with Rc. In the ``signoff run`` of that day on the schematic, the no_rc fault failed phase_margin with 12.03° at ff_hot, and every one of its 469 points over the seven corners lay under the 55° row (12.0° to 34.2°). Full account in runs/design_review_accounts.md.
    * - R2
      - high
      - At ss_cold, at the bottom of the gm curve, the unity-gain frequency ends below 10 MHz once the 20 kΩ load, extraction and the prediction tolerance are counted.
      - The sizing counts the load factor A2/(1+A2) and allows 10% for extraction and 15% for prediction, so the worst corner must predict at least 12.7 MHz. The typical figure moves to about 23 MHz, with Cc near 2 pF.
-     - Not yet run. Build step 5 brings the hand figure at ss_cold in runs/ and the ac bench at ss_cold. Full account in runs/design_review_accounts.md.
+     - The ``lerailsizer size`` run of 2026-12-25 in main sized Cc at 2.394 pF (tt), binding at ss_hot with at least 12.69 MHz predicted. At ss_cold the hand figure gave 14.81 MHz, the model 15.34 MHz and the ac bench on the schematic 15.38 MHz (runs/ac_prediction.md). Full account in runs/design_review_accounts.md.
    * - R3
      - high
      - At ff_hot with the input at a rail, the poly resistor is 15% low and mobility drops at 85 °C, so a strong-inversion β-multiplier gives about 1.6 times the typical current. The supply current then comes near 590 µA.
      - The β-multiplier works in weak inversion, where its current rises only about 1.4 times at ff_hot. The sizing must predict at most 620 µA at ff_hot.
-     - ``tests/test_budget.py::test_r3_whole_supply_at_ff_hot_stays_under_620_ua``, and the ``lerailsizer size`` run of 2026-12-25 in main, which predicted at most 530.3 µA, at ff_hot. The ac bench's supply current waits for build step 5. Full account in runs/design_review_accounts.md.
+     - ``tests/test_budget.py::test_r3_whole_supply_at_ff_hot_stays_under_620_ua``, and the ``lerailsizer size`` run of 2026-12-25 in main, which predicted at most 532.9 µA with the real output stage, at ff_hot at the lower common-mode extreme. The ac bench on the schematic gave 533.3 µA there (runs/ac_prediction.md). Full account in runs/design_review_accounts.md.
    * - R4
      - high
      - References 0.16 V apart at ss_cold half steer both tails near Vcm = 1.4 V, where gm climbs to about 1.41 times its mid-range value. The locked gm ratio row with samples is judged at tt only and would not show it.
      - The predicted handover centres must lie at least 0.2 V apart at every corner. The lock holds gm_ratio at every corner without samples and mismatch_gm_ratio with them.
-     - ``tests/test_sizing.py::test_r4_centres_just_under_0_2_v_apart_at_ss_cold_are_refused``, and centres at least 0.522 V apart in the ``lerailsizer size`` run of 2026-12-25 in main. The ``signoff run`` of that day gave input_gm_ratio at most 1.256 at ff_hot against 1.3, and gm_ratio and mismatch_gm_ratio wait for build steps 5 and 7. Full account in runs/design_review_accounts.md.
+     - ``tests/test_sizing.py::test_r4_centres_just_under_0_2_v_apart_at_ss_cold_are_refused``, a listed miss (expected to fail) since sf_cold moved to 3.0 V, because its forced design is now refused first at sf_cold for three p-side handovers. Centres at least 0.522 V apart in the ``lerailsizer size`` run of 2026-12-25 in main. The ``signoff run`` of that day gave input_gm_ratio at most 1.256 at ff_hot against 1.3, and gm_ratio and mismatch_gm_ratio wait for build steps 5 and 7. Full account in runs/design_review_accounts.md.
    * - R5
      - high
      - On a 2-core machine the ac sweep at seven corners, its 30 mismatch samples, the faults, verify and the tables add up to about 80 CPU-minutes, well past the 45-minute budget.
@@ -51,7 +51,7 @@ The review of the rropamp plan reported R1 to R11, and its second round, on the 
      - medium
      - The mirror fault sets the mirror ratio to 1. A sizer that picked the pairs' inversion level from gm((1+r)·I)/gm(I) would push them toward weak inversion or stop, and miss the fault.
      - The inversion level of the pairs is a design entry of its own, and the mirror ratio enters only the mirror units and the compensation currents (the lerailsizer architecture, Input stage).
-     - ``tests/test_sizing.py::test_r8_one_to_one_mirrors_keep_the_pairs`` and the ``[[fault]]`` mirror_one_to_one. In the ``signoff run`` of 2026-12-25 in main, input_gm_ratio caught the fault with 1.514 at ff_hot. Full account in runs/design_review_accounts.md.
+     - ``tests/test_sizing.py::test_r8_one_to_one_mirrors_keep_the_pairs`` and the ``[[fault]]`` mirror_one_to_one. In the ``signoff run`` of 2026-12-25 in main, input_gm_ratio caught the fault with 1.514 at ff_hot, and its second entry, mirror_one_to_one_amplifier, failed the amplifier's gm_ratio on the schematic with 1.525 at ff_hot (1.402 to 1.525 over the seven corners). Full account in runs/design_review_accounts.md.
    * - R9
      - medium
      - At sf_cold, if VDDL falls to 0 V while pd is low, both pull-downs of the latch turn off and it holds the enabled state, drawing several hundred µA. An operating point in the shutdown bench has no history to show it.
@@ -61,7 +61,7 @@ The review of the rropamp plan reported R1 to R11, and its second round, on the 
      - medium
      - A generator resting at zero leaves the output at VDD/2, so the enable run never leaves the band of a wrong final value and prints 0. In the ac bench a phase of -190° wraps to +170° and reads as a margin of 350°.
      - The enable bench prints 4 µs when the enabled operating point lies more than 10 mV from its target or the output never leaves the band. The ac bench reads the unwrapped phase, and a missing unity-gain crossing is an error.
-     - The measurement lines are tested on stand-ins of known behaviour in ``tests/test_bench_input.py``, ``tests/test_bench_restart.py`` and ``tests/test_bench_bias.py``. The ac and enable stand-ins come with build steps 5 and 6. Full account in runs/design_review_accounts.md.
+     - The measurement lines are tested on stand-ins of known behaviour in ``tests/test_bench_input.py``, ``tests/test_bench_restart.py`` and ``tests/test_bench_bias.py``. The ac stand-ins are in ``tests/test_bench_ac.py``, where a loop past -180° before its crossing reads a margin below zero and a loop that never reaches 0 dB stops the run. The enable stand-ins come with the enable bench. Full account in runs/design_review_accounts.md.
    * - R11
      - medium
      - The kit fits the 5 V devices in bins of width and length, and vth0 moves by tens of millivolts from bin to bin. At ss_cold a handover predicted 12 mV to 20 mV off shifts the predicted supply current by the whole locked 5% tolerance.
@@ -81,7 +81,7 @@ The review of the rropamp plan reported R1 to R11, and its second round, on the 
      - high
      - The frequency plan counted no pole inside the first stage. A trial stage's transconductance lagged 21.4° at 30 MHz from the mirror node and the folding nodes.
      - The summation sizing keeps the first stage's lag at the highest unity-gain frequency to at most 10°, and the phase-margin prediction includes it.
-     - Run, and not met. In the ``signoff run`` of 2026-12-25 in main with the summation stage's own floorplan, first_stage_lag reached 10.27° at ss_hot against 9.60° predicted, and the row stands on signoff/pending. Full account in runs/design_review_accounts.md.
+     - Run, and not met. In the ``signoff run`` of 2026-12-25 in main with the summation stage's own floorplan, first_stage_lag reached 10.27° at ss_hot against 9.59° predicted, and the row stands on signoff/pending. The amplifier's sizing now reads the lag at each corner's own highest unity-gain frequency (R20), at most 6.62° at ff_cold, and counts it in the phase margin, which the ac bench on the schematic gave as at least 78.8° at ff_hot (runs/ac_prediction.md). Full account in runs/design_review_accounts.md.
    * - R15
      - medium
      - At ff_hot at Vcm = 3.6 V a 0.5 V differential step steers 168 µA through the active pair, where one folding branch gives about 58 µA, so a cascode cuts off and its folding node leaves its bias point.
@@ -91,7 +91,27 @@ The review of the rropamp plan reported R1 to R11, and its second round, on the 
      - medium
      - The supply budget left out the input stage's own bias and reference branches, about 2·Inom.
      - The input stage's bias and reference branches now run at Inom/8, and its prediction counts every branch in its supply current. The sizer holds the whole amplifier to 620 µA at every corner and rail (R3).
-     - The ``lerailsizer verify`` runs of 2026-12-25 in main kept the supply current within 0.9% (input) and 0.5% (first_stage) of the prediction. The ``lerailsizer size`` run of that day predicted at most 579.2 µA, at ff_hot, and the ac bench's supply current waits for build step 5. Full account in runs/design_review_accounts.md.
+     - The ``lerailsizer verify`` runs of 2026-12-25 in main kept the supply current within 0.9% (input) and 0.5% (first_stage) of the prediction. The ``lerailsizer size`` run of that day predicted at most 532.9 µA with the real output stage, at ff_hot, and the ac bench on the schematic gave 533.3 µA (runs/ac_prediction.md). Full account in runs/design_review_accounts.md.
+   * - R17
+     - high
+     - With the ac bench added, CI on 2 cores reaches 60 to 86 minutes. In the third review's trial one ac run at tt took 58 s of one core with a fresh operating point for two AC analyses at each point.
+     - The ac bench takes its operating points and the supply current from one DC sweep and runs one AC analysis at each point. Because ngspice in HSPICE mode solves every point of a DC sweep afresh, the bench also solves VDD/2 once and starts every later point from the levels of its 20 still nodes, which keeps most points out of gmin stepping. The sizer reads its tables point by point and keeps loaded tables within one process.
+     - In trials on the schematic the ac run at tt took 15 s of one core against 64 s without the starting levels, with the same figures within 0.004 dB and 0.002°. The sizer's run took 38 s against 166 s before, with byte-equal outputs. The stage times of the clean-clone CI run are in runs/ci_time.md.
+   * - R18
+     - medium
+     - A first-stage gain rule of 60 dB at the real summation-node level stops the sizer at ff_hot, where the whole amplifier has about 77 dB.
+     - The sizer predicts the summation node's level from N15 at every corner and holds the whole gain, the first stage's at that level times the output stage's, to at least 73 dB at both rails. The 60 dB first-stage figure is reported only, and the own row first_stage_gain keeps the bench's 1.2 V.
+     - ``tests/test_output_stage.py::test_r18_whole_gain_at_ff_hot_against_gain_least_db``. The ``lerailsizer size`` run of 2026-12-25 in main predicted at least 76.3 dB at ff_hot at Vcm = 0 V, and the ac bench on the schematic gave 76.5 dB (runs/ac_prediction.md).
+   * - R19
+     - medium
+     - In the kit's combined library sf is fast n-channel and slow p-channel, so the locked contention corner of the level shifter was the easy one.
+     - The lock swaps the supplies of the skewed corners: fs_cold runs at 3.6 V with VDDL at 1.62 V, sf_cold at 3.0 V with VDDL at 1.98 V. The project's copy of the lock follows, and the design was sized again.
+     - ``signoff lock``, and the ``signoff run`` of 2026-12-25 in main at the changed corners, where every existing row held but first_stage_lag, which still misses at ss_hot as it did before (R14). The level shifter is sized at fs_cold when it is built.
+   * - R20
+     - low
+     - The first stage's lag and the pole rule were read at 30 MHz at every corner, but the highest unity-gain frequency lies at a cold fast corner, and ss_hot never reaches 30 MHz.
+     - The sizer takes the pole rule and the lag at each corner's own predicted highest unity-gain frequency. The own row first_stage_lag keeps 30 MHz.
+     - ``tests/test_output_stage.py::test_r20_pole_rule_takes_each_corners_own_unity_gain_frequency``. In the ``lerailsizer size`` run of 2026-12-25 in main the highest unity-gain frequency was 28.7 MHz at ff_cold and 15.8 MHz at ss_hot, and the lag at most 6.62°, at ff_cold.
    * - B1
      - high
      - The start-up was armed only by the supply ramp and by pd, through a weak reset NS. A pd pulse of 1.6 ns at ss_cold left the generator at zero for 5.1 µs, and a 30 µA pull on nb for 20 ns left 0.2 nA 200 µs later.
@@ -151,7 +171,7 @@ The review of the rropamp plan reported R1 to R11, and its second round, on the 
      - medium
      - Only the light load (1 pF with 20 kΩ) is sized and judged. A heavy load of 5 pF with 10 kΩ, which must keep at least 60° of phase margin, is neither sized nor signed off.
      - Not built yet, and the locked limits hold no heavy-load row. designs/rropamp/design.toml holds the load as a design input (cload_pf and rload_kohm, at 1 pF and 20 kΩ) for the amplifier sizing, prediction and benches of build step 5.
-     - Not yet run. The amplifier rows stay on signoff/pending until the ac bench exists.
+     - Not met, and left open. A trial of the ac bench on the schematic with 5 pF and 10 kΩ at every corner gave a least phase margin of 50.2° at ff_hot (56.4° at ff_cold, 58.8° at tt, above 60° at the other four corners) and a least unity-gain frequency of 9.39 MHz at ss_hot. No locked row holds this load.
    * - V1
      - high
      - The separation rule alone does not protect the gm ratio. With Inom at 33 µA or 34 µA the earlier sizer accepted centres 0.229 V and 0.212 V apart at ss_cold, whose gm ratios there were 1.36 and 1.64 on the schematic.
@@ -236,12 +256,12 @@ The review of the rropamp plan reported R1 to R11, and its second round, on the 
      - high
      - The first_stage bench holds vsum at 1.2 V, but the output stage's gate will sit lower at ff_hot (1.08 V in the reviewer's run). On the extracted netlists at ff_hot and Vcm = VDD the gain fell from 61.65 dB at 1.2 V to 57.76 dB at 1.0 V, with N8 still about 0.18 V beyond saturation.
      - None in this build step, as vsum is the design entry out_level_v until the output stage is sized. Build step 5 replaces it with the predicted gate voltage at each corner and checks the gain over a window about it.
-     - Not yet run. It waits for build step 5. Full account in runs/design_review_accounts.md.
+     - The sizer now predicts the summation node's level at every corner (0.991 V at sf_cold to 1.150 V at fs_cold in the ``lerailsizer size`` run of 2026-12-25 in main) and holds the whole gain at that level to 73 dB (R18). The gain over a window about the level is not checked. Full account in runs/design_review_accounts.md.
    * - S2
      - medium
      - At the ff process and 85 °C with VDD at 3.0 V, which no locked corner holds, the first stage's gain on the extracted netlists was 60.66 dB at Vcm = 3.0 V, and 60.00 dB with the summation node at 1.1 V.
      - None in this build step. The corners are locked, so such a case belongs in the sizer's own checks, with the gain window of S1.
-     - Not yet run. It waits for build step 5, with S1.
+     - Not run. The sizer's checks hold only the locked corners.
    * - S3
      - low
      - With pd asserted the summation stage's bias gates are not clamped but settle at leakage levels, drawing 1.8 nA to 3.1 nA at ff_hot. After pd fell at ss_cold the cascode gates came within 2 mV 0.52 µs to 0.66 µs after the edge.

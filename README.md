@@ -121,7 +121,7 @@ The top cell rropamp places the bias cell, the input stage, the summation stage 
 | inp, inn | input | 0 V to VDD |
 | out | output | class-A, high impedance while powered down |
 
-The testbench benches/ac.sp loads the output with 1 pF in parallel with 20 kOhm returned to VDD/2. A DC servo (a 1 MH inductor from `out` and a source of Vcm − VDD/2 to `inn`, which 1 F grounds for AC) holds the output at VDD/2 while `inp` sits at Vcm. One DC sweep of Vcm from 0 V to VDD in 50 mV steps gives the supply current, and one AC analysis from 1 Hz to 1 GHz at each point gives the open-loop gain v(out)/(v(inp) − v(inn)). The bench prints gain_db at 1 Hz, ugf_mhz and pm_deg (180 degrees plus the unwrapped phase at the first crossing of 0 dB, both read in log frequency) and idd_ua at every point, and gm_ratio once, from the magnitude at 1 MHz, where the loop falls at 20 dB a decade. A point with no crossing, or with a gain at 1 Hz that is inverted, stops the run with an error. ngspice in HSPICE mode, which the kit's models need, solves every point of a DC sweep afresh, and from guesses alone most points of this circuit fall back to gmin stepping. The bench therefore solves VDD/2 once, keeps the levels of the 21 nodes that hold still over the common-mode range (the bias lines, the folding nodes, `sum`, `zc` and `out`) as nodesets through alterparam and reset, and then runs the sweep and the AC analyses from them. In a trial on the schematic, a run at tt took 15 s of one core this way and 64 s from the guesses alone, and at tt and ss_cold the two ways agreed within 0.004 dB, 0.002 degrees, 0.0001 MHz and 0.001 uA at every point. `lerailsizer verify --bench ac` compares every figure with the prediction within the locked tolerances, and at tt it compares the bench's phase margin at VDD/2 with that of the closed follower by double injection (benches/loop_probe.sp), within 3 degrees. It writes runs/ac_prediction.md.
+The testbench benches/ac.sp loads the output with 1 pF in parallel with 20 kOhm returned to VDD/2. A DC servo (a 1 MH inductor from `out` and a source of Vcm − VDD/2 to `inn`, which 1 F grounds for AC) holds the output at VDD/2 while `inp` sits at Vcm. One DC sweep of Vcm from 0 V to VDD in 50 mV steps gives the supply current, and one AC analysis from 1 Hz to 1 GHz at each point gives the open-loop gain v(out)/(v(inp) − v(inn)). The bench prints gain_db at 1 Hz, ugf_mhz and pm_deg (180 degrees plus the unwrapped phase at the first crossing of 0 dB, both read in log frequency) and idd_ua at every point, and gm_ratio once, from the magnitude at 1 MHz, where the loop falls at 20 dB a decade. A point with no crossing, or with a gain at 1 Hz that is inverted, stops the run with an error. ngspice in HSPICE mode, which the kit's models need, solves every point of a DC sweep afresh, and from guesses alone most points of this circuit fall back to gmin stepping. The bench therefore solves VDD/2 once, keeps the levels of the 20 nodes that hold still over the common-mode range (the bias lines, the folding nodes, `sum` and `out`) as nodesets through alterparam and reset, and then runs the sweep and the AC analyses from them. In a trial on the schematic, a run at tt took 15 s of one core this way and 64 s from the guesses alone, and at tt and ss_cold the two ways agreed within 0.004 dB, 0.002 degrees, 0.0001 MHz and 0.001 uA at every point. `lerailsizer verify --bench ac` compares every figure with the prediction within the locked tolerances, and at tt it compares the bench's phase margin at VDD/2 with that of the closed follower by double injection (benches/loop_probe.sp), within 3 degrees. It writes runs/ac_prediction.md.
 
 ## Tools
 
@@ -162,13 +162,15 @@ cells/devices.spice is the exception in cells/. It is written by hand and holds 
 
 ## State of the block
 
-The bias cell, the input stage and the summation stage are built through layout and sign-off. The input stage is sized and checked at the current that the bias cell gives at each corner, and its input and restart benches take that current from the bias cell itself. They feed the project's rows input_gm_ratio, mismatch_input_gm_ratio and input_restart_current, and the bias bench feeds bias_startup_time and bias_pd_current. The first_stage bench feeds first_stage_gm_ratio, mismatch_first_stage_gm_ratio, first_stage_gain and first_stage_lag. On the extracted netlists the lag row is not met (up to 21.7 degrees at ss_hot against its 10 degrees), because the wiring and well capacitance of the folding nodes is about as large again as the devices' own, and it stands on signoff/pending. The other cells are not built yet, and their rows stand on signoff/pending too.
+The bias cell, the input stage, the summation stage and the output stage are built through layout, DRC and LVS. The input stage is sized and checked at the current that the bias cell gives at each corner, and its input and restart benches take that current from the bias cell itself. They feed the project's rows input_gm_ratio, mismatch_input_gm_ratio and input_restart_current, and the bias bench feeds bias_startup_time and bias_pd_current. The first_stage bench feeds first_stage_gm_ratio, mismatch_first_stage_gm_ratio, first_stage_gain and first_stage_lag. On the extracted netlists the lag row is not met (10.27 degrees at ss_hot against its 10 degrees, in 41 of 467 points, in the `signoff run` of 2026-12-25), and it stands on signoff/pending.
+
+The whole amplifier exists as a schematic, and the ac bench runs on it. In the `signoff run` of 2026-12-25 the gm ratio, its 30 mismatch samples, the phase margin, the DC gain, the unity-gain frequency and the supply current were all met on the schematic, and they stand on signoff/pending until the amplifier is laid out and extracted. The level shifter, the enable, shutdown and offset benches and the whole layout are not built yet, and their rows stand on signoff/pending too. The heavy load of 5 pF with 10 kOhm is not held by any row, and in a trial on the schematic its phase margin fell to 50.2 degrees at ff_hot.
 
 | cell | contents | state |
 |---|---|---|
 | input_stage | complementary pairs, current switches, 1:3 mirrors and reference replicas | sized, netlisted, laid out and run through `signoff` |
 | summation | summation stage, second compensation network and cascode bias branches | sized, netlisted, laid out and run through `signoff`; first_stage_lag not met |
-| output_stage | class-A output stage with Cc and Rc | not built |
+| output_stage | class-A output stage with Cc, Rc and the pd clamps | sized, netlisted, laid out and run through DRC and LVS; its figures are judged in the whole amplifier |
 | bias | beta-multiplier, start-up branch, current outputs and power-down clamps | sized, netlisted, laid out and run through `signoff` |
 | level_shifter | level shifter from VDDL to VDD | not built |
-| rropamp | the whole amplifier | not built |
+| rropamp | the whole amplifier | schematic and ac bench; not laid out |

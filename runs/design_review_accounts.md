@@ -10,7 +10,7 @@ Severity: high.
 
 **Fix.** gm15 follows the pole rule alone, and the folded cascode carries the DC gain. The sizing report predicts the phase margin with Rc at zero at every corner and common-mode point (the lerailsizer architecture, Output stage and compensation).
 
-**Covering test or run.** Not yet run. The output stage, the ac bench and the no_rc fault come with build step 5.
+**Covering test or run.** `tests/test_output_stage.py::test_r1_margin_without_rc_is_below_45_deg_at_every_point_at_ff_hot` holds the built design's predicted margin with Rc shorted under no_rc_most_deg = 45° at every point at ff_hot, and `test_margin_without_rc_falls_by_the_right_half_plane_zero` checks the model's sense against the two-node Miller amplifier. The `lerailsizer size` run of 2026-12-25 predicted 76.9° at ff_hot with Rc and at most 28.9° there with Rc shorted (10.7° to 33.0° over the corners). In the `signoff run` of that day on the schematic, the no_rc fault failed phase_margin with 12.03° at ff_hot, and every one of its 469 points over the seven corners lay under the 55° row (12.0° to 34.2°).
 
 ## R2. Unity-gain frequency at ss_cold
 
@@ -20,7 +20,7 @@ Severity: high.
 
 **Fix.** The sizing takes the load factor A2/(1+A2) into the unity-gain frequency and allows 10% for extraction and 15% for prediction, so the worst corner must predict at least 12.7 MHz. The typical gm/(2π·Cc) moves to about 23 MHz, with Cc near 2 pF (the lerailsizer architecture, Frequency).
 
-**Covering test or run.** Not yet run. Build step 5 brings the hand figure at ss_cold in runs/ and the ac bench at ss_cold.
+**Covering test or run.** The sizer sizes Cc by gm·A2/((1 + A2)·2π·Cc) at 12.65 MHz, the 10 MHz row with the 10% extraction and 15% prediction allowances, at every corner, then trims it until its nodal model reaches the same figure at the binding corner. In the `lerailsizer size` run of 2026-12-25 that gave Cc = 2.394 pF at tt (34.45 µm square), binding at ss_hot with 12.69 MHz predicted. At ss_cold the least first-stage gm of 283.3 µS gives 14.81 MHz by hand, the model 15.34 MHz and the ac bench on the schematic 15.38 MHz (runs/ac_prediction.md). The typical figure is 17.62 MHz, lower than the 23 MHz that the review expected, because the binding corner is ss_hot here.
 
 ## R3. Supply current at ff_hot
 
@@ -30,7 +30,7 @@ Severity: high.
 
 **Fix.** The β-multiplier works in weak inversion, where its current rises only about 1.4 times at ff_hot. The copy branches run at half current with doubled output ratios, and the sizing must predict at most 620 µA at ff_hot (the lerailsizer architecture, Supply current).
 
-**Covering test or run.** `tests/test_budget.py::test_r3_generator_current_at_ff_hot_matches_the_bias_bench` runs the bias bench at ff_hot on the schematic and holds every delivered current to the prediction within the locked 5%, and `test_r3_whole_supply_at_ff_hot_stays_under_620_ua` holds the predicted whole-amplifier current there under 620 µA. The sizer itself refuses a design over supply_limit_ua = 620 µA at any corner and rail, with the output stage still at its plan share and, since build step 4, the first stage at its own prediction (`tests/test_budget.py`, a hand case and a case 0.05 µA either side of the limit). In the `lerailsizer size` run of 2026-12-25 in main the generator gave 1.450 times its typical current at ff_hot, and the greatest predicted whole current was 530.3 µA, at ff_hot at the upper extreme, with ib_input counted once (B8) (build/sizing/budget_report.md). In the `lerailsizer verify --bench bias` run of the same day (runs/bias_prediction.md), ib_input was 5.438 µA predicted and 5.433 µA simulated at ff_hot. The ac bench's supply current at ff_hot waits for build step 5.
+**Covering test or run.** `tests/test_budget.py::test_r3_generator_current_at_ff_hot_matches_the_bias_bench` runs the bias bench at ff_hot on the schematic and holds every delivered current to the prediction within the locked 5%, and `test_r3_whole_supply_at_ff_hot_stays_under_620_ua` holds the predicted whole-amplifier current there under 620 µA. The sizer itself refuses a design over supply_limit_ua = 620 µA at any corner and rail, with the output stage still at its plan share and, since build step 4, the first stage at its own prediction (`tests/test_budget.py`, a hand case and a case 0.05 µA either side of the limit). In the `lerailsizer size` run of 2026-12-25 in main the generator gave 1.450 times its typical current at ff_hot, and the greatest predicted whole current was 530.3 µA, at ff_hot at the upper extreme, with ib_input counted once (B8) (build/sizing/budget_report.md). In the `lerailsizer verify --bench bias` run of the same day (runs/bias_prediction.md), ib_input was 5.438 µA predicted and 5.433 µA simulated at ff_hot. The ac bench's supply current at ff_hot waits for build step 5. With the real output stage, the `lerailsizer size` run of 2026-12-25 predicted at most 532.9 µA at ff_hot at the lower extreme, and `lerailsizer verify --bench ac` gave 533.3 µA there on the schematic.
 
 ## R4. Handover centres too close at ss_cold
 
@@ -40,7 +40,7 @@ Severity: high.
 
 **Fix.** The rule is placed on the predicted handover centres, which must lie at least 0.2 V apart at every corner, and the references sit toward the outer edges of their windows. The lock holds gm_ratio at every corner without samples and mismatch_gm_ratio with them (the lerailsizer architecture, Input stage).
 
-**Covering test or run.** The sizer refuses predicted centres closer than centre_separation_v = 0.2 V at any corner (`tests/test_sizing.py::test_r4_centres_just_under_0_2_v_apart_at_ss_cold_are_refused`, `test_centres_far_under_0_2_v_apart_at_ss_cold_are_refused` and the check_separation cases). Since the references run at Inom/8, no replica count gives centres 0.15 V apart at ss_cold: with one-finger replicas the sizer's centres lie 0.185 V apart with switches of 24 and 32 fingers, and about 0.02 V apart with switches of 32 and 48 fingers, where the two handovers pull each other together (with switches of 32 and 40 fingers, one switch hands over twice and the sizer refuses that instead). The tests take those two cases. In the `lerailsizer size` run of 2026-12-25 in main, the least predicted separation was 0.522 V, at ss_cold. The own row input_gm_ratio is judged at all seven corners. In the `signoff run signoff/rropamp.toml` of 2026-12-25 in main, on the extracted netlists, the worst input_gm_ratio was 1.256 at ff_hot against the limit of 1.3, and the worst mismatch_input_gm_ratio was 1.179 over 30 samples at tt. The locked amplifier rows gm_ratio and mismatch_gm_ratio are not yet run (build steps 5 and 7).
+**Covering test or run.** The sizer refuses predicted centres closer than centre_separation_v = 0.2 V at any corner (`tests/test_sizing.py::test_r4_centres_just_under_0_2_v_apart_at_ss_cold_are_refused`, `test_centres_far_under_0_2_v_apart_at_ss_cold_are_refused` and the check_separation cases). Since the references run at Inom/8, no replica count gives centres 0.15 V apart at ss_cold: with one-finger replicas the sizer's centres lie 0.185 V apart with switches of 24 and 32 fingers, and about 0.02 V apart with switches of 32 and 48 fingers, where the two handovers pull each other together (with switches of 32 and 40 fingers, one switch hands over twice and the sizer refuses that instead). The tests take those two cases. In the `lerailsizer size` run of 2026-12-25 in main, the least predicted separation was 0.522 V, at ss_cold. The own row input_gm_ratio is judged at all seven corners. In the `signoff run signoff/rropamp.toml` of 2026-12-25 in main, on the extracted netlists, the worst input_gm_ratio was 1.256 at ff_hot against the limit of 1.3, and the worst mismatch_input_gm_ratio was 1.179 over 30 samples at tt. The locked amplifier rows gm_ratio and mismatch_gm_ratio are not yet run (build steps 5 and 7). Since the lock moved sf_cold to 3.0 V, the first of those sizing cases is refused first for three p-side handovers at sf_cold and no longer reaches the separation refusal. Switch densities of 0.34, 0.36, 0.40, 0.42 and 0.45 were tried without reaching it, so the case stays as a listed miss, expected to fail.
 
 ## R5. CI time on two cores
 
@@ -80,7 +80,7 @@ Severity: medium.
 
 **Fix.** The inversion level of the pairs is a design entry of its own, and the mirror ratio enters only the mirror units and the compensation currents (the lerailsizer architecture, Input stage).
 
-**Covering test or run.** `tests/test_sizing.py::test_r8_one_to_one_mirrors_keep_the_pairs`, and the `[[fault]]` mirror_one_to_one. In the `signoff run signoff/rropamp.toml` of 2026-12-25 in main, on the extracted netlists, input_gm_ratio caught the fault with 1.514 at ff_hot.
+**Covering test or run.** `tests/test_sizing.py::test_r8_one_to_one_mirrors_keep_the_pairs`, and the `[[fault]]` mirror_one_to_one. In the `signoff run signoff/rropamp.toml` of 2026-12-25 in main, on the extracted netlists, input_gm_ratio caught the fault with 1.514 at ff_hot. Its second entry, mirror_one_to_one_amplifier, failed the amplifier's gm_ratio on the schematic in the run of that day, with 1.525 at ff_hot and 1.402 to 1.525 over the seven corners.
 
 ## R9. Latch held enabled without VDDL
 
@@ -100,7 +100,7 @@ Severity: medium.
 
 **Fix.** The enable bench prints 4 µs when the enabled operating point lies more than 10 mV from its target or when the output never leaves the band. The ac bench reads the unwrapped phase, and a missing unity-gain crossing is an error (the lerailsizer architecture, Benches).
 
-**Covering test or run.** The measurement lines of the input bench on a transconductor of known gm and on a dead transconductor (`tests/test_bench_input.py`), those of the restart bench on loads of known current (`tests/test_bench_restart.py`), and those of the bias bench on current sources that step at known times, settle with a known time constant, rest at zero, rest just under and just over a tenth of the branch current, or still move at the end of their window (`tests/test_bench_bias.py`). A bias output that rests below a tenth of the branch current stops the bias bench with an ngspice error, so the start-up row fails at that corner and prints no time. The ac and enable stand-ins come with build steps 5 and 6.
+**Covering test or run.** The measurement lines of the input bench on a transconductor of known gm and on a dead transconductor (`tests/test_bench_input.py`), those of the restart bench on loads of known current (`tests/test_bench_restart.py`), and those of the bias bench on current sources that step at known times, settle with a known time constant, rest at zero, rest just under and just over a tenth of the branch current, or still move at the end of their window (`tests/test_bench_bias.py`). A bias output that rests below a tenth of the branch current stops the bias bench with an ngspice error, so the start-up row fails at that corner and prints no time. The ac and enable stand-ins come with build steps 5 and 6. The ac bench's lines run in `tests/test_bench_ac.py` on a two-pole loop of known crossing and margin, a three-pole loop whose phase passes -180° before its crossing and must read a margin below zero, a loop that never reaches 0 dB, which must stop the run, and a transconductor of known gm for the gm ratio. The enable bench's stand-ins come with that bench.
 
 ## R11. Bins of the 5 V device models
 
@@ -140,7 +140,7 @@ Severity: high.
 
 **Fix.** The summation sizing keeps the first stage's lag at the highest unity-gain frequency to at most 10°, and the phase-margin prediction includes it.
 
-**Covering test or run.** Run, and not met on the extracted netlists at ss_hot. The summation sizer predicts the lag from a nodal model of the five inner nodes with each device's capacitance matrix from the tables, and refuses more than 10° at 30 MHz at any corner and common mode (the check_greatest cases in `tests/test_summation.py`). In the `lerailsizer size` run of 2026-12-25 in main the greatest predicted lag was 9.60°, at ss_hot, and in the `lerailsizer verify --bench first_stage` run of that day on the schematics it was 8.35° there; the schematic's transistors carry no diffusion areas, which the tables do. In a `signoff run signoff/rropamp.toml` of that day with the summation stage laid out by the shared placer and router, first_stage_lag reached 21.7° at ss_hot on the extracted netlists, because the folding nodes carried about 300 fF (n1d, n2d) and 130 fF (p1d, p2d) of wiring and well capacitance. The summation stage now has a floorplan of its own, with the least n-wells for P7, P8 and PC1, side-2 and side-1 devices apart, short tracks and no end dummies on rows that end on a signal net, which brings those nodes to about 51 fF and 24 fF. In the `signoff run signoff/rropamp.toml` of that day with that layout, first_stage_lag was 10.27° at ss_hot (43 of 465 points over 10°), 9.9995° at ss_cold, just inside, and at most 8.96° at the other corners. The row stands on signoff/pending. The ac bench's phase margin comes with build step 5.
+**Covering test or run.** Run, and not met on the extracted netlists at ss_hot. The summation sizer predicts the lag from a nodal model of the five inner nodes with each device's capacitance matrix from the tables, and refuses more than 10° at 30 MHz at any corner and common mode (the check_greatest cases in `tests/test_summation.py`). In the `lerailsizer size` run of 2026-12-25 in main the greatest predicted lag was 9.60°, at ss_hot, and in the `lerailsizer verify --bench first_stage` run of that day on the schematics it was 8.35° there; the schematic's transistors carry no diffusion areas, which the tables do. In a `signoff run signoff/rropamp.toml` of that day with the summation stage laid out by the shared placer and router, first_stage_lag reached 21.7° at ss_hot on the extracted netlists, because the folding nodes carried about 300 fF (n1d, n2d) and 130 fF (p1d, p2d) of wiring and well capacitance. The summation stage now has a floorplan of its own, with the least n-wells for P7, P8 and PC1, side-2 and side-1 devices apart, short tracks and no end dummies on rows that end on a signal net, which brings those nodes to about 51 fF and 24 fF. In the `signoff run signoff/rropamp.toml` of that day with that layout, first_stage_lag was 10.27° at ss_hot (43 of 465 points over 10°), 9.9995° at ss_cold, just inside, and at most 8.96° at the other corners. The row stands on signoff/pending. After the lock swapped the skewed corners (R19), the `signoff run` of 2026-12-25 gave 10.27° at ss_hot again, with 41 of 467 points over 10°. The amplifier's sizing reads the lag at each corner's own highest unity-gain frequency (R20), at most 6.62° at ff_cold at 28.7 MHz, and counts it in the phase margin. In the `lerailsizer verify --bench ac` run of that day on the schematic the least phase margin was 78.8° at ff_hot, against 76.9° predicted.
 
 ## R15. Cascode cut off in a slew
 
@@ -160,7 +160,47 @@ Severity: medium.
 
 **Fix.** The input stage's bias and reference branches (NB, NP, PB, NR and PR) now run at Inom/8, one finger each of the bias unit, and the tails at eight fingers. The input stage's prediction counts every one of its branches in its supply current, and the sizer holds the whole amplifier to 620 µA at every corner and rail, with the cells not built yet at their plan shares (R3).
 
-**Covering test or run.** In the `lerailsizer verify --bench input` run of 2026-12-25 in main, the input stage's supply current lay within 0.9% of its prediction at every point and corner. The summation stage's prediction counts every source, copy and bias branch it draws from VDD and the two sourced bias outputs that reach it, and the first_stage bench's supply current counts the same through two meters (`tests/test_bench_first_stage.py`, a stand-in with known currents). In the `lerailsizer verify --bench first_stage` run of that day on the schematics the first stage's supply current lay within 0.5% of the prediction at every point and corner, with 427.1 µA predicted at ff_hot at the lower rail. The sizer's budget takes that figure in place of the plan's shares, and in the `lerailsizer size` run of that day the greatest whole current was 579.2 µA, at ff_hot at the lower extreme, with the output stage at its plan share. The ac bench's supply current at every corner waits for build step 5.
+**Covering test or run.** In the `lerailsizer verify --bench input` run of 2026-12-25 in main, the input stage's supply current lay within 0.9% of its prediction at every point and corner. The summation stage's prediction counts every source, copy and bias branch it draws from VDD and the two sourced bias outputs that reach it, and the first_stage bench's supply current counts the same through two meters (`tests/test_bench_first_stage.py`, a stand-in with known currents). In the `lerailsizer verify --bench first_stage` run of that day on the schematics the first stage's supply current lay within 0.5% of the prediction at every point and corner, with 427.1 µA predicted at ff_hot at the lower rail. The sizer's budget takes that figure in place of the plan's shares, and in the `lerailsizer size` run of that day the greatest whole current was 579.2 µA, at ff_hot at the lower extreme, with the output stage at its plan share. With the real output stage in place of its share, the `lerailsizer size` run of that day predicted at most 532.9 µA at ff_hot at the lower extreme, and the ac bench on the schematic gave 533.3 µA there.
+
+## R17. CI time with the ac bench
+
+Severity: high.
+
+**Failing case.** The third review's trial ran the ac bench at tt in 58 s of one core with a fresh operating point for two AC analyses at each of its 67 points, and in 23.4 s with one. Seven corners and 30 mismatch samples on the extracted netlists would take CI on 2 cores to 60 to 86 minutes.
+
+**Fix.** benches/ac.sp takes its operating points and the supply current from one DC sweep and runs one AC analysis from 1 Hz to 1 GHz at each point. ngspice in HSPICE mode, which the kit's models need, solves every point of a DC sweep afresh from its initial guesses, and in this circuit most of those solves fell back to gmin stepping. In trials here a solve that fell back took about 0.4 s and a direct one about 0.1 s, and one dynamic gmin step at ss_cold overflowed the voltage term of the Rc poly resistor and printed an ngspice error, which voids a run. The bench therefore solves VDD/2 once, sets 20 nodes that hold still over the common-mode range to that solve's levels through alterparam and reset, and takes every later solve from them. Nodesets on the nodes that move with the common mode (the tails, n3g, p3g, cnn and cpn) made matters worse and are left out. Rc's inner node zc is left out too, because the no_rc fault removes it and a nodeset on a missing node is an ngspice error. The sizer reads its tables point by point where it asks for a few points, and keeps loaded tables within one process.
+
+**Covering test or run.** In trials on the schematic at tt one core took 64 s for the bench without the starting levels and 15 s with them, and at tt and ss_cold the two gave the same figures within 0.004 dB, 0.002°, 0.0001 MHz and 0.001 µA at every point. At fs_cold, where points of the handover region still fall back to gmin stepping, a run took 27.5 s. With the starting levels, the 30 mismatch samples at tt ran without an ngspice error, where four of them had failed before. The sizer's run took 38 s with the point-wise look-ups and 166 s without, both on this 8-core machine, with equal rropamp.json, params.spice and prediction.json. The stage times of the clean-clone CI run on 2 cores are in runs/ci_time.md.
+
+## R18. Whole gain, not the first stage's alone
+
+Severity: medium.
+
+**Failing case.** At ff_hot at Vcm = 0 V the trial's N15 sat at 1.096 V, where the first stage gave about 60 dB, so a 60 dB first-stage rule at the real level would stop the sizer, while the whole amplifier had 76.9 dB.
+
+**Fix.** The sizer predicts the summation node's level from N15's gate voltage at P15's current at every corner, solves the first stage at that level, and holds the whole gain to gain_least_db = 73 dB at every corner and common-mode point. The first stage's 60 dB at the held 1.2 V stays an own row.
+
+**Covering test or run.** `tests/test_output_stage.py::test_r18_whole_gain_at_ff_hot_against_gain_least_db` sizes with the limit just under and just over the design's least whole gain. The `lerailsizer size` run of 2026-12-25 predicted at least 76.3 dB at ff_hot at Vcm = 0 V, and `lerailsizer verify --bench ac` gave 76.5 dB there on the schematic.
+
+## R19. The contention corner of the level shifter
+
+Severity: medium.
+
+**Failing case.** In the kit's combined library the sf section holds fast n-channel and slow p-channel devices, so the locked sf_cold corner at 3.6 V with VDDL at 1.62 V was the easy case for the level shifter's pull-down contention.
+
+**Fix.** The lock swaps the supplies: fs_cold at 3.6 V with VDDL at 1.62 V and sf_cold at 3.0 V with VDDL at 1.98 V. The project's copies follow the lock, and the design was sized again.
+
+**Covering test or run.** `signoff lock` passes. The `signoff run` of 2026-12-25 ran every existing row at the changed corners, and only first_stage_lag missed, at ss_hot, as before (R14). The sizing test of the R4 separation refusal no longer reaches that refusal, because its forced design is now refused first for three p-side handovers at sf_cold, and it stays as a listed miss. The level shifter is not built yet.
+
+## R20. The highest unity-gain frequency
+
+Severity: low.
+
+**Failing case.** The trial's unity-gain frequency was highest at ff_cold (38.9 MHz), where the first stage lagged 8.33° at 39 MHz but 6.39° at 30 MHz, while ss_hot, which never reaches 30 MHz, failed the own lag row read at 30 MHz.
+
+**Fix.** The sizer takes the pole rule and the lag rule at each corner's own predicted highest unity-gain frequency. The own row first_stage_lag still reads 30 MHz.
+
+**Covering test or run.** `tests/test_output_stage.py::test_r20_pole_rule_takes_each_corners_own_unity_gain_frequency`, in both corner orders. In the `lerailsizer size` run of 2026-12-25 the highest predicted unity-gain frequency was 28.7 MHz at ff_cold and 15.8 MHz at ss_hot, the output pole stood at least 2.08 times above its own corner's highest (ff_hot), and the lag was at most 6.62°, at ff_cold.
 
 ## B1. Start-up armed only by the ramp and by pd
 
@@ -280,7 +320,7 @@ Severity: medium.
 
 **Fix.** Not built yet. designs/rropamp/design.toml holds the load as a design input (cload_pf and rload_kohm, at 1 pF and 20 kΩ). The amplifier sizing, prediction and benches that must read it come with build step 5. The locked limits hold no heavy-load row.
 
-**Covering test or run.** Not yet run. The amplifier rows stay on signoff/pending until the ac bench exists.
+**Covering test or run.** Not met, and left open. The sizer and the ac bench hold the light load only. A trial of the ac bench on the schematic with 5 pF and 10 kΩ on 2026-12-25 gave a least phase margin of 58.8° at tt, 67.5° at ss_cold, 61.3° at ss_hot, 56.4° at ff_cold, 50.2° at ff_hot, 61.5° at sf_cold and 63.1° at fs_cold, and a least unity-gain frequency of 9.39 MHz at ss_hot. No locked row holds this load.
 
 ## V1. Separation alone does not protect the gm ratio
 
@@ -450,7 +490,7 @@ Severity: high.
 
 **Fix.** None in this build step. vsum is the design entry out_level_v until the output stage is sized, and build step 5 replaces it with the output stage's predicted gate voltage at each corner, with the gain predicted and checked over a window about it.
 
-**Covering test or run.** Not yet run. It waits for build step 5.
+**Covering test or run.** The sizer predicts the summation node's level at every corner from N15 (0.991 V at sf_cold to 1.150 V at fs_cold in the `lerailsizer size` run of 2026-12-25) and holds the whole gain at that level to 73 dB at both rails (R18), and the ac bench runs the amplifier at its real level. The gain over a window about that level is not checked yet, and the own row first_stage_gain still holds the bench's 1.2 V.
 
 ## S2. Gain at a corner outside the locked set
 
@@ -460,7 +500,7 @@ Severity: medium.
 
 **Fix.** None in this build step. The corners are locked, so such a case belongs in the sizer's own checks, with the gain window of S1.
 
-**Covering test or run.** Not yet run. It waits for build step 5, with S1.
+**Covering test or run.** Not run. The sizer's checks hold only the locked corners, and no window about the level is checked yet.
 
 ## S3. Bias gates not clamped with pd asserted
 
