@@ -3,9 +3,6 @@
 * The summation node's level and the frequency of the lag, as sized
 .include params.spice
 
-* Every operating point here needs gmin stepping, so the bench goes straight to it
-.options noopiter
-
 .csparam top = {vdd}
 .csparam fhigh = {fugf}
 
@@ -18,8 +15,15 @@ Xbias vddb 0 0 ib_input ib_ncas ib_psrc ib_pcas vddb bias
 Vmb ib_input ibias 0
 Vmc ib_ncas ncas 0
 
-* The bias generator also rests at zero in DC, so every operating point starts near its running state
-.nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd - 1.2} v(xbias.su)=0
+* Starting levels of the bias lines and the folding nodes, which hold still over the common-mode range. The
+* bias generator also rests at zero in DC, so the first operating point starts from these guesses near its
+* running state, and every later one from the levels that the first one found
+.param start_nb = 0.8 start_pb = {vdd - 1.2} start_su = 0
+.param start_ibias = 0.91 start_ncas = 1.64 start_ib_psrc = {vdd - 1.26} start_ib_pcas = {vdd - 1.61}
+.param start_n1d = {vdd - 0.5} start_n2d = {vdd - 0.5} start_p1d = 0.51 start_p2d = 0.51
+.nodeset v(xbias.nb) = {start_nb} v(xbias.pb) = {start_pb} v(xbias.su) = {start_su}
+.nodeset v(ibias) = {start_ibias} v(ncas) = {start_ncas} v(ib_psrc) = {start_ib_psrc} v(ib_pcas) = {start_ib_pcas}
+.nodeset v(n1d) = {start_n1d} v(n2d) = {start_n2d} v(p1d) = {start_p1d} v(p2d) = {start_p2d}
 
 * Common mode and a differential input of 1 V
 Vcm cm 0 0
@@ -33,11 +37,42 @@ Xsum vdd 0 n1d n2d p1d p2d n3g p3g out ncas ib_psrc ib_pcas summation
 Vout out 0 {vsum} ac 0
 
 .control
+* Solve VDD/2 once and keep its levels as the starting point of every later solve. ngspice in HSPICE
+* mode solves each point of a DC sweep and each AC analysis afresh, and from the guesses alone every
+* point falls back to gmin stepping
+let middle = top / 2
+alter Vcm dc = $&middle
+op
+let level = v(xbias.nb)
+alterparam start_nb = $&level
+let level = v(xbias.pb)
+alterparam start_pb = $&level
+let level = v(xbias.su)
+alterparam start_su = $&level
+let level = v(ibias)
+alterparam start_ibias = $&level
+let level = v(ncas)
+alterparam start_ncas = $&level
+let level = v(ib_psrc)
+alterparam start_ib_psrc = $&level
+let level = v(ib_pcas)
+alterparam start_ib_pcas = $&level
+let level = v(n1d)
+alterparam start_n1d = $&level
+let level = v(n2d)
+alterparam start_n2d = $&level
+let level = v(p1d)
+alterparam start_p1d = $&level
+let level = v(p2d)
+alterparam start_p2d = $&level
+reset
+destroy all
+
 let step = 0.05
 let count = floor(top / step + 0.5) + 1
 let gms = vector(count) * 0
 
-* Operating points of the whole range in one sweep, each starting from the last
+* Operating points of the whole range in one sweep
 dc Vcm 0 $&top $&step
 let idds = (i(Vmb) + i(Vmc) - i(Vdd)) * 1e6
 if length(idds) <> count

@@ -135,8 +135,8 @@ The review of the rropamp plan reported R1 to R11, its second round, on the inpu
    * - B5
      - low
      - The delivered current rises about 11% per volt of VDD at tt, and the sourced outputs lose about 4% per volt of compliance, so ib_ncas into a 1.5 V cascode node reads about 3% low.
-     - None yet, and the prediction is made at each corner's VDD. The summation sizing (build step 4) must predict ib_ncas and ib_pcas at its own diode voltages, or the outputs need cascodes.
-     - Not yet run. It waits for the first_stage bench of build step 4.
+     - The summation model takes each sourced bias output's current at the voltage of the diode that it feeds, from the bias cell's model of the output against its compliance, at each corner's VDD.
+     - The bias currents received, in the summation sizing report. In the ``lerailsizer verify --bench ac`` run of 2026-12-25 in main on the schematic, the whole supply current lay within 0.4% of the prediction at every point and corner.
    * - B6
      - low
      - The generator's own mismatch is 4.3% (one sigma) at tt and 5.5% at ss_cold in 30 samples, and the input stage's spread of 0.2 was less than three sigma at ss_cold plus the 5% prediction tolerance.
@@ -175,8 +175,8 @@ The review of the rropamp plan reported R1 to R11, its second round, on the inpu
    * - V1
      - high
      - The separation rule alone does not protect the gm ratio. With Inom at 33 µA or 34 µA the earlier sizer accepted centres 0.229 V and 0.212 V apart at ss_cold, whose gm ratios there were 1.36 and 1.64 on the schematic.
-     - The sizer now also predicts the share of each tail that both switches steer at one common mode, at every corner and at 0.8, 1 and 1.2 times Inom. It refuses more than handover_overlap = 10%.
-     - The check_overlap cases and ``test_overlap_limit_just_under_the_sized_overlap_is_refused`` in ``tests/test_sizing.py``. In the ``lerailsizer size`` run of 2026-12-25 in main the greatest overlap was 1.5%, at ss_hot with 1.2 times its bias current. Full account in runs/design_review_accounts.md.
+     - The sizer now also predicts the share of each tail that both switches steer at one common mode, at every corner and at its bias current times 1 − bias_spread, 1 and 1 + bias_spread (0.75, 1 and 1.25 since B6). It refuses more than handover_overlap = 10%.
+     - The check_overlap cases and ``test_overlap_limit_just_under_the_sized_overlap_is_refused`` in ``tests/test_sizing.py``. In the ``lerailsizer size`` run of 2026-12-25 in main, after the corner swap of R19, the greatest overlap was 1.8%, at ss_hot with 1.25 times its bias current. Full account in runs/design_review_accounts.md.
    * - V2
      - medium
      - Each handover spans 0.22 V to 0.24 V (90% to 10%) at the cold corners and 0.31 V to 0.33 V at the hot ones, about twice the ±0.08 V that the architecture assumes. With the earlier sizing both switches steered up to 7% of their tails at one common mode at ss_cold.

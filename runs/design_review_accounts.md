@@ -248,9 +248,9 @@ Severity: low.
 
 **Failing case.** The delivered current rises about 11% per volt of VDD at tt, and the sourced outputs lose about 4% per volt of compliance, so ib_ncas into a 1.5 V cascode node reads about 3% low.
 
-**Fix.** None yet. The prediction is made at each corner's VDD. The summation sizing (build step 4) must predict ib_ncas and ib_pcas at its own diode voltages, or the outputs need cascodes.
+**Fix.** The summation model (build step 4) solves each sourced bias output's current at the voltage of the diode that it feeds, NC1 with its degeneration for ib_ncas, PC1 for ib_pcas and PB5 for ib_psrc, from the bias cell's model of the output against its compliance, at each corner's VDD. The outputs have no cascodes.
 
-**Covering test or run.** Not yet run. The first_stage bench of build step 4.
+**Covering test or run.** The table of bias currents received in the summation sizing report. In the `lerailsizer verify --bench ac` run of 2026-12-25 in main on the schematic, which counts those currents in the whole supply, the supply current lay within 0.4% of the prediction at every point and corner.
 
 ## B6. Generator mismatch against the bias spread
 
@@ -328,9 +328,9 @@ Severity: high.
 
 **Failing case.** The separation rule alone does not protect the gm ratio. With Inom at 33 µA or 34 µA, the earlier sizer kept the centres 0.229 V and 0.212 V apart at ss_cold and accepted both designs, whose gm ratios there were 1.36 and 1.64 on the schematic.
 
-**Fix.** The sizer now also predicts the share of each tail that both switches steer at one common mode, at every corner and with the bias current at 0.8, 1 and 1.2 times Inom (design entries handover_overlap = 10% and bias_spread = 0.2), and refuses a design over that share.
+**Fix.** The sizer now also predicts the share of each tail that both switches steer at one common mode, at every corner and with the bias current at 1 − bias_spread, 1 and 1 + bias_spread times its own (design entries handover_overlap = 10% and bias_spread, first 0.2 and 0.25 since B6), and refuses a design over that share.
 
-**Covering test or run.** The check_overlap cases in `tests/test_sizing.py`, and `test_overlap_limit_just_under_the_sized_overlap_is_refused`, which sizes the design with handover_overlap 0.1% under the greatest predicted overlap and requires the refusal at the same corner and bias. Since build step 3 the spread is taken about each corner's predicted generator current. In the `lerailsizer size` run of 2026-12-25 in main, the greatest overlap was 1.5%, at ss_hot with 1.2 times its bias current. The earlier test at Inom = 33 µA no longer applies, because the current at ss_cold is now 0.66 times the typical one.
+**Covering test or run.** The check_overlap cases in `tests/test_sizing.py`, and `test_overlap_limit_just_under_the_sized_overlap_is_refused`, which sizes the design with handover_overlap 0.1% under the greatest predicted overlap and requires the refusal at the same corner and bias. Since build step 3 the spread is taken about each corner's predicted generator current. In the `lerailsizer size` run of 2026-12-25 in main after the corner swap of R19, the greatest overlap was 1.8%, at ss_hot with 1.25 times its bias current. The earlier test at Inom = 33 µA no longer applies, because the current at ss_cold is now 0.66 times the typical one.
 
 ## V2. Handovers twice as wide as assumed
 
