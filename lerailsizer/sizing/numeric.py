@@ -143,3 +143,28 @@ def settle(feed, load, start=1.0, passes=40):
 def thermal_voltage(temp_c):
     """kT/q in volts at a temperature in degrees Celsius."""
     return K_OVER_Q * (temp_c + 273.15)
+
+
+def stamp_devices(matrix, index, devices, jw):
+    """Adds each device's small-signal figures to a nodal admittance matrix, one matrix a point.
+
+    devices holds ((d, g, s, b), figures) with gm, gds, gmb and the 4x4 capacitance matrix; a net that is not
+    in index is AC ground. jw is j omega, a scalar or one a point.
+    """
+    def stamp(row_net, column_net, value):
+        if row_net in index and column_net in index:
+            matrix[:, index[row_net], index[column_net]] += value
+
+    for (d, g, s, b), f in devices:
+        # Drain-to-source current gm (vg - vs) + gds (vd - vs) + gmb (vb - vs), for either polarity
+        for net, sign in ((d, 1.0), (s, -1.0)):
+            stamp(net, g, sign * f["gm"])
+            stamp(net, d, sign * f["gds"])
+            stamp(net, b, sign * f["gmb"])
+            stamp(net, s, -sign * (f["gm"] + f["gds"] + f["gmb"]))
+
+        # Charge currents: into terminal i, j omega times dQi/dVj times vj
+        for row, row_net in enumerate((g, d, s, b)):
+            for column, column_net in enumerate((g, d, s, b)):
+                stamp(row_net, column_net, jw * f["capacitance"][..., row, column])
+    return matrix

@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from lerailsizer.errors import SizingError
+from lerailsizer.sizing.numeric import stamp_devices
 
 # Nodes solved in the ac bench's open loop; inp and inn are driven, every other net is AC ground
 NODES = ("n1d", "n2d", "p1d", "p2d", "m", "sum", "zc", "out", "ib_out")
@@ -64,15 +65,7 @@ class Amplifier:
             if row_net in index and column_net in index:
                 matrix[:, index[row_net], index[column_net]] += value
 
-        for (d, g, s, b), f in self.devices:
-            for net, sign in ((d, 1.0), (s, -1.0)):
-                stamp(net, g, sign * f["gm"])
-                stamp(net, d, sign * f["gds"])
-                stamp(net, b, sign * f["gmb"])
-                stamp(net, s, -sign * (f["gm"] + f["gds"] + f["gmb"]))
-            for row, row_net in enumerate((g, d, s, b)):
-                for column, column_net in enumerate((g, d, s, b)):
-                    stamp(row_net, column_net, jw * f["capacitance"][..., row, column])
+        stamp_devices(matrix, index, self.devices, jw)
         for a, b, conductance, capacitance in self.parts:
             value = conductance + jw * capacitance
             stamp(a, a, value)

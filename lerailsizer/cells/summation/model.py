@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from lerailsizer.errors import SizingError
-from lerailsizer.sizing.numeric import Device, bisect
+from lerailsizer.sizing.numeric import Device, bisect, stamp_devices
 
 NODE_BISECTIONS = 22
 MIRROR_BISECTIONS = 24
@@ -186,26 +186,7 @@ class Summation:
         index = {net: position for position, net in enumerate(names)}
         size = len(names)
         matrix = np.zeros((count, size, size), complex)
-
-        def stamp(row_net, column_net, value):
-            if row_net in index and column_net in index:
-                matrix[:, index[row_net], index[column_net]] += value
-
-        for terminals, f in elements:
-            d, g, s, b = terminals
-
-            # Drain-to-source current gm (vg - vs) + gds (vd - vs) + gmb (vb - vs), for either polarity
-            for net, sign in ((d, 1.0), (s, -1.0)):
-                stamp(net, g, sign * f["gm"])
-                stamp(net, d, sign * f["gds"])
-                stamp(net, b, sign * f["gmb"])
-                stamp(net, s, -sign * (f["gm"] + f["gds"] + f["gmb"]))
-
-            # Charge currents: into terminal i, j omega times dQi/dVj times vj
-            for row, row_net in enumerate((g, d, s, b)):
-                for column, column_net in enumerate((g, d, s, b)):
-                    stamp(row_net, column_net, 1j * omega * f["capacitance"][..., row, column])
-        return matrix
+        return stamp_devices(matrix, index, elements, 1j * omega)
 
     def response(self, elements, frequency, driven, count):
         """Current leaving the held output node into the devices, with the driven nodes at the given volts."""
