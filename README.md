@@ -86,7 +86,7 @@ The summation stage's floorplan and router are its own (lerailsizer/cells/summat
 
 The sizer predicts the first_stage bench at every corner and common-mode point from the tables: the DC operating point of every folding node, and a nodal small-signal model of the five internal nodes (n1d, n2d, p1d, p2d, m) with each device's conductances and capacitance matrix. The small-signal model gives gm into the held node, its lag at 30 MHz and the node's conductance. The sizer stops when a folding source or a pair is less than 0.15 V beyond saturation at a rail, a cascode less than 0.1 V anywhere, the gain is under 60 dB or the lag over 10 degrees.
 
-The testbench benches/first_stage.sp runs the bias cell, the input stage and the summation stage, with `out` held by a voltage source at the output stage's expected gate voltage (vsum, 1.2 V). One DC sweep of the common mode gives the supply current and the folding-node voltages. As in the ac bench, every operating point starts from the levels that one solve at VDD/2 found for the bias lines and the folding nodes, which keeps most points out of gmin stepping. At every point an AC run at 1 kHz and 30 MHz then gives gm and its lag, and a second one, with the inputs at rest and 1 V on `out`, gives the output conductance. The bench prints vcm_v, idd_ua, v_n1d to v_p2d, gm_us, gout_ns, gain_db and lag_deg at every point and gm_ratio once. A point whose gm or output conductance is not positive stops the run. `lerailsizer verify --bench first_stage` compares gm, gain and the supply current with the locked tolerances, the folding-node voltages within 20 mV, and the margins beyond saturation of the held devices within 30 mV at 0 V, mid-range and VDD. At tt it also compares gm from the AC run with a DC step of 1 mV either way at those three points, within 3%. The project's rows hold the first stage's gm ratio to at most 1.3 at every corner and in 15 mismatch samples at tt, its gain to at least 60 dB and its lag at 30 MHz to at most 10 degrees.
+The testbench benches/first_stage.sp runs the bias cell, the input stage and the summation stage, with `out` held by a voltage source at the output stage's expected gate voltage (vsum, 1.2 V). One DC sweep of the common mode gives the supply current and the folding-node voltages. As in the ac bench, every operating point starts from the levels that one solve at VDD/2 found for the bias lines and the folding nodes, which keeps most points out of gmin stepping. At every point an AC run at 1 kHz and 30 MHz then gives gm and its lag, and a second one, with the inputs at rest and 1 V on `out`, gives the output conductance. The bench prints vcm_v, idd_ua, v_n1d to v_p2d, gm_us, gout_ns, gain_db and lag_deg at every point and gm_ratio once. A point whose gm or output conductance is not positive stops the run. `lerailsizer verify --bench first_stage` compares gm, gain and the supply current with the locked tolerances, the folding-node voltages within 20 mV, and the margins beyond saturation of the held devices within 30 mV at 0 V, mid-range and VDD. At tt it also compares gm from the AC run with a DC step of 1 mV either way at those three points, within 3%. The project's rows hold the first stage's gm ratio to at most 1.3 at every corner and in 30 mismatch samples at tt, its gain to at least 60 dB and its lag at 30 MHz to at most 10 degrees.
 
 ## Output stage and compensation
 
