@@ -1,19 +1,19 @@
 # CI stage times
 
-Measured on 2026-12-25 in a clean clone of main at 8799bb3 beside the project, with an empty HOME, by `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. The machine has 8 cores. taskset held the run to 2 of them, so `nproc` gave 2 and every pool ran 2 workers. Other work of the session, a sign-off run and verify runs among it, ran on the remaining cores.
+Measured on 2026-12-25 in a clean clone of main at 005effa beside the project, with an empty HOME, by `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. The machine has 8 cores. taskset held the run to 2 of them, so `nproc` gave 2 and every pool ran 2 workers. Other work of the session ran on the remaining cores.
 
 | stage | time (s) | budget | what runs |
 |---|---|---|---|
-| install | 2 | | apt packages, tool checks |
-| venv | 19 | | .venv with numpy, klayout and pytest |
-| tables | 225 | 240 s for all tables | 77 gm/ID tables (11 units at 7 corners, now with the capacitance matrix) and 7 resistor tables |
-| size | 127 | | the bias cell, the input stage with its fold rule, and the summation stage's prediction at every corner, then the whole supply budget |
-| views | 1 | | xschem schematics, symbols and netlists of the three cells |
-| layout | 10 | | devices, bias, input_stage and summation GDS |
-| resistors | 11 | | the resistor size check on the four cells, with the views and layout steps that it depends on |
-| pytest | 475 | | 872 tests, of which the input-stage sizing runs take most |
-| verify | 183 | | input, bias and first_stage benches at 7 corners on the schematics, with the first_stage margin probes and the DC step at tt |
-| signoff | 1696 | | DRC, LVS, extraction and 11 own rows at 7 corners (spec 954 s, with 30 mismatch samples of the input bench and of the first_stage bench), and seven faults (730 s, each sizes, netlists and lays out the patched design again) |
-| whole run | 2749 | 2700 s | |
+| install | 1 | | apt packages, tool checks |
+| venv | 13 | | .venv with numpy, klayout and pytest |
+| tables | 207 | 240 s for all tables | 77 gm/ID tables (11 units at 7 corners) and 7 resistor tables |
+| size | 49 | | the bias cell, the input stage, the summation stage and the output stage with the amplifier's prediction at every corner, then the whole supply budget |
+| views | 1 | | xschem schematics, symbols and netlists of the five cells |
+| layout | 9 | | devices, bias, input_stage, summation and output_stage GDS |
+| resistors | 11 | | the resistor size check on the five drawn cells, with the views and layout steps that it depends on |
+| pytest | 154 | | 1073 tests and one listed miss |
+| verify | 160 | | input, bias, first_stage and ac benches at 7 corners on the schematics, with the first_stage margin probes and DC step and the ac loop probe at tt |
+| signoff | 1384 | | DRC, LVS and extraction of the drawn cells, 17 own and locked rows at 7 corners (spec 876 s, with 30 mismatch samples each of the input, first_stage and ac benches), and nine faults (497 s) |
+| whole run | 1989 | 2700 s | |
 
-The whole run came out 49 s over the 45-minute budget, inside the 60-minute limit. The first_stage bench on the extracted netlists takes about 45 s of one core, so its 30 mismatch samples cost about 11 minutes of the two cores' time. The project's row mismatch_first_stage_gm_ratio was therefore cut to 15 samples after this run, which takes about 5 minutes off the sign-off stage; the input stage's own mismatch row keeps 30.
+The whole run ended 711 s inside the 45-minute budget. Two earlier clean-clone runs of the same day give the share of each change. At bfee893, with the first_stage bench still solving every operating point by gmin stepping and 15 of its mismatch samples, the run took 2168 s (spec 902 s). At cc1a1d3, with that bench starting from the levels of one solve at VDD/2, it took 1847 s (spec 718 s). Going back to 30 first_stage samples added 158 s to the spec stage. The ac bench runs on the schematic until the amplifier is laid out, and each ac run on the extracted netlists will take longer.
