@@ -352,3 +352,15 @@ def stack_passives(groups, blocks, inset=None):
     """Groups and bands of blocks in one column, the bands above the first group; returns both, placed."""
     placed = column(groups[:1] + bands(blocks) + groups[1:], inset)
     return [item for item in placed if _is_group(item)], [item for item in placed if not _is_group(item)]
+
+
+def draw_cell(layout, cell, part):
+    """Draws a built part as the cell's top cell, after a line that counts what the cell holds."""
+    fingers = sum(group.fingers for group in cell.groups)
+    segments = sum(resistor.segments for resistor in cell.resistors)
+    print(f"layout: {cell.name}: {len(cell.groups)} devices, {fingers} fingers, "
+          f"{segments} resistor segments, {len(cell.capacitors)} capacitors")
+    top = layout.create_cell(cell.name)
+    part.draw(top)
+    return top
+

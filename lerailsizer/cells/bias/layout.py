@@ -29,10 +29,4 @@ def build(cell):
 
 
 def draw(layout, cell):
-    fingers = sum(group.fingers for group in cell.groups)
-    segments = sum(resistor.segments for resistor in cell.resistors)
-    print(f"layout: {cell.name}: {len(cell.groups)} devices, {fingers} fingers, "
-          f"{segments} resistor segments, {len(cell.capacitors)} capacitors")
-    top = layout.create_cell(cell.name)
-    build(cell).draw(top)
-    return top
+    return place.draw_cell(layout, cell, build(cell))

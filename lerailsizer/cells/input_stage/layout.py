@@ -27,8 +27,4 @@ def build(cell):
 
 
 def draw(layout, cell):
-    fingers = sum(group.fingers for group in cell.groups)
-    print(f"layout: {cell.name}: {len(cell.groups)} devices, {fingers} fingers")
-    top = layout.create_cell(cell.name)
-    build(cell).draw(top)
-    return top
+    return place.draw_cell(layout, cell, build(cell))
