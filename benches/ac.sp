@@ -1,9 +1,13 @@
-* ac bench: open-loop gain, unity-gain frequency, phase margin and supply current, 0 V to VDD
+* ac bench: open-loop gain, unity-gain frequency and supply current, 0 V to VDD, and the follower's phase margin
 
 * Load of the specification, as sized
 .include params.spice
 
 .csparam top = {vdd}
+
+* 1 TOhm from every node to ground. At DC the zero node zc hangs on Rc alone, and in gmin stepping it can
+* run far enough that the poly resistor's voltage term overflows, which voids the run
+.option rshunt = 1e12
 
 
 Vdd vdd 0 {vdd}
@@ -19,7 +23,7 @@ Vcm cm 0 0
 Vip inp cm dc 0 ac 1
 
 * DC servo: through the inductor the loop is closed for DC, so out rests at VDD/2 while inn follows Vcm;
-* the capacitor grounds inn for AC, so the loop is open there
+* the capacitor grounds inn for AC, so the loop is open there. The follower pass sets the shift to 0 V
 Lservo out fb 1meg
 Eshift inn fb cm half 1
 Cservo inn 0 1
@@ -45,6 +49,10 @@ Xamp vdd 0 pd inp inn out rropamp
 .nodeset v(xamp.xinput.vrefn) = {start_vrefn} v(xamp.xinput.vrefp) = {start_vrefp} v(xamp.xinput.pbg) = {start_pbg}
 
 .control
+* Hold limits of the follower pass
+let hold_err_mv = 10
+let hold_gain_db = 20
+
 * Solve VDD/2 once and keep its levels as the starting point of every later solve. ngspice in HSPICE
 * mode solves each point of a DC sweep afresh, and from the guesses alone most points fall back to
 * gmin stepping, which takes four times as long and can overflow the poly resistors' voltage terms
@@ -145,20 +153,17 @@ while index < count
     quit 1
   end
 
-  * First fall through 0 dB, with the decade and the unwrapped phase read there, so that both are
-  * interpolated in log frequency; a point with no crossing stops the run
+  * First fall through 0 dB, read as a decade so that it is interpolated in log frequency; a point with
+  * no crossing stops the run
   let crossing = -100
   meas ac crossing find decade when level=0 fall=1
   if crossing < -50
     echo "ac: no unity-gain crossing at Vcm = $&vcm V"
     quit 1
   end
-  meas ac phase_at find phase when level=0 fall=1
-  let pm = 180 + phase_at
   let ugf_mhz = 10 ^ crossing / 1e6
   echo "gain_db = $&gain"
   echo "ugf_mhz = $&ugf_mhz"
-  echo "pm_deg = $&pm"
   set ratio_now = "$&ratio"
   setplot const
   let ratios[index] = $ratio_now
@@ -168,5 +173,91 @@ end
 
 let gm_ratio = vecmax(ratios) / vecmin(ratios)
 echo "gm_ratio = $&gm_ratio"
+
+* Follower pass: with the shift at 0 V the servo ties inn to out at DC, so out follows inp = Vcm, while
+* the capacitor still opens the loop for AC
+alter Eshift gain = 0
+
+* Newton from the starting levels fails at almost every point of the follower and falls back to gmin
+* stepping, so go there at once
+option noopiter
+
+* Operating points of the follower grid, 0.1 V to VDD - 0.1 V in 0.1 V steps, in one sweep
+let step = 0.1
+let first = 0.1
+let last = top - first
+let count = floor((last - first) / step + 0.5) + 1
+dc Vcm $&first $&last $&step
+set sweep = $curplot
+setplot const
+let follows = {$sweep}.v(cm)
+let errors = ({$sweep}.v(out) - {$sweep}.v(cm)) * 1000
+destroy all
+if length(follows) <> count
+  echo "ac: the follower sweep gave a point count other than the grid's"
+  quit 1
+end
+
+* An input offset shifts the error alike at every point, so each error is judged against the one at the
+* point nearest VDD/2 (the lower of two at equal distance). That point must pass the gain limit itself,
+* or its error is no reference and no point is judged
+let centre = floor((top / 2 - first) / step + 1e-6)
+let reference = errors[centre]
+let vcm = follows[centre]
+let centre_held = 0
+alter Vcm dc = $&vcm
+ac lin 1 1 1
+let level = db(v(out) / (v(inp) - v(inn)))
+if level > hold_gain_db
+  setplot const
+  let centre_held = 1
+end
+destroy all
+if centre_held = 0
+  echo "ac: the follower's gain at 1 Hz is not above its limit at Vcm = $&vcm V, nearest VDD/2, so no point is judged"
+end
+
+* Margin at each point that holds its input, its operating point solved afresh
+let held = 0
+let index = 0
+while index < count
+  let vcm = follows[index]
+  let error = errors[index]
+  echo "follow_v = $&vcm"
+  echo "follow_err_mv = $&error"
+  if centre_held and abs(error - reference) <= hold_err_mv
+    alter Vcm dc = $&vcm
+    ac dec 10 1 1g
+    let loop = v(out) / (v(inp) - v(inn))
+    let level = db(loop)
+    if level[0] > hold_gain_db
+      let phase = cph(loop) * 180 / pi
+      let decade = log10(real(frequency))
+      if abs(phase[0]) > 90
+        echo "ac: the follower's gain at 1 Hz is inverted at Vcm = $&vcm V"
+        quit 1
+      end
+
+      * Unwrapped phase at the first fall through 0 dB, read in log frequency
+      let crossing = -100
+      meas ac crossing find decade when level=0 fall=1
+      if crossing < -50
+        echo "ac: the follower has no unity-gain crossing at Vcm = $&vcm V"
+        quit 1
+      end
+      meas ac phase_at find phase when level=0 fall=1
+      let pm = 180 + phase_at
+      echo "pm_deg = $&pm"
+      setplot const
+      let held = held + 1
+    end
+    destroy all
+  end
+  let index = index + 1
+end
+if held = 0
+  echo "ac: the follower holds its input at no point"
+  quit 1
+end
 .endc
 .end

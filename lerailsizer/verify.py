@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -408,29 +409,121 @@ def first_stage_rows(name, predicted, output, tolerances):
     return misses, line, said
 
 
-# ac bench: per-point figures, and the loop probe's phase margin against the bench's at one corner
-AC_POINTS = ("vcm_v", "idd_ua", "gain_db", "ugf_mhz", "pm_deg")
-AC_FIGURES = ("gain_db", "ugf_mhz", "pm_deg", "idd_ua")
-PROBE_DECK = "benches/loop_probe.sp"
-PROBE_FIGURES = ("probe_gain_db", "probe_ugf_mhz", "probe_pm_deg")
+# ac bench: the servo pass's figures at every common-mode point, and the follower pass's margins; the
+# follower bench checks those margins at one corner
+AC_POINTS = ("vcm_v", "idd_ua", "gain_db", "ugf_mhz")
+AC_FIGURES = ("gain_db", "ugf_mhz", "idd_ua")
+FOLLOWER_POINT = ("follow_v", "follow_err_mv")
+FOLLOWER_DECK = "benches/follower.sp"
+FOLLOWER_FIGURES = ("gain_db", "ugf_mhz", "pm_deg")
 PROBE_TOLERANCE_DEG = 3.0
 PROBE_CORNER = "tt"
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def read_follower(output, figures=("pm_deg",)):
+    """The follower pass's points in order: follow_v, follow_err_mv and each figure, None where it did not hold.
+
+    follow_v starts a point, follow_err_mv follows it, and the figures come after it in their order, all of them
+    or none. Any other order, a line of these names that does not read as a number, or no held point fails.
+    """
+    names = (*FOLLOWER_POINT, *figures)
+    line_of = re.compile(rf"^\s*({'|'.join(names)})\s*=(.*)$")
+    found = {name: [] for name in names}
+    due = ("follow_v",)
+    for number, line in enumerate(output.splitlines(), 1):
+        match = line_of.match(line)
+        if not match:
+            continue
+        name, text = match[1], match[2].strip()
+        if not NUMBER.fullmatch(text):
+            raise LerailError(f"line {number} of the follower pass does not read as a number: {line.strip()!r}")
+        value = float(text)
+        if not math.isfinite(value):
+            raise LerailError(f"line {number} of the follower pass is not a finite number: {line.strip()!r}")
+        if name not in due:
+            if not found["follow_v"]:
+                raise LerailError(f"the follower pass printed {name} before any follow_v (line {number})")
+            where = found["follow_v"][-1]
+            if name != "follow_v" and found[name][-1] is not None:
+                raise LerailError(f"the follower pass printed {name} twice at follow_v = {where} (line {number})")
+            raise LerailError(f"the follower pass printed {name} where {' or '.join(due)} was due, at follow_v = "
+                              f"{where} (line {number})")
+        if name == "follow_v":
+            for series in found.values():
+                series.append(None)
+        found[name][-1] = value
+        if name == "follow_v":
+            due = ("follow_err_mv",)
+        elif name == "follow_err_mv":
+            due = ("follow_v", figures[0]) if figures else ("follow_v",)
+        else:
+            following = names.index(name) + 1
+            due = (names[following],) if following < len(names) else ("follow_v",)
+    if not found["follow_v"]:
+        raise LerailError("the bench printed no follower point")
+    if len(due) == 1 and due[0] != "follow_v":
+        raise LerailError(f"the follower pass ends without {due[0]} at follow_v = {found['follow_v'][-1]}")
+    if figures and all(value is None for value in found[figures[-1]]):
+        raise LerailError("the follower held its input at no point")
+    return found
+
+
+def read_ac(output):
+    """The ac bench's servo-pass points, its once-printed figures and its follower pass."""
+    points, once = read_points(output, AC_POINTS)
+    follower = read_follower(output)
+    return points, {name: value for name, value in once.items() if name not in follower}, follower
+
+
+def same_follower_grid(guesses, values, what="the bench's"):
+    """Refuse follower inputs that are not the predicted ones."""
+    if len(values) != len(guesses):
+        raise LerailError(f"{what} follower pass has {len(values)} points where {len(guesses)} were predicted")
+    for guess, value in zip(guesses, values):
+        if abs(guess - value) > 1e-6:
+            raise LerailError(f"{what} follower input {value} V differs from the predicted grid ({guess} V)")
 
 
 def compare_ac(predicted, measured, tolerances):
-    """Every point of the ac bench outside its tolerance, as (figure, vcm, predicted, measured, allowed)."""
-    points, once = measured
+    """Every point of the ac bench outside its tolerance, as (figure, vcm, predicted, measured, allowed).
+
+    The servo pass is judged on the common-mode grid and the margin on the follower grid, where an input that
+    the follower did not hold is a miss whose measured value is nan.
+    """
+    points, once, follower = measured
     misses = []
     same_grid(predicted, points)
     for figure in AC_FIGURES:
         for name, series in (("predicted", predicted.get(figure)), ("measured", points.get(figure))):
             if not isinstance(series, list) or len(series) != len(predicted["vcm"]):
                 raise LerailError(f"the {name} {figure} does not have one figure a common-mode point")
+    inputs = predicted.get("follow_v")
+    if not isinstance(inputs, list) or not inputs:
+        raise LerailError("the prediction has no follower grid (follow_v)")
+    same_follower_grid(inputs, follower["follow_v"])
+    for figure in ("pm_deg", "pm_no_rc_deg"):
+        series = predicted.get(figure)
+        if not (isinstance(series, list) and len(series) == len(inputs)
+                and all(isinstance(value, (int, float)) for value in series)):
+            raise LerailError(f"the predicted {figure} does not have one number a follower input")
+    if len(follower["pm_deg"]) != len(inputs):
+        raise LerailError("the measured pm_deg does not have one entry a follower input")
+
     for figure in AC_FIGURES:
         for vcm, guess, value in zip(predicted["vcm"], predicted[figure], points[figure]):
             good, allowed = within(guess, value, tolerances[figure])
             if not (math.isfinite(value) and good):
                 misses.append((figure, round(vcm, 3), guess, value, allowed))
+    tolerance = tolerances["pm_deg"]
+    for vcm, guess, value in zip(inputs, predicted["pm_deg"], follower["pm_deg"]):
+        if value is None:
+            allowed = tolerance.get("absolute", 0.0) + tolerance.get("relative", 0.0) * abs(guess)
+            misses.append(("pm_deg", round(vcm, 3), guess, math.nan, allowed))
+            continue
+        good, allowed = within(guess, value, tolerance)
+        if not (math.isfinite(value) and good):
+            misses.append(("pm_deg", round(vcm, 3), guess, value, allowed))
     if "gm_ratio" not in once:
         raise LerailError("the bench printed no gm_ratio")
     good, allowed = within(predicted["gm_ratio"], once["gm_ratio"], tolerances["gm_ratio"])
@@ -439,77 +532,91 @@ def compare_ac(predicted, measured, tolerances):
     return misses
 
 
+def least(values):
+    values = [value for value in values if value is not None]
+    return min(values) if values else math.nan
+
+
 def ac_rows(name, predicted, output, tolerances):
-    measured = read_points(output, AC_POINTS)
+    measured = read_ac(output)
     misses = compare_ac(predicted, measured, tolerances)
-    points, once = measured
+    points, once, follower = measured
+    held = [(guess, value) for guess, value in zip(predicted["pm_deg"], follower["pm_deg"]) if value is not None]
     worst_ugf = max(abs(g - m) / m for g, m in zip(predicted["ugf_mhz"], points["ugf_mhz"]))
-    worst_pm = max(abs(g - m) for g, m in zip(predicted["pm_deg"], points["pm_deg"]))
+    worst_pm = max((abs(g - m) for g, m in held), default=math.nan)
     worst_gain = max(abs(g - m) for g, m in zip(predicted["gain_db"], points["gain_db"]))
     worst_idd = max(abs(g - m) / m for g, m in zip(predicted["idd_ua"], points["idd_ua"]))
+    margin, simulated = min(predicted["pm_deg"]), least(follower["pm_deg"])
+    count = f"{len(held)} of {len(follower['follow_v'])}"
     line = (f"| {name} | {min(predicted['gain_db']):.1f} | {min(points['gain_db']):.1f} | "
-            f"{min(predicted['ugf_mhz']):.2f} | {min(points['ugf_mhz']):.2f} | {min(predicted['pm_deg']):.1f} | "
-            f"{min(points['pm_deg']):.1f} | {min(predicted['pm_no_rc_deg']):.1f} | {max(predicted['idd_ua']):.1f} | "
+            f"{min(predicted['ugf_mhz']):.2f} | {min(points['ugf_mhz']):.2f} | {margin:.1f} | {simulated:.1f} | "
+            f"{count} | {min(predicted['pm_no_rc_deg']):.1f} | {max(predicted['idd_ua']):.1f} | "
             f"{max(points['idd_ua']):.1f} | {predicted['gm_ratio']:.3f} | {once['gm_ratio']:.3f} | "
             f"{worst_gain:.2f} | {worst_ugf:.1%} | {worst_pm:.2f} | {worst_idd:.1%} | {len(misses)} |")
-    said = (f"least phase margin {min(predicted['pm_deg']):.1f} deg predicted, {min(points['pm_deg']):.1f} deg "
-            f"simulated; least unity-gain frequency {min(predicted['ugf_mhz']):.2f} MHz predicted, "
+    said = (f"least phase margin {margin:.1f} deg predicted, {simulated:.1f} deg simulated at the {count} follower "
+            f"inputs that held; least unity-gain frequency {min(predicted['ugf_mhz']):.2f} MHz predicted, "
             f"{min(points['ugf_mhz']):.2f} MHz simulated")
     return misses, line, said
 
 
-def read_probe(output):
-    """The loop probe's figures, each printed once and a number."""
-    found = {}
-    for name, value in spice.figures(output):
-        if name in PROBE_FIGURES:
-            if name in found:
-                raise LerailError(f"the loop probe printed {name} twice")
-            found[name] = value
-    lacking = [name for name in PROBE_FIGURES if name not in found]
-    if lacking:
-        raise LerailError(f"the loop probe printed no {', '.join(lacking)}")
-    if not all(math.isfinite(value) for value in found.values()):
-        raise LerailError("the loop probe printed a figure that is not a number")
-    return found
+def follower_pairs(bench, follower):
+    """(Vcm, ac bench margin, follower bench margin) at each follower input, None where one bench did not hold it.
+
+    Both benches run the same follower grid, and a follower bench on any other grid is refused.
+    """
+    same_follower_grid(bench["follow_v"], follower["follow_v"], "the follower bench's")
+    return list(zip(follower["follow_v"], bench["pm_deg"], follower["pm_deg"]))
 
 
-def compare_probe(bench_pm, probe_pm, tolerance=PROBE_TOLERANCE_DEG):
-    """A miss where the bench's phase margin and the loop probe's differ by more than tolerance degrees."""
-    if not (math.isfinite(bench_pm) and math.isfinite(probe_pm)):
-        raise LerailError("the bench's or the probe's phase margin is not a number")
-    if abs(bench_pm - probe_pm) <= tolerance:
-        return []
-    return [("probe_pm_deg", None, bench_pm, probe_pm, tolerance)]
+def compare_follower(pairs, tolerance=PROBE_TOLERANCE_DEG):
+    """A miss at each input held by one bench only, or held by both with margins more than tolerance apart."""
+    misses = []
+    for vcm, bench_pm, probe_pm in pairs:
+        if not all(value is None or math.isfinite(value) for value in (bench_pm, probe_pm)):
+            raise LerailError(f"a phase margin at Vcm = {vcm} V is not a number")
+        if bench_pm is None and probe_pm is None:
+            continue
+        if bench_pm is None or probe_pm is None or not abs(bench_pm - probe_pm) <= tolerance:
+            misses.append(("follower_pm_deg", round(vcm, 3), math.nan if bench_pm is None else bench_pm,
+                           math.nan if probe_pm is None else probe_pm, tolerance))
+    return misses
 
 
-def ac_probes(text_root, corners, included, folder, outputs, results):
-    """The loop probe on the closed follower at VDD/2 at one corner, against the ac bench's point there."""
+def worst_pair(pairs):
+    """The input held by one bench only, or failing that the one whose two margins lie furthest apart."""
+    held = [pair for pair in pairs if pair[1] is not None or pair[2] is not None]
+    if not held:
+        return None
+    return max(held, key=lambda pair: math.inf if None in pair[1:] else abs(pair[1] - pair[2]))
+
+
+def ac_follower_probe(text_root, corners, included, folder, outputs, results):
+    """The follower bench at one corner against the ac bench's follower pass there."""
     chosen = [corner for corner in corners if corner.name == PROBE_CORNER]
     if not chosen:
         return []
     corner = chosen[0]
-    probe = spice.read_deck(Path(text_root) / PROBE_DECK)
-    output = simulate((probe, corner, [str(path) for path in included], str(folder / f"{corner.name}_probe")))[1]
-    found = read_probe(output)
-    points, _ = read_points(outputs[corner.name], AC_POINTS)
-    middle = probe_points(corner.vdd)["middle"]
-    index = min(range(len(points["vcm_v"])), key=lambda k: abs(points["vcm_v"][k] - middle))
-    if abs(points["vcm_v"][index] - corner.vdd / 2) > 0.05:
-        raise LerailError(f"the ac bench has no point near VDD/2 at {corner.name}")
-    misses = compare_probe(points["pm_deg"][index], found["probe_pm_deg"])
+    deck_text = spice.read_deck(Path(text_root) / FOLLOWER_DECK)
+    output = simulate((deck_text, corner, [str(path) for path in included], str(folder / f"{corner.name}_follower")))[1]
+    pairs = follower_pairs(read_ac(outputs[corner.name])[2], read_follower(output, FOLLOWER_FIGURES))
+    misses = compare_follower(pairs)
     results[corner.name] += misses
-    return ["", f"Phase margin of the ac bench at Vcm = {points['vcm_v'][index]:.2f} V against the loop probe on the "
-            f"closed follower at VDD/2 ({PROBE_DECK}, double injection), at {corner.name} "
-            f"(tolerance {PROBE_TOLERANCE_DEG:g} deg):", "",
-            "| figure | ac bench | loop probe |", "|---|---|---|",
-            f"| gain (dB) | {points['gain_db'][index]:.2f} | {found['probe_gain_db']:.2f} |",
-            f"| unity-gain frequency (MHz) | {points['ugf_mhz'][index]:.3f} | {found['probe_ugf_mhz']:.3f} |",
-            f"| phase margin (deg) | {points['pm_deg'][index]:.2f} | {found['probe_pm_deg']:.2f} |"]
+    both = sum(bench_pm is not None and probe_pm is not None for _, bench_pm, probe_pm in pairs)
+    one = sum((bench_pm is None) != (probe_pm is None) for _, bench_pm, probe_pm in pairs)
+    lines = ["", f"Phase margin of the ac bench's follower pass against the closed follower by double injection "
+             f"({FOLLOWER_DECK}) at {corner.name}, at the {len(pairs)} inputs of the follower grid, 0.1 V to "
+             f"VDD - 0.1 V in 0.1 V steps, that both benches run (tolerance {PROBE_TOLERANCE_DEG:g} deg): {both} "
+             f"held by both benches, {one} by one bench only, {len(misses)} outside tolerance."]
+    worst = worst_pair(pairs)
+    if worst:
+        shown = ["not held" if value is None else f"{value:.2f}" for value in worst[1:]]
+        lines += ["", "| worst input (V) | ac bench (deg) | follower bench (deg) |", "|---|---|---|",
+                  f"| {worst[0]:.2f} | {shown[0]} | {shown[1]} |"]
+    return lines
 
 
 # Figures that a listed miss may name
-FIGURES = ("gm_us", "idd_ua", "gm_ratio", "ugf_mhz", "pm_deg", "probe_pm_deg", *(f"i_{name}_ua" for name in OUTPUTS),
+FIGURES = ("gm_us", "idd_ua", "gm_ratio", "ugf_mhz", "pm_deg", "follower_pm_deg", *(f"i_{name}_ua" for name in OUTPUTS),
            *(f"startup_us_{name}" for name in OUTPUTS), "gain_db", *(f"v_{net}" for net in FOLDING_NODES),
            *(f"margin_{name}" for name in MARGIN_DEVICES), *(f"step_gm_{where}" for where in ("lower", "middle", "upper")))
 
@@ -524,9 +631,10 @@ BENCHES = {
                                       "figures outside tolerance |", 12),
     "ac": (ac_rows, "| corner | least gain predicted (dB) | least gain simulated (dB) | least unity-gain frequency "
                     "predicted (MHz) | simulated (MHz) | least phase margin predicted (deg) | simulated (deg) | "
-                    "phase margin without Rc predicted (deg) | greatest supply predicted (uA) | simulated (uA) | "
-                    "gm ratio predicted | simulated | worst gain error (dB) | worst unity-gain frequency error | "
-                    "worst phase margin error (deg) | worst supply error | figures outside tolerance |", 17),
+                    "follower inputs held | phase margin without Rc predicted (deg) | greatest supply predicted (uA) | "
+                    "simulated (uA) | gm ratio predicted | simulated | worst gain error (dB) | worst unity-gain "
+                    "frequency error | worst phase margin error (deg) | worst supply error | figures outside "
+                    "tolerance |", 18),
     "bias": (bias_rows, "| corner | ib_input predicted (uA) | ib_input simulated (uA) | worst output current error | "
                         "supply predicted (uA) | supply simulated (uA) | start-up estimated (us) | "
                         "start-up simulated, slowest output (us) | after the ramp (us) | pd asserted (nA) | "
@@ -593,9 +701,16 @@ def run_report(args, shown, lines, columns, heading, unlisted, extra=()):
     if args.bench == "ac":
         title = "Amplifier: prediction against ngspice"
         about = ("The sizer's prediction of the ac bench, against `lerailsizer verify --bench ac` on {shown} (the "
-                 "schematic netlists) at every corner, run on {day}. Each figure is the least (or, for the supply "
-                 "current, the greatest) over the common-mode points, and the errors are the worst over the points. "
-                 "The phase margin without Rc is predicted only; the no_rc fault runs it on the bench.")
+                 "schematic netlists) at every corner, run on {day}. The gain, the unity-gain frequency and the supply "
+                 "current are taken with a DC servo that holds the output at VDD/2, at every common-mode point from "
+                 "0 V to VDD, and each is the least (or, for the supply current, the greatest) over those points. "
+                 "The phase margin is taken in the unity-gain follower at its own operating point, at every input "
+                 "from 0.1 V to VDD - 0.1 V in 0.1 V steps. The follower holds an input where its error lies within "
+                 "10 mV of its error at the input nearest VDD/2, which carries its offset, and its loop gain at 1 Hz "
+                 "is above 20 dB. The margin is the least over the inputs that the follower holds, their count is "
+                 "given, and an input that it does not hold counts as a figure outside tolerance. The errors are "
+                 "the worst over the points. The phase margin without Rc is predicted only; the no_rc fault runs "
+                 "it on the bench.")
         tolerances = "3 dB for the gain, 15% for the unity-gain frequency, 5 deg for the phase margin, 5% for the "
         tolerances += "supply current and 0.05 for the gm ratio"
     else:
@@ -655,7 +770,7 @@ def command(args):
         if args.bench == "first_stage":
             lines += first_stage_probes(pool, text, corners, included, folder, prediction, outputs, results)
         if args.bench == "ac":
-            lines += ac_probes(root, corners, included, folder, outputs, results)
+            lines += ac_follower_probe(root, corners, included, folder, outputs, results)
 
     unlisted, passing = judge(args.bench, results, listed)
     shown = ", ".join(path.name for path in included)

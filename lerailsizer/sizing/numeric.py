@@ -34,6 +34,16 @@ def grid(vdd, step=0.05):
     return np.round(np.arange(count + 1) * step, 6)
 
 
+# The follower is judged this far inside each rail
+FOLLOWER_INSET_V = 0.1
+
+
+def follower_grid(vdd, step=0.1):
+    """The unity-gain follower's input points, FOLLOWER_INSET_V to VDD less it, in 0.1 V steps unless told."""
+    points = grid(vdd, step)
+    return points[(points >= FOLLOWER_INSET_V - 1e-9) & (points <= vdd - FOLLOWER_INSET_V + 1e-9)]
+
+
 class Device:
     """A group of unit fingers in one corner's table; voltages in magnitudes, so a p-channel group reads Vsg and Vsd."""
 
