@@ -53,12 +53,26 @@ Xamp vdd 0 pd inp inn out rropamp
 let hold_err_mv = 10
 let hold_gain_db = 20
 
+* The poly resistor's model turns negative beyond about 14 V across its body, so a fresh solve can
+* settle with the zero node zc run away and the amplifier off. Such a point draws a supply current far
+* from that at VDD/2, or has a gain under 0 dB at 1 Hz, and it is solved again this far off the point,
+* in turn
+let supply_low = 0.3
+let supply_high = 3
+let nudges = vector(5)
+let nudges[1] = 0.001
+let nudges[2] = -0.001
+let nudges[3] = 0.003
+let nudges[4] = -0.003
+
 * Solve VDD/2 once and keep its levels as the starting point of every later solve. ngspice in HSPICE
 * mode solves each point of a DC sweep afresh, and from the guesses alone most points fall back to
 * gmin stepping, which takes four times as long and can overflow the poly resistors' voltage terms
 let middle = top / 2
 alter Vcm dc = $&middle
 op
+let level = -i(Vdd)
+set alive_now = "$&level"
 let level = v(out)
 alterparam start_out = $&level
 let level = v(xamp.sum)
@@ -131,8 +145,22 @@ while index < count
   if index = count - 1
     let vcm = top
   end
-  alter Vcm dc = $&vcm
-  ac dec 10 1 1g
+
+  * A point whose solve has the amplifier off is solved again at the nudges, and the last attempt is judged
+  let attempt = 0
+  let dead = 1
+  while dead
+    let at = vcm + nudges[attempt]
+    alter Vcm dc = $&at
+    ac dec 10 1 1g
+    let dead = db(v(out)[0] / (v(inp)[0] - v(inn)[0])) lt 0
+    let attempt = attempt + 1
+    if dead and attempt < 5
+      destroy all
+    else
+      let dead = 0
+    end
+  end
 
   * Gain at 1 Hz, and the magnitude at 1 MHz, where the loop falls at 20 dB a decade. The gain is taken
   * over v(inp) - v(inn), because the servo returns a little of out to inn at the lowest frequencies
@@ -192,10 +220,38 @@ set sweep = $curplot
 setplot const
 let follows = {$sweep}.v(cm)
 let errors = ({$sweep}.v(out) - {$sweep}.v(cm)) * 1000
+let supplies = -{$sweep}.i(Vdd)
 destroy all
 if length(follows) <> count
   echo "ac: the follower sweep gave a point count other than the grid's"
   quit 1
+end
+let alive = $alive_now
+
+* Solve again each point whose operating point has the amplifier off
+let index = 0
+while index < count
+  let supply = supplies[index]
+  let attempt = 0
+  while supply < supply_low * alive or supply > supply_high * alive
+    let attempt = attempt + 1
+    if attempt > 4
+      let vcm = follows[index]
+      echo "ac: every operating point of the follower at Vcm = $&vcm V was found with the amplifier off"
+      quit 1
+    end
+    let at = follows[index] + nudges[attempt]
+    alter Vcm dc = $&at
+    op
+    let found = (v(out) - at) * 1000
+    let drawn = -i(Vdd)
+    set found_now = "$&found"
+    set drawn_now = "$&drawn"
+    destroy all
+    let errors[index] = $found_now
+    let supply = $drawn_now
+  end
+  let index = index + 1
 end
 
 * An input offset shifts the error alike at every point, so each error is judged against the one at the
@@ -205,14 +261,28 @@ let centre = floor((top / 2 - first) / step + 1e-6)
 let reference = errors[centre]
 let vcm = follows[centre]
 let centre_held = 0
-alter Vcm dc = $&vcm
-ac lin 1 1 1
-let level = db(v(out) / (v(inp) - v(inn)))
-if level > hold_gain_db
-  setplot const
-  let centre_held = 1
+let attempt = 0
+let dead = 1
+while dead
+  let at = vcm + nudges[attempt]
+  alter Vcm dc = $&at
+  ac lin 1 1 1
+  let level = db(v(out) / (v(inp) - v(inn)))
+  let dead = level lt 0
+  if dead
+    let attempt = attempt + 1
+    if attempt > 4
+      echo "ac: every operating point for the gain at Vcm = $&vcm V was found with the amplifier off"
+      quit 1
+    end
+  else
+    if level > hold_gain_db
+      setplot const
+      let centre_held = 1
+    end
+  end
+  destroy all
 end
-destroy all
 if centre_held = 0
   echo "ac: the follower's gain at 1 Hz is not above its limit at Vcm = $&vcm V, nearest VDD/2, so no point is judged"
 end
@@ -226,10 +296,24 @@ while index < count
   echo "follow_v = $&vcm"
   echo "follow_err_mv = $&error"
   if centre_held and abs(error - reference) <= hold_err_mv
-    alter Vcm dc = $&vcm
-    ac dec 10 1 1g
-    let loop = v(out) / (v(inp) - v(inn))
-    let level = db(loop)
+    let attempt = 0
+    let dead = 1
+    while dead
+      let at = vcm + nudges[attempt]
+      alter Vcm dc = $&at
+      ac dec 10 1 1g
+      let loop = v(out) / (v(inp) - v(inn))
+      let level = db(loop)
+      let dead = level[0] lt 0
+      if dead
+        destroy all
+        let attempt = attempt + 1
+        if attempt > 4
+          echo "ac: every operating point for the follower's gain at Vcm = $&vcm V was found with the amplifier off"
+          quit 1
+        end
+      end
+    end
     if level[0] > hold_gain_db
       let phase = cph(loop) * 180 / pi
       let decade = log10(real(frequency))

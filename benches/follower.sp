@@ -25,13 +25,90 @@ Iinject 0 out dc 0 ac 0
 
 Xamp vdd 0 pd inp inn out rropamp
 
-* The bias generator also rests at zero, so every operating point starts near its running state
-.nodeset v(xamp.xbias.nb) = 0.8 v(xamp.xbias.pb) = {vdd - 1.2} v(xamp.xbias.su) = {vdd}
+* Starting levels of the nodes that hold still over the common-mode range. The bias generator also rests
+* at zero, so the first operating point starts from these guesses near its running state, and every later
+* one from the levels that the first one found
+.param start_out = {vdd / 2} start_sum = 1.06
+.param start_nb = 0.8 start_pb = {vdd - 1.2} start_su = {vdd}
+.param start_ib_input = 0.91 start_ib_ncas = 1.64 start_ib_pcas = {vdd - 1.61}
+.param start_ib_psrc = {vdd - 1.26} start_ib_out = {vdd - 1.26} start_m = 1.16
+.param start_n1d = {vdd - 0.5} start_n2d = {vdd - 0.5} start_p1d = 0.51 start_p2d = 0.51
+.param start_zn = 0.51 start_zp = {vdd - 0.49}
+.param start_vrefn = 1.08 start_vrefp = {vdd - 1.21} start_pbg = {vdd - 1.16}
+.nodeset v(out) = {start_out} v(xamp.sum) = {start_sum}
+.nodeset v(xamp.xbias.nb) = {start_nb} v(xamp.xbias.pb) = {start_pb} v(xamp.xbias.su) = {start_su}
+.nodeset v(xamp.ib_input) = {start_ib_input} v(xamp.ib_ncas) = {start_ib_ncas} v(xamp.ib_pcas) = {start_ib_pcas}
+.nodeset v(xamp.ib_psrc) = {start_ib_psrc} v(xamp.ib_out) = {start_ib_out} v(xamp.xsummation.m) = {start_m}
+.nodeset v(xamp.n1d) = {start_n1d} v(xamp.n2d) = {start_n2d} v(xamp.p1d) = {start_p1d} v(xamp.p2d) = {start_p2d}
+.nodeset v(xamp.xsummation.zn) = {start_zn} v(xamp.xsummation.zp) = {start_zp}
+.nodeset v(xamp.xinput.vrefn) = {start_vrefn} v(xamp.xinput.vrefp) = {start_vrefp} v(xamp.xinput.pbg) = {start_pbg}
 
 .control
 * Hold limits
 let hold_err_mv = 10
 let hold_gain_db = 20
+
+* The poly resistor's model turns negative beyond about 14 V across its body, so a fresh solve can settle
+* with the zero node zc run away and the amplifier off. Such a point draws a supply current far from that
+* at VDD/2 (or has no loop gain at 1 Hz), and it is solved again this far off the point, in turn
+let supply_low = 0.3
+let supply_high = 3
+let nudges = vector(5)
+let nudges[1] = 0.001
+let nudges[2] = -0.001
+let nudges[3] = 0.003
+let nudges[4] = -0.003
+
+* Solve VDD/2 once and keep its levels as the starting point of every later solve. ngspice in HSPICE
+* mode solves each point of a DC sweep afresh, and from the guesses alone most points fall back to
+* gmin stepping, which takes four times as long and can overflow the poly resistors' voltage terms
+let middle = top / 2
+alter Vcm dc = $&middle
+op
+let level = -i(Vdd)
+set alive_now = "$&level"
+let level = v(out)
+alterparam start_out = $&level
+let level = v(xamp.sum)
+alterparam start_sum = $&level
+let level = v(xamp.xbias.nb)
+alterparam start_nb = $&level
+let level = v(xamp.xbias.pb)
+alterparam start_pb = $&level
+let level = v(xamp.xbias.su)
+alterparam start_su = $&level
+let level = v(xamp.ib_input)
+alterparam start_ib_input = $&level
+let level = v(xamp.ib_ncas)
+alterparam start_ib_ncas = $&level
+let level = v(xamp.ib_pcas)
+alterparam start_ib_pcas = $&level
+let level = v(xamp.ib_psrc)
+alterparam start_ib_psrc = $&level
+let level = v(xamp.ib_out)
+alterparam start_ib_out = $&level
+let level = v(xamp.xsummation.m)
+alterparam start_m = $&level
+let level = v(xamp.n1d)
+alterparam start_n1d = $&level
+let level = v(xamp.n2d)
+alterparam start_n2d = $&level
+let level = v(xamp.p1d)
+alterparam start_p1d = $&level
+let level = v(xamp.p2d)
+alterparam start_p2d = $&level
+let level = v(xamp.xsummation.zn)
+alterparam start_zn = $&level
+let level = v(xamp.xsummation.zp)
+alterparam start_zp = $&level
+let level = v(xamp.xinput.vrefn)
+alterparam start_vrefn = $&level
+let level = v(xamp.xinput.vrefp)
+alterparam start_vrefp = $&level
+let level = v(xamp.xinput.pbg)
+alterparam start_pbg = $&level
+reset
+destroy all
 
 * Newton from the starting levels fails at almost every point of the closed follower and falls back
 * to gmin stepping, so go there at once
@@ -47,10 +124,38 @@ set sweep = $curplot
 setplot const
 let follows = {$sweep}.v(inp)
 let errors = ({$sweep}.v(out) - {$sweep}.v(inp)) * 1000
+let supplies = -{$sweep}.i(Vdd)
 destroy all
 if length(follows) <> count
   echo "follower: the sweep gave a point count other than the grid's"
   quit 1
+end
+let alive = $alive_now
+
+* Solve again each point whose operating point has the amplifier off
+let index = 0
+while index < count
+  let supply = supplies[index]
+  let attempt = 0
+  while supply < supply_low * alive or supply > supply_high * alive
+    let attempt = attempt + 1
+    if attempt > 4
+      let vcm = follows[index]
+      echo "follower: every operating point at Vcm = $&vcm V was found with the amplifier off"
+      quit 1
+    end
+    let at = follows[index] + nudges[attempt]
+    alter Vcm dc = $&at
+    op
+    let found = (v(out) - at) * 1000
+    let drawn = -i(Vdd)
+    set found_now = "$&found"
+    set drawn_now = "$&drawn"
+    destroy all
+    let errors[index] = $found_now
+    let supply = $drawn_now
+  end
+  let index = index + 1
 end
 
 * An input offset shifts the error alike at every point, so each error is judged against the one at the
@@ -60,25 +165,39 @@ let centre = floor((top / 2 - first) / step + 1e-6)
 let reference = errors[centre]
 let vcm = follows[centre]
 let centre_held = 0
-alter Vcm dc = $&vcm
+let attempt = 0
+let dead = 1
+while dead
+  let at = vcm + nudges[attempt]
+  alter Vcm dc = $&at
 
-* Loop gain at 1 Hz from both injections
-alter Vinject acmag = 1
-alter Iinject acmag = 0
-ac lin 1 1 1
-let ratio_v = -v(out) / v(inn)
-set voltage_plot = $curplot
-alter Vinject acmag = 0
-alter Iinject acmag = 1
-ac lin 1 1 1
-let toward_inn = -i(Vinject)
-let ratio_v = {$voltage_plot}.ratio_v
-let level = db((ratio_v * (1 - toward_inn) - toward_inn) / ((ratio_v + 1) * toward_inn + 1))
-if level > hold_gain_db
-  setplot const
-  let centre_held = 1
+  * Loop gain at 1 Hz from both injections
+  alter Vinject acmag = 1
+  alter Iinject acmag = 0
+  ac lin 1 1 1
+  let ratio_v = -v(out) / v(inn)
+  set voltage_plot = $curplot
+  alter Vinject acmag = 0
+  alter Iinject acmag = 1
+  ac lin 1 1 1
+  let toward_inn = -i(Vinject)
+  let ratio_v = {$voltage_plot}.ratio_v
+  let level = db((ratio_v * (1 - toward_inn) - toward_inn) / ((ratio_v + 1) * toward_inn + 1))
+  let dead = level lt 0
+  if dead
+    let attempt = attempt + 1
+    if attempt > 4
+      echo "follower: every operating point for the loop gain at Vcm = $&vcm V was found with the amplifier off"
+      quit 1
+    end
+  else
+    if level > hold_gain_db
+      setplot const
+      let centre_held = 1
+    end
+  end
+  destroy all
 end
-destroy all
 if centre_held = 0
   echo "follower: the loop gain at 1 Hz is not above its limit at Vcm = $&vcm V, nearest VDD/2, so no point is judged"
 end
@@ -92,26 +211,40 @@ while index < count
   echo "follow_v = $&vcm"
   echo "follow_err_mv = $&error"
   if centre_held and abs(error - reference) <= hold_err_mv
-    alter Vcm dc = $&vcm
+    let attempt = 0
+    let dead = 1
+    while dead
+      let at = vcm + nudges[attempt]
+      alter Vcm dc = $&at
 
-    * Voltage injection: the loop's voltage ratio
-    alter Vinject acmag = 1
-    alter Iinject acmag = 0
-    ac dec 10 1 1g
-    let ratio_v = -v(out) / v(inn)
-    set voltage_plot = $curplot
+      * Voltage injection: the loop's voltage ratio
+      alter Vinject acmag = 1
+      alter Iinject acmag = 0
+      ac dec 10 1 1g
+      let ratio_v = -v(out) / v(inn)
+      set voltage_plot = $curplot
 
-    * Current injection: the share of the injected current that reaches inn, the rest going into the output
-    alter Vinject acmag = 0
-    alter Iinject acmag = 1
-    ac dec 10 1 1g
-    let toward_inn = -i(Vinject)
+      * Current injection: the share of the injected current that reaches inn, the rest going into the output
+      alter Vinject acmag = 0
+      alter Iinject acmag = 1
+      ac dec 10 1 1g
+      let toward_inn = -i(Vinject)
 
-    * Loop gain from both injections, (Tv Ti - 1) / (Tv + Ti + 2) with Ti = (1 - x) / x multiplied through
-    * by the share x, so that an input that draws no current does not divide by zero
-    let ratio_v = {$voltage_plot}.ratio_v
-    let loop = (ratio_v * (1 - toward_inn) - toward_inn) / ((ratio_v + 1) * toward_inn + 1)
-    let level = db(loop)
+      * Loop gain from both injections, (Tv Ti - 1) / (Tv + Ti + 2) with Ti = (1 - x) / x multiplied
+      * through by the share x, so that an input that draws no current does not divide by zero
+      let ratio_v = {$voltage_plot}.ratio_v
+      let loop = (ratio_v * (1 - toward_inn) - toward_inn) / ((ratio_v + 1) * toward_inn + 1)
+      let level = db(loop)
+      let dead = level[0] lt 0
+      if dead
+        destroy all
+        let attempt = attempt + 1
+        if attempt > 4
+          echo "follower: every operating point for the loop gain at Vcm = $&vcm V was found with the amplifier off"
+          quit 1
+        end
+      end
+    end
     if level[0] > hold_gain_db
       let phase = cph(loop) * 180 / pi
       let decade = log10(real(frequency))

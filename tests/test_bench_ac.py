@@ -516,6 +516,140 @@ def test_held_input_without_a_sound_loop_stops_the_bench(tmp_path, deck, case):
         assert count(printed, "gm_ratio") == 1
 
 
+# Operating points found with the amplifier off. Each window lies on the stand-in's common-mode sense: the supply
+# current there is a factor of its own times VDD / 33 kOhm, or gm there is cut so that the gain at 1 Hz has a
+# level of its own while a second gm behind a 16 uHz low-pass keeps the DC gain whole. A gain window also needs
+# out on inp, so that only the follower sees it and the ac bench's servo pass runs clean
+SUPPLY_MESSAGES = {"ac": "ac: every operating point of the follower at Vcm = {} V was found with the amplifier off",
+                   "follower": "follower: every operating point at Vcm = {} V was found with the amplifier off"}
+GAIN_MESSAGES = {"ac": "ac: every operating point for the follower's gain at Vcm = {} V was found with the amplifier "
+                       "off",
+                 "follower": "follower: every operating point for the loop gain at Vcm = {} V was found with the "
+                             "amplifier off"}
+OFF_AT = 1.2
+WIDE = 5e-3
+NARROW = 0.3e-3
+LAG_SECONDS = 1e4
+
+
+def inside(where, half_width):
+    return f"({COMMON_MODE} > {where - half_width:.6f} && {COMMON_MODE} < {where + half_width:.6f})"
+
+
+def supply_window(factor, where=OFF_AT, half_width=WIDE):
+    return {"extra": f"Bsupply vdd vss I = {inside(where, half_width)} ? {factor - 1:g}*v(vdd, vss)/{RSUPPLY:g} : 0"}
+
+
+def gain_window(level_db, servo, where=OFF_AT, half_width=WIDE):
+    # Solve |k + (1 - k) lag| = target for the share k of gm that acts at 1 Hz
+    target = 10 ** (level_db / 20) / loop_at_1hz(GM, R1, servo)
+    lag = 1 / (1 + 2j * math.pi * LAG_SECONDS)
+    low, high = 0.0, 1.0
+    for _ in range(100):
+        share = (low + high) / 2
+        low, high = (share, high) if abs(share + (1 - share) * lag) < target else (low, share)
+    window = f"({inside(where, half_width)} && abs(v(out) - v(inp)) < 0.01)"
+    return {"gm": f"({window} ? {share:.12g} : 1)*{GM:g}",
+            "extra": f"""Ediff difference mid shifted inn 1
+Rlag difference lagged 1meg
+Clag lagged mid {LAG_SECONDS / 1e6:g}
+Blag mid n1 I = ({window} ? {1 - share:.12g} : 0)*{GM:g}*(v(lagged) - v(mid))"""}
+
+
+def deck_of(deck):
+    return BENCH if deck == "ac" else FOLLOWER
+
+
+def follower_of(folder, deck, **changes):
+    return run_bench(folder, **changes)[2] if deck == "ac" else run_follower(folder, **changes)
+
+
+@pytest.mark.parametrize("factor", [0.29, 3.01])
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_supply_off_at_every_nudge_stops_the_bench(tmp_path, deck, factor):
+    print(f"{deck} bench on the stand-in whose supply current is {factor} times its own from 1.195 V to 1.205 V")
+    printed = stopped(tmp_path, deck_of(deck), SUPPLY_MESSAGES[deck].format(OFF_AT), **supply_window(factor))
+    assert count(printed, "follow_v") == 0 and count(printed, "pm_deg") == 0
+
+    # The servo pass prints the supply current of the window as it found it
+    if deck == "ac":
+        supplies = dict(zip((value for key, value in printed if key == "vcm_v"),
+                            (value for key, value in printed if key == "idd_ua")))
+        print(f"ac: servo pass drew {supplies[OFF_AT]:.2f} uA at {OFF_AT} V and {supplies[1.65]:.2f} uA at 1.65 V")
+        assert supplies[OFF_AT] == pytest.approx(factor * 3.3 / RSUPPLY * 1e6, rel=1e-4)
+        assert count(printed, "gm_ratio") == 1
+
+
+@pytest.mark.parametrize("factor", [0.31, 2.99])
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_supply_inside_its_window_is_judged_like_any_other(tmp_path, deck, factor):
+    print(f"{deck} bench on the stand-in whose supply current is {factor} times its own from 1.195 V to 1.205 V")
+    follower = follower_of(tmp_path, deck, **supply_window(factor))
+    inputs = follower_grid(3.3).tolist()
+    assert follower["follow_v"] == pytest.approx(inputs, abs=1e-6)
+    for vcm, error, margin in zip(inputs, follower["follow_err_mv"], follower["pm_deg"]):
+        assert error == pytest.approx(follower_error_mv(vcm, lambda cm: loop(sloped(cm))[0]), abs=1e-4)
+        assert margin == pytest.approx(two_pole(*loop(sloped(vcm)))[1], abs=0.5)
+    index = [round(vcm, 3) for vcm in inputs].index(OFF_AT)
+    print(f"{deck}: {len(held_inputs(follower))} inputs held, {follower['pm_deg'][index]:.3f} deg at {OFF_AT} V")
+    assert len(held_inputs(follower)) == len(inputs)
+
+
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_supply_off_only_at_the_grid_value_is_solved_again(tmp_path, deck):
+    print(f"{deck} bench on the stand-in whose supply current is a tenth of its own within 0.3 mV of {OFF_AT} V")
+    follower = follower_of(tmp_path, deck, **supply_window(0.1, half_width=NARROW))
+    inputs = [round(vcm, 3) for vcm in follower_grid(3.3).tolist()]
+    index = inputs.index(OFF_AT)
+    assert follower["follow_v"][index] == pytest.approx(OFF_AT, abs=1e-6)
+
+    # The error is read at the first nudge, 1.201 V, 0.45 uV less than at 1.2 V itself
+    nudged, plain = (follower_error_mv(OFF_AT + shift, lambda cm: loop(sloped(cm))[0]) for shift in (1e-3, 0.0))
+    _, pm = two_pole(*loop(sloped(OFF_AT)))
+    error, margin = follower["follow_err_mv"][index], follower["pm_deg"][index]
+    print(f"{deck}: {error:.6f} mV at {OFF_AT} V, {nudged:.6f} mV by hand at 1.201 V and {plain:.6f} mV at "
+          f"{OFF_AT} V; margin {margin} deg, {pm:.3f} deg by hand")
+    assert error == pytest.approx(nudged, abs=1e-4)
+    assert margin == pytest.approx(pm, abs=0.5)
+    assert held_inputs(follower) == inputs
+
+
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_gain_below_0db_at_every_nudge_stops_the_bench(tmp_path, deck):
+    print(f"{deck} bench on the flat stand-in whose gain at 1 Hz is -1 dB from 1.195 V to 1.205 V")
+    printed = stopped(tmp_path, deck_of(deck), GAIN_MESSAGES[deck].format(OFF_AT),
+                      **gain_window(-1.0, deck == "ac"))
+    inputs = [vcm for vcm in follower_grid(3.3).tolist() if vcm < OFF_AT - 1e-6]
+    errors = [value for key, value in printed if key == "follow_err_mv"]
+    print(f"{deck}: {count(printed, 'pm_deg')} margins before the stop, error {errors[-1]:.4f} mV at {OFF_AT} V")
+    assert count(printed, "pm_deg") == len(inputs)
+    assert count(printed, "follow_v") == len(inputs) + 1
+    assert errors[-1] == pytest.approx(follower_error_mv(OFF_AT, lambda cm: loop(GM)[0]), abs=1e-4)
+
+
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_gain_above_0db_but_under_its_limit_is_not_held(tmp_path, deck):
+    print(f"{deck} bench on the flat stand-in whose gain at 1 Hz is +1 dB from 1.195 V to 1.205 V")
+    follower = follower_of(tmp_path, deck, **gain_window(1.0, deck == "ac"))
+    inputs = [round(vcm, 3) for vcm in follower_grid(3.3).tolist()]
+    held = held_inputs(follower)
+    error = follower["follow_err_mv"][inputs.index(OFF_AT)]
+    print(f"{deck}: {len(held)} of {len(inputs)} inputs held, error {error:.4f} mV at {OFF_AT} V")
+    assert error == pytest.approx(follower_error_mv(OFF_AT, lambda cm: loop(GM)[0]), abs=1e-4)
+    assert held == [vcm for vcm in inputs if vcm != OFF_AT]
+
+
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_middle_input_off_only_at_its_grid_value_is_solved_again(tmp_path, deck):
+    middle = centre_of(3.3)
+    print(f"{deck} bench on the flat stand-in whose gain at 1 Hz is -1 dB within 0.3 mV of {middle} V")
+    follower = follower_of(tmp_path, deck, **gain_window(-1.0, deck == "ac", where=middle, half_width=NARROW))
+    _, pm = two_pole(*loop(GM))
+    index = [round(vcm, 3) for vcm in follower_grid(3.3).tolist()].index(middle)
+    print(f"{deck}: margin {follower['pm_deg'][index]} deg at {middle} V, {pm:.3f} deg by hand")
+    assert follower["pm_deg"] == pytest.approx([pm] * len(follower_grid(3.3)), abs=0.5)
+
+
 # Stand-ins for the follower bench: the case-1 stand-in, the same with 1 fF at inn, and one whose inn loads
 # the output with 3 pF and 60 kOhm
 PROBE_CASES = {

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lerailsizer import spec
+from lerailsizer import cells, spec
 from lerailsizer.errors import LerailError
 from lerailsizer.verify import compare, compare_bias, fresh_params, judge, known_misses, read_bias, read_points
 
@@ -128,8 +128,9 @@ def test_a_miss_with_an_unknown_key_or_listed_twice_is_refused(tmp_path):
 
 def test_the_design_misses_file_reads(tmp_path):
     design = spec.load("rropamp", ROOT)
+    benches = {name for entry in cells.REGISTRY.values() for name in entry.predicted}
     listed = known_misses(ROOT / "designs" / "rropamp" / "verify_misses.toml", {c.name for c in design.corners},
-                          {"input"})
+                          benches)
     print(f"{len(listed)} listed misses")
     assert isinstance(listed, dict)
 

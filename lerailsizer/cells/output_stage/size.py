@@ -11,10 +11,11 @@ from lerailsizer.cells.bias.model import SUNK
 from lerailsizer.cells.bias.size import OUTPUTS
 from lerailsizer.cells.output_stage.model import OutputStage, body_capacitance
 from lerailsizer.cells.rropamp.model import Amplifier
+from lerailsizer.cells.summation.model import received
 from lerailsizer.cells.summation.size import operating_point
 from lerailsizer.circuit import Capacitor, Cell, Resistor, groups_of
 from lerailsizer.errors import LerailError, SizingError
-from lerailsizer.sizing.numeric import Device, bisect
+from lerailsizer.sizing.numeric import FOLLOWER_INSET_V, Device, bisect, follower_grid
 
 PORTS = ["vdd", "vss", "pd", "ib_out", "sum", "out"]
 
@@ -42,6 +43,9 @@ FINGER_SEARCH = range(1, 121)
 SIDE_BISECTIONS = 40
 SIDE_GRID_UM = 0.01
 SUMMARY_CORNERS = ("tt", "ss_cold", "ff_cold", "ff_hot")
+
+# Points at the top of the follower's range at which the search for P15 reads the margin
+TOP_POINTS = 4
 
 # Passes that shrink Cc toward the model's unity-gain frequency, each a little past the square root of the shortfall
 TRIM_PASSES = 3
@@ -128,10 +132,10 @@ class Sizing:
     def rc_part(self):
         return Resistor(RC[0], self.resistor_device, self.rc[0], self.rc[1], RC[1], RC[2], "vss")
 
-    def output(self, corner, rc=True):
+    def output(self, corner, rc=True, vout=None):
         body = body_capacitance(self.rc_part()) if self.rc else 0.0
         return OutputStage(self.sizes(), self.tables, corner, self.feed(corner),
-                           self.rc_ohms(corner) if rc else 0.0, self.capacitance(corner), body)
+                           self.rc_ohms(corner) if rc else 0.0, self.capacitance(corner), body, vout, self.load[1])
 
     # Hand figures of the frequency rules at one corner
     def load_factor(self, output):
@@ -162,9 +166,9 @@ class Sizing:
         for terminals, figures in output.elements():
             for position, net in enumerate((terminals[1], terminals[0], terminals[2], terminals[3])):
                 if net == "sum":
-                    c1 += float(figures["capacitance"][position, position])
+                    c1 += float(np.max(figures["capacitance"][..., position, position]))
                 elif net == "out":
-                    c2 += float(figures["capacitance"][position, position])
+                    c2 += float(np.max(figures["capacitance"][..., position, position]))
         return c1 + output.rc_body / 2, c2
 
     def gm_range(self, corner):
@@ -185,6 +189,43 @@ class Sizing:
             if worst is None or pole / ugf < worst[0]:
                 worst = (pole / ugf, corner.name, pole, ugf, output.gm15)
         return worst
+
+    def top_start(self):
+        """The fewest P15 fingers whose current, with the follower's output at the top of its range, is more than
+        the load takes there, at every corner, as (fingers, binding corner)."""
+        need = (FINGER_SEARCH[0], self.typical.name)
+        for corner in self.corners:
+            top = float(follower_grid(corner.vdd)[-1])
+            table = self.tables[(self.choices["p_unit"], corner.name)]
+            diode = Device(table, self.fingers["PB15"])
+            _, vsg = received(self.feed(corner), lambda current: float(diode.diode(current)), 1.2)
+            finger = Device(table, 1).current(vsg, corner.vdd - top)
+            load = (top - corner.vdd / 2) / self.load[1]
+            fingers = math.floor(load / float(finger)) + 1
+            if fingers > need[0]:
+                need = (fingers, corner.name)
+        return need
+
+    def follower_margin(self, least=None):
+        """Least predicted margin of the follower over the top of its range and edge_inset_v below VDD, past it,
+        at every corner, where N15 carries least, as (margin, corner, vcm), or the reason that it does not hold
+        its input somewhere there. Given
+        a least margin, it stops at the first corner that falls under it, trying the last such corner first."""
+        worst = None
+        for corner in sorted(self.corners, key=lambda corner: corner.name != getattr(self, "short_corner", None)):
+            try:
+                entry = predict_follower(self, corner, plain=False, top=TOP_POINTS, edge=self.choices["edge_inset_v"])
+            except SizingError as error:
+                self.short_corner = corner.name
+                return None, str(error)
+            index = int(np.argmin(entry["pm_deg"]))
+            found = (entry["pm_deg"][index], corner.name, entry["follow_v"][index])
+            if worst is None or found[0] < worst[0]:
+                worst = found
+            if least is not None and found[0] < least:
+                self.short_corner = corner.name
+                return worst, None
+        return worst, None
 
     def size_devices(self, start):
         """P15 and N15 from the pole rule at every corner, with Cc from the unity-gain frequency rule each time."""
@@ -228,27 +269,33 @@ class Sizing:
         self.cc_worst = worst[1].name
 
     def size_resistor(self):
-        """Rc that puts the zero zero_ratio times above the output pole at the typical corner."""
+        """Rc that puts the zero zero_ratio times above the output pole at the typical corner, with the
+        follower's output at the top of its range, where N15 carries least."""
         corner = self.typical
-        output = self.output(corner, rc=False)
+        top = float(follower_grid(corner.vdd)[-1])
+        output = self.output(corner, rc=False, vout=[top])
         c1, c2 = self.nodes_capacitance(corner, output)
         cc = self.capacitance(corner)
-        pole = output.gm15 * cc / (c1 * c2 + cc * (c1 + c2))
+        gm15 = float(output.gm15[0])
+        pole = gm15 * cc / (c1 * c2 + cc * (c1 + c2))
         zero = self.choices["zero_ratio"] * pole
-        ohms = 1 / output.gm15 + 1 / (cc * zero)
+        ohms = 1 / gm15 + 1 / (cc * zero)
         self.rc = self.resistor.segments_for(corner, ohms, self.choices["resistor_segment_um"])
         segments, length = self.rc
         count = f"{segments} segment" + ("s" if segments != 1 else "")
         self.rc_note = (f"Rc: {count} of {self.resistor_device}, {length:g} um each",
                         f"the zero 1 / (Cc (Rc - 1/gm15)) at zero_ratio = {self.choices['zero_ratio']:g} times the output "
-                        f"pole at {corner.name} (design entry)",
+                        f"pole at {corner.name}, with the follower's output at {top:g} V, the top of its range",
                         f"{ohms / 1e3:.2f} kOhm wanted, {self.rc_ohms(corner) / 1e3:.2f} kOhm drawn; C1 "
-                        f"{c1 * 1e15:.0f} fF, C2 {c2 * 1e15:.0f} fF, gm15 {output.gm15 * 1e6:.0f} uS")
+                        f"{c1 * 1e15:.0f} fF, C2 {c2 * 1e15:.0f} fF, gm15 {gm15 * 1e6:.0f} uS")
 
     def run(self):
         """P15 and N15, Cc by the hand rule and trimmed on the model, then Rc, until the pole rule holds at the end."""
         ratio = self.choices["pole_ratio"]
-        start = FINGER_SEARCH[0]
+        least = self.choices["margin_least_deg"]
+        self.fingers.update(PB15=1)
+        self.top = self.top_start()
+        start = self.top[0]
         while True:
             self.size_devices(start)
             self.hand_side = self.side
@@ -257,7 +304,14 @@ class Sizing:
             self.size_resistor()
             self.pole = self.pole_ratio()
             if self.pole[0] >= ratio:
-                break
+                self.follower, reason = self.follower_margin(least)
+                if self.follower is not None and self.follower[0] >= least:
+                    break
+            if self.fingers["P15"] >= FINGER_SEARCH[-1]:
+                said = reason if self.follower is None else (f"the least is {self.follower[0]:.1f} deg at "
+                                                             f"{self.follower[1]}, Vcm = {self.follower[2]:.2f} V")
+                raise SizingError(f"no P15 of up to {FINGER_SEARCH[-1]} fingers gives the follower "
+                                  f"margin_least_deg = {least:g} deg over its whole range; {said}")
             start = self.fingers["P15"] + 1
             self.record.clear()
         worst = self.pole
@@ -267,6 +321,14 @@ class Sizing:
                   "own highest unity-gain frequency by the hand rule, with the final Cc (design entry)",
                   f"least {worst[0]:.2f} times, at {worst[1]}: pole {worst[2] / 1e6:.1f} MHz, highest unity-gain "
                   f"frequency {worst[3] / 1e6:.1f} MHz, gm15 {worst[4] * 1e6:.0f} uS")
+        top_fingers, top_corner = self.top
+        self.note("P15 at the top of the follower's range",
+                  f"at least the fewest fingers whose current, with the follower's output {FOLLOWER_INSET_V:g} V below VDD, is "
+                  f"more than the load to VDD/2 takes there at every corner, and then the fewest from there whose "
+                  f"predicted follower margin reaches margin_least_deg = {least:g} deg at the top {TOP_POINTS} points "
+                  f"of its range and at edge_inset_v = {self.choices['edge_inset_v']:g} V below VDD, past it",
+                  f"{top_fingers} fingers to carry the load at {top_corner}; least follower margin "
+                  f"{self.follower[0]:.1f} deg at {self.follower[1]}, Vcm = {self.follower[2]:.2f} V")
         self.note(f"N15: {self.fingers['N15']} fingers of {self.choices['n_unit']}",
                   f"P15's typical current at n15_ua_per_square = {self.choices['n15_ua_per_square']:g} uA per square "
                   "(design entry), which sets the summation node's level", "")
@@ -296,6 +358,29 @@ def generator_share(entry):
     return (entry["idd_ua"] - sum(entry["outputs"][port]["ua"] for port in counted)) * 1e-6
 
 
+def predict_follower(sizing, corner, plain=True, top=None, edge=None):
+    """The unity-gain follower's margin at its own operating point, output at the input, at each follower point
+    (or the top few, and a point this far below VDD), and without Rc where plain."""
+    vcm = follower_grid(corner.vdd)
+    if top:
+        vcm = vcm[-top:]
+    if edge:
+        vcm = np.append(vcm, round(corner.vdd - edge, 6))
+    output = sizing.output(corner, vout=vcm)
+    model, stage, points, nodes, _ = operating_point(sizing.first, corner, output.vg15, vcm)
+    figures = Amplifier(model, stage, points, nodes, output, sizing.load).figures()
+    found = {"follow_v": vcm.tolist(), "pm_deg": figures["pm_deg"].tolist(),
+             "follow_ugf_mhz": (figures["ugf_hz"] / 1e6).tolist(), "follow_gain_db": figures["gain_db"].tolist(),
+             "follow_vsum": output.vg15.tolist(), "follow_i15_ua": (output.current * 1e6).tolist(),
+             "follow_p15_margin": output.margin("P15").tolist()}
+    if plain:
+        bare = Amplifier(model, stage, points, nodes, sizing.output(corner, rc=False, vout=vcm), sizing.load,
+                         with_rc=False).figures()
+        found["pm_no_rc_deg"] = bare["pm_deg"].tolist()
+        found["follow_margins"] = {name: model.margin_of(name, nodes).tolist() for name in ("P7", "P8", "N7", "N8")}
+    return found
+
+
 def predict_corner(sizing, corner, plain=True):
     """The ac bench's figures at one corner and every common-mode point, and without Rc where plain."""
     output = sizing.output(corner)
@@ -304,7 +389,7 @@ def predict_corner(sizing, corner, plain=True):
     figures = amplifier.figures()
     if not plain:
         return {"ugf_mhz": (figures["ugf_hz"] / 1e6).tolist()}
-    plain = Amplifier(model, stage, points, nodes, sizing.output(corner, rc=False), sizing.load, with_rc=False).figures()
+    follower = predict_follower(sizing, corner)
     factor, gain2 = sizing.load_factor(output)
     highest = float(np.max(figures["ugf_hz"]))
     _, _, lag = model.small_signal(stage, points, nodes, highest)
@@ -316,7 +401,7 @@ def predict_corner(sizing, corner, plain=True):
     return {
         "vdd": corner.vdd, "vcm": points["vcm"].tolist(),
         "gain_db": figures["gain_db"].tolist(), "ugf_mhz": (figures["ugf_hz"] / 1e6).tolist(),
-        "pm_deg": figures["pm_deg"].tolist(), "pm_no_rc_deg": plain["pm_deg"].tolist(),
+        "servo_pm_deg": figures["pm_deg"].tolist(), **follower,
         "idd_ua": (idd * 1e6).tolist(), "gm_us": (gm * 1e6).tolist(),
         "gm_ratio": float(np.max(figures["ratio_gain"]) / np.min(figures["ratio_gain"])),
         "lag_deg": lag.tolist(), "highest_ugf_mhz": highest / 1e6,
@@ -340,12 +425,18 @@ def numbers(values):
         isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) for value in values)
 
 
+# Figures read at the follower's points rather than on the ac bench's common-mode grid
+FOLLOWER_FIGURES = ("pm_deg", "pm_no_rc_deg", "follow_ugf_mhz", "follow_gain_db", "follow_vsum", "follow_i15_ua",
+                    "follow_p15_margin")
+
+
 def number_list(entry, key, name):
-    """entry[key] and the common-mode grid, as equal lists of finite numbers, or a sizing error naming the corner."""
+    """entry[key] and its grid, the follower's or the common-mode one, as equal lists of finite numbers, or a
+    sizing error naming the corner."""
     values = entry.get(key) if isinstance(entry, dict) else None
     if not numbers(values):
         raise SizingError(f"at {name} the amplifier's {key} is missing or not a list of numbers")
-    vcm = entry.get("vcm")
+    vcm = entry.get("follow_v" if key in FOLLOWER_FIGURES else "vcm")
     if not numbers(vcm):
         raise SizingError(f"at {name} the amplifier's common-mode grid is missing or not a list of numbers")
     if len(vcm) != len(values):
@@ -392,11 +483,12 @@ def check_cascodes(prediction, least):
         raise SizingError("no corner of the amplifier was predicted")
     found = []
     for name, entry in prediction.items():
-        margins = entry.get("margins") if isinstance(entry, dict) else None
-        if not isinstance(margins, dict) or not margins:
-            raise SizingError(f"at {name} the amplifier's prediction has no cascode margins")
-        for device, values in margins.items():
-            found.append((*extreme({name: {"vcm": entry.get("vcm"), device: values}}, device, False), device))
+        for key, grid_key in (("margins", "vcm"), ("follow_margins", "follow_v")):
+            margins = entry.get(key) if isinstance(entry, dict) else None
+            if not isinstance(margins, dict) or not margins:
+                raise SizingError(f"at {name} the amplifier's prediction has no cascode margins ({key})")
+            for device, values in margins.items():
+                found.append((*extreme({name: {"vcm": entry.get(grid_key), device: values}}, device, False), device))
     value, name, vcm, device = min(found)
     if value < least:
         raise SizingError(f"at {name} the cascode {device} is {value:.3f} V beyond saturation at Vcm = {vcm:.2f} V "
@@ -427,15 +519,17 @@ def report(sizing, prediction, seconds):
                      f"{entry['gm15_us']:.0f} | {entry['a2']:.2f} | {entry['load_factor']:.3f} | {entry['cc_pf']:.3f} | "
                      f"{entry['rc_kohm']:.2f} | {entry['n15_margin']:.3f} | {entry['p15_margin']:.3f} |")
     lines += ["", "## Prediction of the ac bench", "",
-              "Least and greatest over the common-mode points. The phase margin without Rc is that of the same "
-              "amplifier with Rc shorted. The lag is the first stage's, into the summation node held at N15's gate "
+              "Least and greatest over the points. The gain, the unity-gain frequency, the supply current and the "
+              "gm ratio are read with the output held at VDD/2, at the common-mode points; the phase margins are the "
+              "follower's, at its own operating points from 0.1 V to VDD - 0.1 V, and the margin without Rc is that "
+              "of the same follower with Rc shorted. The cascode margin is the least over both. The lag is the first stage's, into the summation node held at N15's gate "
               "level, at the corner's own highest unity-gain frequency. The hand figure is gm A2 / ((1 + A2) 2 pi Cc) "
               "at the least first-stage gm.", "",
               "| corner | least gain (dB) | unity-gain frequency (MHz) | hand figure (MHz) | least phase margin (deg) | "
               "phase margin without Rc (deg) | greatest supply (uA) | gm ratio | first-stage lag (deg) | "
               "least cascode margin (V) |", "|---" * 10 + "|"]
     for name, entry in prediction.items():
-        cascode = min(min(values) for values in entry["margins"].values())
+        cascode = min(min(values) for table in (entry["margins"], entry["follow_margins"]) for values in table.values())
         lines.append(f"| {name} | {min(entry['gain_db']):.1f} | {min(entry['ugf_mhz']):.2f} to "
                      f"{max(entry['ugf_mhz']):.2f} | {hand_frequency(entry):.2f} | {min(entry['pm_deg']):.1f} | "
                      f"{min(entry['pm_no_rc_deg']):.1f} to {max(entry['pm_no_rc_deg']):.1f} | {max(entry['idd_ua']):.1f} | "
@@ -474,16 +568,18 @@ def size(design, tables, earlier=None):
         sizing.note("unity-gain frequency", f"at least {sizing.target_hz / 1e6:.2f} MHz at every corner and common mode",
                     f"least {worst[0]:.2f} MHz, at {worst[1]}, Vcm = {worst[2]:.2f} V")
         worst = check_least(prediction, "pm_deg", choices["margin_least_deg"], "margin_least_deg", "deg")
-        sizing.note("phase margin", f"at least margin_least_deg = {choices['margin_least_deg']:g} deg at every corner "
-                    "and common mode, counting the first stage's lag, the pole of Rc and the summation node, and the "
+        sizing.note("phase margin", f"at least margin_least_deg = {choices['margin_least_deg']:g} deg in the "
+                    "follower at every corner and every point of its range, counting the first stage's lag, the pole of Rc and the summation node, and the "
                     "load", f"least {worst[0]:.1f} deg, at {worst[1]}, Vcm = {worst[2]:.2f} V")
         corner = choices["no_rc_corner"]
         worst = extreme(prediction, "pm_no_rc_deg", True, [corner])
-        sizing.note("phase margin with Rc at zero", f"reported against no_rc_most_deg = {choices['no_rc_most_deg']:g} "
-                    f"deg at every common mode at {corner}, so that the no_rc fault must fail the phase margin row; "
-                    "a test holds the built design to it, and the sizer does not stop on it, because the "
-                    "mirror_one_to_one fault lowers gm at the rails and raises this margin",
-                    f"greatest {worst[0]:.1f} deg, at Vcm = {worst[2]:.2f} V")
+        least = extreme(prediction, "pm_no_rc_deg", False)
+        sizing.note("phase margin with Rc at zero", f"the follower's margin with Rc shorted, reported against "
+                    f"no_rc_most_deg = {choices['no_rc_most_deg']:g} deg at every follower point at {corner}; the "
+                    "sizer does not stop on it, because the mirror_one_to_one fault moves it, and a test holds the "
+                    "built design to it. The no_rc fault fails the margin row wherever it falls under the row",
+                    f"greatest {worst[0]:.1f} deg at {corner}, Vcm = {worst[2]:.2f} V; least {least[0]:.1f} deg, at "
+                    f"{least[1]}, Vcm = {least[2]:.2f} V")
         worst = check_greatest(prediction, "lag_deg", lag_limit, "lag_limit_deg", "deg")
         sizing.note("first-stage lag", f"at most lag_limit_deg = {lag_limit:g} deg at each corner's own highest "
                     "unity-gain frequency", f"greatest {worst[0]:.2f} deg, at {worst[1]}, Vcm = {worst[2]:.2f} V")

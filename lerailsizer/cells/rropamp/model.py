@@ -42,7 +42,11 @@ class Amplifier:
             self.devices.append((tuple(RENAMED.get(net, net) for net in terminals), figures))
         rename = {} if with_rc else {"zc": "sum"}
         for terminals, figures in output.elements():
-            self.devices.append((tuple(rename.get(net, net) for net in terminals), _repeat(figures, self.count)))
+            if output.points is None:
+                figures = _repeat(figures, self.count)
+            elif output.points != self.count:
+                raise SizingError(f"the output stage has {output.points} points and the first stage {self.count}")
+            self.devices.append((tuple(rename.get(net, net) for net in terminals), figures))
 
         # Two-terminal parts as (a, b, conductance, capacitance)
         cload_f, rload_ohm = load

@@ -226,9 +226,10 @@ def pair_margins(stage, points, nodes):
     return found
 
 
-def operating_point(sizing, corner, out_level=None):
-    """The summation model, the input stage and their solved points at every common mode of the grid."""
-    vcm = grid(corner.vdd)
+def operating_point(sizing, corner, out_level=None, vcm=None):
+    """The summation model, the input stage and their solved points at every common mode of the grid, or of the
+    points given, with the summation node at one level or at one a point."""
+    vcm = grid(corner.vdd) if vcm is None else np.asarray(vcm, float)
     model = sizing.model(corner, out_level=out_level)
     folds = (corner.vdd - model.zp, model.zn)
     for _ in range(REFOLDS):

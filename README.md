@@ -92,6 +92,8 @@ The testbench benches/first_stage.sp runs the bias cell, the input stage and the
 
 The output stage is a common-source N15 from the summation node (`sum`) to `out`, with P15 as its current source. P15 copies the diode PB15, through which the bias cell's sunk output ib_out runs, so its current follows the generator's T/R at every corner. Cc, a MIM capacitor, and Rc, one high-resistance poly segment, form the R-C Miller compensation from `out` back to `sum`: Rc runs from `sum` to the zero node `zc`, and Cc's top plate is on `zc` and its bottom plate on `out`. When pd is asserted, NC15 pulls N15's gate to vss, and PC15, driven through the inverter PI15, NI15, pulls P15's gate to vdd, so the output floats. Until the level shifter exists, pd is at VDD level.
 
+In a unity-gain follower the output sits at the input, and the load to VDD/2 takes (Vout − VDD/2)/20 kΩ of P15's current. N15 carries the rest, so gm15 and the output pole are least at the top of the output range. P15 is therefore sized for the top of the follower's range, VDD − 0.1 V, where it works at 0.1 V across it, and its unit (p_out, 15 µm by 2 µm) is wide for a low saturation voltage there.
+
 | port | kind | function |
 |---|---|---|
 | vdd, vss | supply | |
@@ -104,11 +106,11 @@ The sizer works on the rows and the tables, and every rule and its figures stand
 
 | choice | rule |
 |---|---|
-| P15 and N15 | The fewest P15 fingers, each at the branch current, whose gm15 puts the output pole gm15·Cc/(C1·C2 + Cc·(C1 + C2)) at least `pole_ratio` (2) times above each corner's own highest unity-gain frequency. N15 takes P15's typical current at `n15_ua_per_square`, which sets the summation node's level. |
+| P15 and N15 | P15 has at least the fewest fingers, each at the branch current, whose current at 0.1 V across P15 is more than the load takes with the output at VDD − 0.1 V, at every corner. From there the sizer adds fingers until the output pole with the output at VDD/2, gm15·Cc/(C1·C2 + Cc·(C1 + C2)), lies at least `pole_ratio` (2) times above each corner's own highest unity-gain frequency, and the predicted margin of the follower reaches `margin_least_deg` (60 degrees) at the top four points of its range and at VDD − `edge_inset_v` (0.08 V), past the judged range, at every corner. The last point keeps the follower's edge, where N15 runs out of current and its margin collapses, outside the judged range. N15 takes P15's typical current at `n15_ua_per_square`, which sets the summation node's level. |
 | Cc | The largest square whose least unity-gain frequency by gm·A2/((1 + A2)·2π·Cc) reaches the 10 MHz row with the 10% extraction and 15% prediction allowances, 12.65 MHz, at every corner, then trimmed until the amplifier model agrees at the binding corner. |
-| Rc | The zero 1/(Cc·(Rc − 1/gm15)) on the output pole at tt. |
+| Rc | The zero 1/(Cc·(Rc − 1/gm15)) at `zero_ratio` (3) times the output pole at tt, with the follower's output at VDD − 0.1 V, where gm15 is least. |
 
-The sizer then predicts the ac bench at every corner and common-mode point. N15's gate voltage at P15's current gives the summation node's level, the first stage is solved at that level, and a nodal model of the whole open loop (the five first-stage nodes, `sum`, `zc`, `out` and P15's gate, with each device's conductances and capacitance matrix, Cc, Rc with its body capacitance, the load and the servo's inductor) gives the gain at 1 Hz, the first crossing of unity and the phase there, and the magnitude at 1 MHz. The sizer stops when the whole gain is under 73 dB, the unity-gain frequency under 12.65 MHz, the phase margin under 60 degrees, the first stage's lag at its corner's highest unity-gain frequency over 10 degrees or a cascode less than 0.1 V beyond saturation at the real level, anywhere. It also predicts the phase margin with Rc shorted, which must stay under 45 degrees at every point at ff_hot so that the no_rc fault fails the margin row. The sizer reports that figure but does not stop on it, because the mirror_one_to_one fault raises it, and tests/test_output_stage.py holds the built design to it.
+The sizer then predicts the ac bench at every corner. N15's gate voltage at N15's current gives the summation node's level, the first stage is solved at that level, and a nodal model of the whole open loop (the five first-stage nodes, `sum`, `zc`, `out` and P15's gate, with each device's conductances and capacitance matrix, Cc, Rc with its body capacitance, the load and the servo's inductor) gives the gain at 1 Hz, the first crossing of unity and the phase there, and the magnitude at 1 MHz. With the output at VDD/2 the model gives the gain, the unity-gain frequency, the supply current and the gm ratio at every common-mode point of the bench's grid. At the follower's own operating point, with the output at the input, it gives the phase margin at every point of the follower's grid, 0.1 V to VDD − 0.1 V in 0.1 V steps. The sizer stops when the whole gain is under 73 dB, the unity-gain frequency under 12.65 MHz, the follower's margin under 60 degrees, the first stage's lag at its corner's highest unity-gain frequency over 10 degrees, a cascode less than 0.1 V beyond saturation, or N15 without current at a follower point, anywhere. It also predicts the follower's margin with Rc shorted and reports it against 45 degrees at every point at ff_hot, but does not stop on it, because the mirror_one_to_one fault moves it. With the larger N15 the shorted loop keeps more than 45 degrees at ff_hot, so tests/test_output_stage.py lists that check as a miss, and it holds the built design to a least margin without Rc under 50 degrees at some corner instead, so that the no_rc fault fails the margin row.
 
 ## Amplifier and the ac bench
 
@@ -119,9 +121,15 @@ The top cell rropamp places the bias cell, the input stage, the summation stage 
 | vdd, vss | supply | 3.0 V to 3.6 V, and ground |
 | pd | input at VDD level | power-down, asserted high |
 | inp, inn | input | 0 V to VDD |
-| out | output | class-A, high impedance while powered down |
+| out | output | class-A, high impedance while powered down. As a unity-gain follower with 1 pF ‖ 20 kΩ to VDD/2 it held its input from 0.1 V to VDD − 0.1 V, every point of the follower's grid, at every corner, in `lerailsizer verify --bench ac` on the schematic on 2026-12-26 |
 
-The testbench benches/ac.sp loads the output with 1 pF in parallel with 20 kOhm returned to VDD/2. A DC servo (a 1 MH inductor from `out` and a source of Vcm − VDD/2 to `inn`, which 1 F grounds for AC) holds the output at VDD/2 while `inp` sits at Vcm. One DC sweep of Vcm from 0 V to VDD in 50 mV steps gives the supply current, and one AC analysis from 1 Hz to 1 GHz at each point gives the open-loop gain v(out)/(v(inp) − v(inn)). The bench prints gain_db at 1 Hz, ugf_mhz and pm_deg (180 degrees plus the unwrapped phase at the first crossing of 0 dB, both read in log frequency) and idd_ua at every point, and gm_ratio once, from the magnitude at 1 MHz, where the loop falls at 20 dB a decade. A point with no crossing, or with a gain at 1 Hz that is inverted, stops the run with an error. ngspice in HSPICE mode, which the kit's models need, solves every point of a DC sweep afresh, and from guesses alone most points of this circuit fall back to gmin stepping. The bench therefore solves VDD/2 once, keeps the levels of the 20 nodes that hold still over the common-mode range (the bias lines, the folding nodes, `sum` and `out`) as nodesets through alterparam and reset, and then runs the sweep and the AC analyses from them. In a trial on the schematic, a run at tt took 15 s of one core this way and 64 s from the guesses alone, and at tt and ss_cold the two ways agreed within 0.004 dB, 0.002 degrees, 0.0001 MHz and 0.001 uA at every point. `lerailsizer verify --bench ac` compares every figure with the prediction within the locked tolerances, and at tt it compares the bench's phase margin at VDD/2 with that of the closed follower by double injection (benches/loop_probe.sp), within 3 degrees. It writes runs/ac_prediction.md.
+The testbench benches/ac.sp loads the output with 1 pF in parallel with 20 kOhm returned to VDD/2 and runs two passes. In the first, a DC servo (a 1 MH inductor from `out` and a source of Vcm − VDD/2 to `inn`, which 1 F grounds for AC) holds the output at VDD/2 while `inp` sits at Vcm. One DC sweep of Vcm from 0 V to VDD in 50 mV steps gives the supply current, and one AC analysis from 1 Hz to 1 GHz at each point gives the open-loop gain v(out)/(v(inp) − v(inn)). The pass prints gain_db at 1 Hz, ugf_mhz (the first crossing of 0 dB, read in log frequency) and idd_ua at every point, and gm_ratio once, from the magnitude at 1 MHz, where the loop falls at 20 dB a decade. In the second pass the servo's source gives 0 V, so `out` follows `inp` at DC and the amplifier works at the follower's own operating point, while the 1 F still opens the loop for AC. At every point of the follower's grid, 0.1 V to VDD − 0.1 V in 0.1 V steps, the pass prints follow_v and follow_err_mv, the output less the input. A point holds its input where its error lies within 10 mV of the error at the point nearest VDD/2, which is the offset, and where its loop gain at 1 Hz is above 20 dB. At each such point it prints pm_deg, 180 degrees plus the unwrapped phase at the first crossing of 0 dB, which the phase_margin row judges. A point with no crossing or with an inverted gain at 1 Hz, in either pass, stops the run with an error, and so does a follower that holds its input nowhere.
+
+ngspice in HSPICE mode, which the kit's models need, solves every point of a DC sweep afresh, and from guesses alone most points of this circuit fall back to gmin stepping. The first pass therefore solves VDD/2 once, keeps the levels of the 20 nodes that hold still over the common-mode range (the bias lines, the folding nodes, `sum` and `out`) as nodesets through alterparam and reset, and then runs the sweep and the AC analyses from them. The follower's points move `out` and `sum`, and Newton fails from any starting levels that were tried, so the second pass goes to gmin stepping at once (option noopiter). At DC the zero node `zc` hangs on Rc alone, and the kit's model of the poly resistor turns negative beyond about 14 V across its body, so a fresh solve can run `zc` away and settle with the amplifier off. Both benches therefore set rshunt to 1 TΩ, which keeps such a solve finite instead of overflowing the resistor's voltage term and voiding the run, and they solve again every point whose supply current lies outside 0.3 to 3 times the one at VDD/2, or whose gain at 1 Hz is under 0 dB, with the input 1 mV and then 3 mV to either side. A follower point that stays off after the four attempts stops the run with an error. In the first pass the last attempt is judged as it is. In runs of 2026-12-26 on the schematic, one ac run took about 35 s of one core at tt, and one follower run about 33 s.
+
+The testbench benches/follower.sp closes the follower itself, with `inn` tied to `out` through a 0 V source, and reads its loop gain by double injection (Middlebrook) at the same points, with the same hold rule. It prints follow_v and follow_err_mv at every point, and gain_db, ugf_mhz and pm_deg where the follower holds its input. The project's row follower_phase_margin judges this margin against 55 degrees. It is a stretch row until the whole amplifier is laid out, because until then it can be judged on the schematic only. Because the closed follower also sees the load of `inn` on the output, which the ac bench's 1 F shorts, the two benches measure the same loop in two ways.
+
+`lerailsizer verify --bench ac` compares every figure of both passes with the prediction within the locked tolerances, the margin at every follower point and a point that the prediction holds but the bench does not as a miss. At tt it runs the follower bench and compares the two benches' margins at every point within 3 degrees. It writes runs/ac_prediction.md.
 
 ## Tools
 
@@ -162,9 +170,9 @@ cells/devices.spice is the exception in cells/. It is written by hand and holds 
 
 ## State of the block
 
-The bias cell, the input stage, the summation stage and the output stage are built through layout, DRC and LVS. The input stage is sized and checked at the current that the bias cell gives at each corner, and its input and restart benches take that current from the bias cell itself. They feed the project's rows input_gm_ratio, mismatch_input_gm_ratio and input_restart_current, and the bias bench feeds bias_startup_time and bias_pd_current. The first_stage bench feeds first_stage_gm_ratio, mismatch_first_stage_gm_ratio, first_stage_gain and first_stage_lag. On the extracted netlists the lag row is not met (10.27 degrees at ss_hot against its 10 degrees, in 41 of 467 points, in the `signoff run` of 2026-12-25), and it stands on signoff/pending.
+The bias cell, the input stage, the summation stage and the output stage are built through layout, DRC and LVS. The input stage is sized and checked at the current that the bias cell gives at each corner, and its input and restart benches take that current from the bias cell itself. They feed the project's rows input_gm_ratio, mismatch_input_gm_ratio and input_restart_current, and the bias bench feeds bias_startup_time and bias_pd_current. The first_stage bench feeds first_stage_gm_ratio, mismatch_first_stage_gm_ratio, first_stage_gain and first_stage_lag. On the extracted netlists the lag row is not met (10.19 degrees at ss_hot against its 10 degrees, in 10 of 468 points, in the `signoff run` of 2026-12-26), and it stands on signoff/pending.
 
-The whole amplifier exists as a schematic, and the ac bench runs on it. In the `signoff run` of 2026-12-25 the gm ratio, its 30 mismatch samples, the phase margin, the DC gain, the unity-gain frequency and the supply current were all met on the schematic, and they stand on signoff/pending until the amplifier is laid out and extracted. The level shifter, the enable, shutdown and offset benches and the whole layout are not built yet, and their rows stand on signoff/pending too. The heavy load of 5 pF with 10 kOhm is not held by any row, and in a trial on the schematic its phase margin fell to 50.2 degrees at ff_hot.
+The whole amplifier exists as a schematic, and the ac and follower benches run on it. In the `signoff run` of 2026-12-26 the gm ratio, its 30 mismatch samples, the phase margin in the unity-gain follower, the DC gain, the unity-gain frequency and the supply current were all met on the schematic, and they stand on signoff/pending until the amplifier is laid out and extracted. The stretch row follower_phase_margin was met there too, with 59.7 degrees at ss_cold as its least. The level shifter, the enable, shutdown and offset benches and the whole layout are not built yet, and their rows stand on signoff/pending too. The heavy load of 5 pF with 10 kOhm is not held by any row. In a trial of the ac bench on the schematic on 2026-12-26 with that load, the follower's least margin fell to 25.7 degrees at tt and to −43.4 degrees at fs_cold, because the 10 kOhm takes twice as much of P15's current at the top of the range.
 
 | cell | contents | state |
 |---|---|---|

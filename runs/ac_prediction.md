@@ -2,26 +2,24 @@
 
 # Amplifier: prediction against ngspice
 
-The sizer's prediction of the ac bench, against `lerailsizer verify --bench ac` on rropamp.spice, bias.spice, input_stage.spice, summation.spice, output_stage.spice (the schematic netlists) at every corner, run on 2026-12-25. Each figure is the least (or, for the supply current, the greatest) over the common-mode points, and the errors are the worst over the points. The phase margin without Rc is predicted only; the no_rc fault runs it on the bench.
+The sizer's prediction of the ac bench, against `lerailsizer verify --bench ac` on rropamp.spice, bias.spice, input_stage.spice, summation.spice, output_stage.spice (the schematic netlists) at every corner, run on 2026-12-26. The gain, the unity-gain frequency and the supply current are taken with a DC servo that holds the output at VDD/2, at every common-mode point from 0 V to VDD, and each is the least (or, for the supply current, the greatest) over those points. The phase margin is taken in the unity-gain follower at its own operating point, at every input from 0.1 V to VDD - 0.1 V in 0.1 V steps. The follower holds an input where its error lies within 10 mV of its error at the input nearest VDD/2, which carries its offset, and its loop gain at 1 Hz is above 20 dB. The margin is the least over the inputs that the follower holds, their count is given, and an input that it does not hold counts as a figure outside tolerance. The errors are the worst over the points. The phase margin without Rc is predicted only; the no_rc fault runs it on the bench.
 
-| corner | least gain predicted (dB) | least gain simulated (dB) | least unity-gain frequency predicted (MHz) | simulated (MHz) | least phase margin predicted (deg) | simulated (deg) | phase margin without Rc predicted (deg) | greatest supply predicted (uA) | simulated (uA) | gm ratio predicted | simulated | worst gain error (dB) | worst unity-gain frequency error | worst phase margin error (deg) | worst supply error | figures outside tolerance |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 83.5 | 83.4 | 17.62 | 17.66 | 86.4 | 87.8 | 17.5 | 360.5 | 360.5 | 1.159 | 1.159 | 0.14 | 0.4% | 1.93 | 0.2% | 0 |
-| ss_cold | 87.7 | 87.7 | 15.34 | 15.38 | 94.5 | 95.7 | 24.6 | 230.7 | 230.6 | 1.128 | 1.127 | 0.06 | 0.7% | 1.95 | 0.4% | 0 |
-| ss_hot | 78.8 | 78.8 | 12.69 | 12.71 | 87.0 | 88.4 | 17.2 | 359.7 | 359.4 | 1.236 | 1.236 | 0.15 | 0.5% | 1.89 | 0.2% | 0 |
-| ff_cold | 88.2 | 88.0 | 24.26 | 24.29 | 85.8 | 87.2 | 16.3 | 349.6 | 349.7 | 1.171 | 1.170 | 0.20 | 0.5% | 1.85 | 0.3% | 0 |
-| ff_hot | 76.3 | 76.5 | 19.70 | 19.73 | 76.9 | 78.8 | 10.7 | 532.9 | 533.3 | 1.268 | 1.268 | 0.28 | 0.5% | 1.91 | 0.1% | 0 |
-| sf_cold | 87.1 | 87.0 | 18.46 | 18.49 | 89.5 | 90.6 | 21.6 | 269.7 | 269.5 | 1.135 | 1.137 | 0.08 | 0.6% | 1.86 | 0.4% | 0 |
-| fs_cold | 89.0 | 88.8 | 20.12 | 20.15 | 92.2 | 93.4 | 19.6 | 292.2 | 292.3 | 1.154 | 1.153 | 0.18 | 0.5% | 1.99 | 0.4% | 0 |
+| corner | least gain predicted (dB) | least gain simulated (dB) | least unity-gain frequency predicted (MHz) | simulated (MHz) | least phase margin predicted (deg) | simulated (deg) | follower inputs held | phase margin without Rc predicted (deg) | greatest supply predicted (uA) | simulated (uA) | gm ratio predicted | simulated | worst gain error (dB) | worst unity-gain frequency error | worst phase margin error (deg) | worst supply error | figures outside tolerance |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 88.5 | 88.4 | 17.65 | 17.69 | 84.0 | 85.0 | 32 of 32 | 56.9 | 405.4 | 405.1 | 1.139 | 1.140 | 0.10 | 0.5% | 2.71 | 0.2% | 0 |
+| ss_cold | 92.1 | 91.6 | 14.62 | 14.60 | 71.0 | 71.2 | 29 of 29 | 45.1 | 259.8 | 260.8 | 1.144 | 1.146 | 0.56 | 0.6% | 2.71 | 0.4% | 0 |
+| ss_hot | 84.3 | 83.6 | 12.70 | 12.63 | 84.0 | 84.7 | 29 of 29 | 60.5 | 402.2 | 404.1 | 1.213 | 1.213 | 0.73 | 0.6% | 2.60 | 0.5% | 0 |
+| ff_cold | 93.2 | 93.0 | 24.11 | 24.18 | 82.2 | 83.5 | 35 of 35 | 51.1 | 394.6 | 395.1 | 1.147 | 1.146 | 0.18 | 0.9% | 2.72 | 0.3% | 0 |
+| ff_hot | 84.1 | 83.9 | 19.54 | 19.56 | 84.7 | 85.4 | 35 of 35 | 57.7 | 597.6 | 597.9 | 1.251 | 1.251 | 0.28 | 0.7% | 2.69 | 0.1% | 0 |
+| sf_cold | 91.7 | 91.7 | 17.88 | 17.94 | 79.9 | 81.4 | 29 of 29 | 50.1 | 302.7 | 302.5 | 1.135 | 1.135 | 0.08 | 0.9% | 2.73 | 0.2% | 0 |
+| fs_cold | 93.8 | 93.6 | 19.86 | 19.89 | 75.4 | 76.6 | 35 of 35 | 46.5 | 331.3 | 331.8 | 1.140 | 1.138 | 0.16 | 0.9% | 2.82 | 0.2% | 0 |
 
-Phase margin of the ac bench at Vcm = 1.65 V against the loop probe on the closed follower at VDD/2 (benches/loop_probe.sp, double injection), at tt (tolerance 3 deg):
+Phase margin of the ac bench's follower pass against the closed follower by double injection (benches/follower.sp) at tt, at the 32 inputs of the follower grid, 0.1 V to VDD - 0.1 V in 0.1 V steps, that both benches run (tolerance 3 deg): 32 held by both benches, 0 by one bench only, 0 outside tolerance.
 
-| figure | ac bench | loop probe |
+| worst input (V) | ac bench (deg) | follower bench (deg) |
 |---|---|---|
-| gain (dB) | 87.77 | 87.77 |
-| unity-gain frequency (MHz) | 18.453 | 18.435 |
-| phase margin (deg) | 88.04 | 87.20 |
+| 1.10 | 106.68 | 105.25 |
 
-At ss_cold the least first-stage gm, 283.3 uS, gives gm A2 / ((1 + A2) 2 pi Cc) = 14.81 MHz by hand, with A2 = 7.47 and Cc = 2.684 pF. The sizer's model predicts a least unity-gain frequency of 15.34 MHz there, and the bench gave 15.38 MHz.
+At ss_cold the least first-stage gm, 251.5 uS, gives gm A2 / ((1 + A2) 2 pi Cc) = 14.23 MHz by hand, with A2 = 16.96 and Cc = 2.657 pF. The sizer's model predicts a least unity-gain frequency of 14.62 MHz there, and the bench gave 14.60 MHz.
 
 Every figure lay within the locked tolerances: 3 dB for the gain, 15% for the unity-gain frequency, 5 deg for the phase margin, 5% for the supply current and 0.05 for the gm ratio.

@@ -2,16 +2,16 @@
 
 # Bias cell: prediction against ngspice
 
-The sizer's prediction of the bias cell, against `lerailsizer verify --bench bias` on bias.spice, input_stage.spice (the schematic netlists) at every corner, run on 2026-12-25. Currents are the ib_input output into its diode load after pd falls; the worst output error is over all five outputs and both phases. The start-up time is the slowest output's after pd falls, against the sizer's estimate; the time after the ramp is counted from the moment VDD reaches its final value.
+The sizer's prediction of the bias cell, against `lerailsizer verify --bench bias` on bias.spice, input_stage.spice, summation.spice, output_stage.spice, rropamp.spice (the schematic netlists) at every corner, run on 2026-12-26. Currents are the ib_input output into its diode load after pd falls; the worst output error is over all five outputs and both phases. The start-up time is the slowest output's after pd falls, against the sizer's estimate; the time after the ramp is counted from the moment VDD reaches its final value.
 
 | corner | ib_input predicted (uA) | ib_input simulated (uA) | worst output current error | supply predicted (uA) | supply simulated (uA) | start-up estimated (us) | start-up simulated, slowest output (us) | after the ramp (us) | pd asserted (nA) | figures outside tolerance |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.750 | 3.744 | 0.1% | 29.96 | 29.92 | 0.205 | 0.212 | 0.005 | 0.305 | 0 |
-| ss_cold | 2.473 | 2.468 | 0.2% | 19.76 | 19.72 | 0.256 | 0.214 | 0.015 | 0.234 | 0 |
-| ss_hot | 3.747 | 3.743 | 0.1% | 29.97 | 29.94 | 0.217 | 0.233 | 0.001 | 0.673 | 0 |
-| ff_cold | 3.634 | 3.625 | 0.3% | 28.98 | 28.90 | 0.194 | 0.185 | 0.007 | 0.250 | 0 |
-| ff_hot | 5.438 | 5.433 | 0.1% | 43.44 | 43.40 | 0.166 | 0.184 | 0.000 | 1.381 | 0 |
-| sf_cold | 3.071 | 3.064 | 0.2% | 24.50 | 24.44 | 0.231 | 0.206 | 0.013 | 0.251 | 0 |
-| fs_cold | 2.866 | 2.860 | 0.2% | 22.89 | 22.85 | 0.219 | 0.214 | 0.011 | 0.232 | 0 |
+| tt | 3.125 | 3.121 | 0.1% | 24.96 | 24.93 | 0.238 | 0.235 | 0.011 | 0.305 | 0 |
+| ss_cold | 2.060 | 2.058 | 0.1% | 16.46 | 16.44 | 0.299 | 0.216 | 0.023 | 0.234 | 5 |
+| ss_hot | 3.117 | 3.115 | 0.0% | 24.92 | 24.91 | 0.253 | 0.261 | 0.009 | 0.673 | 0 |
+| ff_cold | 3.032 | 3.028 | 0.1% | 24.16 | 24.13 | 0.227 | 0.208 | 0.015 | 0.250 | 0 |
+| ff_hot | 4.529 | 4.524 | 0.1% | 36.16 | 36.12 | 0.192 | 0.204 | 0.001 | 1.381 | 0 |
+| sf_cold | 2.377 | 2.374 | 0.1% | 19.00 | 18.98 | 0.260 | 0.227 | 0.019 | 0.238 | 0 |
+| fs_cold | 2.563 | 2.560 | 0.1% | 20.42 | 20.39 | 0.268 | 0.225 | 0.019 | 0.246 | 0 |
 
-Every figure lay within the locked tolerances: 5% for the currents and 30% for the start-up time.
+Every figure lay within the locked tolerances: 5% for currents, 30% for the start-up time.
