@@ -287,6 +287,35 @@ if centre_held = 0
   echo "ac: the follower's gain at 1 Hz is not above its limit at Vcm = $&vcm V, nearest VDD/2, so no point is judged"
 end
 
+* A point that does not hold its input between two that do is solved again at the nudges too, because a
+* run-away solve can also leave the supply current in its window
+let index = 1
+while index < count - 1
+  let error = errors[index]
+  let before = errors[index - 1]
+  let after = errors[index + 1]
+  if centre_held and abs(error - reference) > hold_err_mv and abs(before - reference) <= hold_err_mv and abs(after - reference) <= hold_err_mv
+    let attempt = 0
+    while abs(error - reference) > hold_err_mv
+      let attempt = attempt + 1
+      if attempt > 4
+        let vcm = follows[index]
+        echo "ac: the follower holds its input on both sides of Vcm = $&vcm V but at no attempt there"
+        quit 1
+      end
+      let at = follows[index] + nudges[attempt]
+      alter Vcm dc = $&at
+      op
+      let found = (v(out) - at) * 1000
+      set found_now = "$&found"
+      destroy all
+      let error = $found_now
+    end
+    let errors[index] = error
+  end
+  let index = index + 1
+end
+
 * Margin at each point that holds its input, its operating point solved afresh
 let held = 0
 let index = 0

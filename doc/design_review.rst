@@ -171,7 +171,7 @@ The review of the rropamp plan reported R1 to R11, its second round, on the inpu
      - medium
      - Only the light load (1 pF with 20 kΩ) is sized and judged. A heavy load of 5 pF with 10 kΩ, which must keep at least 60° of phase margin, is neither sized nor signed off.
      - Not built yet, and the locked limits hold no heavy-load row. designs/rropamp/design.toml holds the load as a design input (cload_pf and rload_kohm, at 1 pF and 20 kΩ) for the amplifier sizing, prediction and benches of build step 5.
-     - Not met, and left open. A trial of the ac bench on the schematic on 2026-12-26 with 5 pF and 10 kΩ gave a least follower margin of 25.7° at tt and −43.4° at fs_cold, because the 10 kΩ takes twice as much of P15's current at the top of the range. No locked row holds this load.
+     - Not met, and left open. A trial of the ac bench on the schematic on 2026-12-26 with 5 pF and 10 kΩ gave a least follower margin of 15.0° at tt and −5.7° at ss_cold, because the 10 kΩ takes twice as much of P15's current at the top of the range, and at ss_hot the run stopped at 0.7 V with every solve of the follower there found with the amplifier off. No locked row holds this load.
    * - V1
      - high
      - The separation rule alone does not protect the gm ratio. With Inom at 33 µA or 34 µA the earlier sizer accepted centres 0.229 V and 0.212 V apart at ss_cold, whose gm ratios there were 1.36 and 1.64 on the schematic.
@@ -300,7 +300,7 @@ The review of the rropamp plan reported R1 to R11, its second round, on the inpu
    * - O7
      - medium
      - Fresh solves of the follower settled at isolated points with the amplifier off (−4.1 mA from VDD, the zero node at gigavolts), and the benches skipped such a point without a message.
-     - Both benches solve such a point again 1 mV and 3 mV to either side, and stop with an error when every attempt stays off.
+     - Both benches solve again, 1 mV and 3 mV to either side, a point whose supply current leaves 0.3 to 3 times the one at VDD/2, whose gain at 1 Hz is under 0 dB, or that does not hold between two that do, and stop with an error when every attempt stays so.
      - ``tests/test_bench_ac.py`` stand-ins for the supply window, the gain at 1 Hz and the middle point; the ``signoff run`` of 2026-12-26.
    * - A1
      - high

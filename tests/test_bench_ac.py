@@ -650,6 +650,126 @@ def test_middle_input_off_only_at_its_grid_value_is_solved_again(tmp_path, deck)
     assert follower["pm_deg"] == pytest.approx([pm] * len(follower_grid(3.3)), abs=0.5)
 
 
+# Follower errors off over a window of inp alone, by a step in the stand-in's offset. The window lies on inp and
+# not on the common mode, which the step itself would move
+HOLD_MESSAGES = {"ac": "ac: the follower holds its input on both sides of Vcm = {} V but at no attempt there",
+                 "follower": "follower: the follower holds its input on both sides of Vcm = {} V but at no attempt "
+                             "there"}
+STEP_AT = 2.2
+STEP_MV = 12.0
+
+
+def on_inp(where, half_width):
+    return f"(v(inp) > {where - half_width:.6f} && v(inp) < {where + half_width:.6f})"
+
+
+def step_rule(step_mv, where=STEP_AT, half_width=WIDE, base=BASE_OFFSET):
+    return {"offset_rule": f"{on_inp(where, half_width)} ? {base + step_mv / 1000:g} : {base:g}"}
+
+
+def rounded_inputs(vdd=3.3):
+    return [round(vcm, 3) for vcm in follower_grid(vdd).tolist()]
+
+
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_error_off_only_at_the_grid_value_is_solved_again(tmp_path, deck):
+    print(f"{deck} bench on the stand-in whose offset is {STEP_MV:g} mV within 0.3 mV of {STEP_AT} V")
+    follower = follower_of(tmp_path, deck, **step_rule(STEP_MV, half_width=NARROW, base=0.0))
+    inputs = rounded_inputs()
+    index = inputs.index(STEP_AT)
+
+    # The error is read at the first nudge, 2.201 V, 0.39 uV less than at 2.2 V without the step
+    gain = lambda cm: loop(sloped(cm))[0]
+    nudged, plain = (follower_error_mv(STEP_AT + shift, gain) for shift in (1e-3, 0.0))
+    stepped = follower_error_mv(STEP_AT, gain, offset=STEP_MV / 1000)
+    _, pm = two_pole(*loop(sloped(STEP_AT)))
+    error, margin = follower["follow_err_mv"][index], follower["pm_deg"][index]
+    print(f"{deck}: {error:.6f} mV at {STEP_AT} V, by hand {nudged:.6f} mV at 2.201 V, {plain:.6f} mV at "
+          f"{STEP_AT} V and {stepped:.4f} mV with the step; margin {margin} deg, {pm:.3f} deg by hand")
+    assert abs(nudged - plain) > 3e-4
+    assert error == pytest.approx(nudged, abs=1e-4)
+    assert margin == pytest.approx(pm, abs=0.5)
+    assert held_inputs(follower) == inputs
+
+
+@pytest.mark.parametrize("step_mv", [STEP_MV, -STEP_MV])
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_error_off_at_every_nudge_between_held_inputs_stops_the_bench(tmp_path, deck, step_mv):
+    print(f"{deck} bench on the high-gain stand-in whose offset steps by {step_mv:+g} mV from 2.195 V to 2.205 V")
+    printed = stopped(tmp_path, deck_of(deck), HOLD_MESSAGES[deck].format(STEP_AT), **step_rule(step_mv),
+                      **HIGH_GAIN)
+    print(f"{deck}: {count(printed, 'follow_v')} inputs and {count(printed, 'pm_deg')} margins before the stop")
+    assert count(printed, "follow_v") == 0 and count(printed, "pm_deg") == 0
+    if deck == "ac":
+        assert count(printed, "gm_ratio") == 1
+
+
+@pytest.mark.parametrize("end", [0.1, 3.2], ids=["first", "last"])
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_error_off_at_an_end_of_the_grid_is_not_held(tmp_path, deck, end):
+    print(f"{deck} bench on the high-gain stand-in whose offset steps by {STEP_MV:g} mV within 5 mV of {end} V")
+    follower = follower_of(tmp_path, deck, **step_rule(STEP_MV, where=end), **HIGH_GAIN)
+    inputs = rounded_inputs()
+    error = follower["follow_err_mv"][inputs.index(end)]
+    print(f"{deck}: {len(held_inputs(follower))} of {len(inputs)} inputs held, error {error:.4f} mV at {end} V")
+    assert error == pytest.approx(1000 * BASE_OFFSET + STEP_MV, abs=1e-2)
+    assert held_inputs(follower) == [vcm for vcm in inputs if vcm != end]
+
+
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_two_adjacent_inputs_off_are_not_held(tmp_path, deck):
+    print(f"{deck} bench on the high-gain stand-in whose offset steps by {STEP_MV:g} mV from 2.195 V to 2.305 V")
+    follower = follower_of(tmp_path, deck, **step_rule(STEP_MV, where=2.25, half_width=0.055), **HIGH_GAIN)
+    inputs = rounded_inputs()
+    errors = [follower["follow_err_mv"][inputs.index(vcm)] for vcm in (2.2, 2.3)]
+    print(f"{deck}: {len(held_inputs(follower))} of {len(inputs)} inputs held, errors {errors[0]:.4f} mV and "
+          f"{errors[1]:.4f} mV at 2.2 V and 2.3 V")
+    assert errors == pytest.approx([1000 * BASE_OFFSET + STEP_MV] * 2, abs=1e-2)
+    assert held_inputs(follower) == [vcm for vcm in inputs if vcm not in (2.2, 2.3)]
+
+
+# Steps of the offset either side of the 10 mV hold limit, against the 3 mV error at 1.6 V
+@pytest.mark.parametrize("step_mv", [9.9, -9.9, 10.1, -10.1])
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_error_step_either_side_of_the_hold_limit_between_held_inputs(tmp_path, deck, step_mv):
+    print(f"{deck} bench on the high-gain stand-in whose offset steps by {step_mv:+g} mV from 2.195 V to 2.205 V")
+    changes = {**step_rule(step_mv), **HIGH_GAIN}
+    if abs(step_mv) > 10:
+        printed = stopped(tmp_path, deck_of(deck), HOLD_MESSAGES[deck].format(STEP_AT), **changes)
+        print(f"{deck}: stopped at {STEP_AT} V")
+        assert count(printed, "follow_v") == 0
+        return
+    follower = follower_of(tmp_path, deck, **changes)
+    inputs = rounded_inputs()
+    error = follower["follow_err_mv"][inputs.index(STEP_AT)]
+    print(f"{deck}: {len(held_inputs(follower))} of {len(inputs)} inputs held, error {error:.4f} mV at {STEP_AT} V")
+    assert error == pytest.approx(1000 * BASE_OFFSET + step_mv, abs=1e-2)
+    assert held_inputs(follower) == inputs
+
+
+# The step is 12 mV at 2.2 V itself and smaller at every nudge, either side of the hold limit
+@pytest.mark.parametrize("nudged_mv", [9.9, -9.9, 10.1, -10.1])
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_error_at_the_nudges_either_side_of_the_hold_limit(tmp_path, deck, nudged_mv):
+    print(f"{deck} bench on the high-gain stand-in whose offset steps by {STEP_MV:g} mV within 0.3 mV of "
+          f"{STEP_AT} V and by {nudged_mv:+g} mV elsewhere from 2.195 V to 2.205 V")
+    step, nudged = (BASE_OFFSET + value / 1000 for value in (STEP_MV, nudged_mv))
+    rule = (f"{on_inp(STEP_AT, NARROW)} ? {step:g} : ({on_inp(STEP_AT, WIDE)} ? {nudged:g} : "
+            f"{BASE_OFFSET:g})")
+    changes = {"offset_rule": rule, **HIGH_GAIN}
+    if abs(nudged_mv) > 10:
+        printed = stopped(tmp_path, deck_of(deck), HOLD_MESSAGES[deck].format(STEP_AT), **changes)
+        print(f"{deck}: stopped at {STEP_AT} V")
+        assert count(printed, "follow_v") == 0
+        return
+    follower = follower_of(tmp_path, deck, **changes)
+    inputs = rounded_inputs()
+    error = follower["follow_err_mv"][inputs.index(STEP_AT)]
+    print(f"{deck}: {len(held_inputs(follower))} of {len(inputs)} inputs held, error {error:.4f} mV at {STEP_AT} V")
+    assert error == pytest.approx(1000 * nudged, abs=1e-2)
+    assert held_inputs(follower) == inputs
+
+
 # Stand-ins for the follower bench: the case-1 stand-in, the same with 1 fF at inn, and one whose inn loads
 # the output with 3 pF and 60 kOhm
 PROBE_CASES = {
