@@ -4,6 +4,7 @@
 .include params.spice
 
 .csparam top = {vdd}
+.csparam sampled = {MC_MM_SWITCH}
 
 * 1 TOhm from every node to ground. At DC the zero node zc hangs on Rc alone, and in gmin stepping it can
 * run far enough that the poly resistor's voltage term overflows, which voids the run
@@ -202,6 +203,10 @@ end
 let gm_ratio = vecmax(ratios) / vecmin(ratios)
 echo "gm_ratio = $&gm_ratio"
 
+* A mismatch sample (MC_MM_SWITCH = 1) serves the sampled gm ratio row alone, and no row reads the
+* follower's margin from a sample, so the follower pass runs at the corners only
+if sampled = 0
+
 * Follower pass: with the shift at 0 V the servo ties inn to out at DC, so out follows inp = Vcm, while
 * the capacitor still opens the loop for AC
 alter Eshift gain = 0
@@ -371,6 +376,7 @@ end
 if held = 0
   echo "ac: the follower holds its input at no point"
   quit 1
+end
 end
 .endc
 .end

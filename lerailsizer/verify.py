@@ -590,14 +590,18 @@ def worst_pair(pairs):
     return max(held, key=lambda pair: math.inf if None in pair[1:] else abs(pair[1] - pair[2]))
 
 
-def ac_follower_probe(text_root, corners, included, folder, outputs, results):
-    """The follower bench at one corner against the ac bench's follower pass there."""
+def follower_job(text_root, corners, included, folder):
+    """The follower bench's run at the probe's corner, or None where that corner is not selected."""
     chosen = [corner for corner in corners if corner.name == PROBE_CORNER]
     if not chosen:
-        return []
+        return None
     corner = chosen[0]
     deck_text = spice.read_deck(Path(text_root) / FOLLOWER_DECK)
-    output = simulate((deck_text, corner, [str(path) for path in included], str(folder / f"{corner.name}_follower")))[1]
+    return deck_text, corner, [str(path) for path in included], str(folder / f"{corner.name}_follower")
+
+
+def ac_follower_probe(corner, outputs, results, output):
+    """The follower bench's output at one corner against the ac bench's follower pass there."""
     pairs = follower_pairs(read_ac(outputs[corner.name])[2], read_follower(output, FOLLOWER_FIGURES))
     misses = compare_follower(pairs)
     results[corner.name] += misses
@@ -759,7 +763,13 @@ def command(args):
     jobs = [(text, corner, [str(path) for path in included], str(folder / corner.name)) for corner in corners]
     results, lines = {}, []
     outputs = {}
-    with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, len(jobs)))) as pool:
+    extra = 1 if args.bench == "ac" else 0
+    with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, len(jobs) + extra))) as pool:
+        # The follower bench runs beside the ac bench's corners
+        follower = None
+        if args.bench == "ac":
+            job = follower_job(root, corners, included, folder)
+            follower = pool.submit(simulate, job) if job else None
         for name, output in pool.map(simulate, jobs):
             if name not in prediction:
                 raise LerailError(f"{prediction_file} holds no prediction of bench {args.bench} at {name}")
@@ -769,8 +779,8 @@ def command(args):
             print(f"verify: {name}: {said}; {len(results[name])} figures outside tolerance", flush=True)
         if args.bench == "first_stage":
             lines += first_stage_probes(pool, text, corners, included, folder, prediction, outputs, results)
-        if args.bench == "ac":
-            lines += ac_follower_probe(root, corners, included, folder, outputs, results)
+        if follower is not None:
+            lines += ac_follower_probe(design.corner(PROBE_CORNER), outputs, results, follower.result()[1])
 
     unlisted, passing = judge(args.bench, results, listed)
     shown = ", ".join(path.name for path in included)

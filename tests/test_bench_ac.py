@@ -11,6 +11,7 @@ from lerailsizer import spice
 from lerailsizer.errors import LerailError, SpiceError
 from lerailsizer.sizing.numeric import follower_grid, grid
 from lerailsizer.spec import read_toml
+from lerailsizer import verify
 from lerailsizer.verify import (AC_FIGURES, AC_POINTS, FOLLOWER_FIGURES, ac_rows, compare_ac, compare_follower,
                                 follower_pairs, read_ac, read_follower, worst_pair)
 
@@ -105,13 +106,14 @@ def stand_in(gm=SLOPED.format(slope=0.1), r1=R1, c1=C1, third=False, cin=0.0, ri
                            held=HELD)
 
 
-def run_deck(folder, deck_path, vdd=3.3, **changes):
-    """A bench on the stand-in, from a copy of the deck beside a params.spice of its own."""
+def run_deck(folder, deck_path, vdd=3.3, sampled=0, **changes):
+    """A bench on the stand-in, from a copy of the deck beside a params.spice of its own. The kit's model header
+    sets MC_MM_SWITCH, 1 in a mismatch sample and 0 otherwise, so the stand-in's header sets it too."""
     shutil.copy(deck_path, folder / deck_path.name)
     (folder / "params.spice").write_text("* bench parameters for the stand-in runs\n"
                                          f".param cload = {CLOAD:g}\n.param rload = {RLOAD:g}\n")
     title, _, body = spice.read_deck(folder / deck_path.name).partition("\n")
-    deck = f"{title}\n.param vdd={vdd}\n{stand_in(**changes)}\n{body}"
+    deck = f"{title}\n.param vdd={vdd}\n.param MC_MM_SWITCH={sampled}\n{stand_in(**changes)}\n{body}"
     return spice.run(deck, folder=folder, name="stand_in")
 
 
@@ -1231,3 +1233,22 @@ def test_read_follower_refuses_garbled_follower_bench_output(case):
     print(f"read_follower on follower bench output with {case}")
     with pytest.raises(LerailError, match=message):
         read_follower(output, FOLLOWER_FIGURES)
+
+
+def test_mismatch_sample_runs_the_first_pass_only(tmp_path):
+    print("ac bench on the two-pole stand-in as a mismatch sample (MC_MM_SWITCH = 1)")
+    output = run_deck(tmp_path, BENCH, sampled=1)
+    points, once = verify.read_points(output, AC_POINTS)
+    printed = [name for name, _ in spice.figures(output)]
+
+    # The first pass prints all of its points and the gm ratio; the follower pass prints nothing
+    assert len(points["vcm_v"]) == len(grid(3.3))
+    assert once["gm_ratio"] == pytest.approx(1 + 0.1 * 3.3, rel=2e-3)
+    assert not {"follow_v", "follow_err_mv", "pm_deg"} & set(printed)
+
+
+def test_corner_run_takes_the_follower_pass(tmp_path):
+    print("ac bench on the two-pole stand-in at a corner (MC_MM_SWITCH = 0)")
+    printed = [name for name, _ in spice.figures(run_deck(tmp_path, BENCH, sampled=0))]
+    assert printed.count("follow_v") == len(follower_grid(3.3))
+    assert printed.count("pm_deg") == len(follower_grid(3.3))

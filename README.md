@@ -123,11 +123,11 @@ The top cell rropamp places the bias cell, the input stage, the summation stage 
 | inp, inn | input | 0 V to VDD |
 | out | output | class-A, high impedance while powered down. As a unity-gain follower with 1 pF ‖ 20 kΩ to VDD/2 it held its input from 0.1 V to VDD − 0.1 V, every point of the follower's grid, at every corner, in `lerailsizer verify --bench ac` on the schematic on 2026-12-26 |
 
-The testbench benches/ac.sp loads the output with 1 pF in parallel with 20 kOhm returned to VDD/2 and runs two passes. In the first, a DC servo (a 1 MH inductor from `out` and a source of Vcm − VDD/2 to `inn`, which 1 F grounds for AC) holds the output at VDD/2 while `inp` sits at Vcm. One DC sweep of Vcm from 0 V to VDD in 50 mV steps gives the supply current, and one AC analysis from 1 Hz to 1 GHz at each point gives the open-loop gain v(out)/(v(inp) − v(inn)). The pass prints gain_db at 1 Hz, ugf_mhz (the first crossing of 0 dB, read in log frequency) and idd_ua at every point, and gm_ratio once, from the magnitude at 1 MHz, where the loop falls at 20 dB a decade. In the second pass the servo's source gives 0 V, so `out` follows `inp` at DC and the amplifier works at the follower's own operating point, while the 1 F still opens the loop for AC. At every point of the follower's grid, 0.1 V to VDD − 0.1 V in 0.1 V steps, the pass prints follow_v and follow_err_mv, the output less the input. A point holds its input where its error lies within 10 mV of the error at the point nearest VDD/2, which is the offset, and where its loop gain at 1 Hz is above 20 dB. At each such point it prints pm_deg, 180 degrees plus the unwrapped phase at the first crossing of 0 dB, which the phase_margin row judges. A point with no crossing or with an inverted gain at 1 Hz, in either pass, stops the run with an error, and so does a follower that holds its input nowhere.
+The testbench benches/ac.sp loads the output with 1 pF in parallel with 20 kOhm returned to VDD/2 and runs two passes. In the first, a DC servo (a 1 MH inductor from `out` and a source of Vcm − VDD/2 to `inn`, which 1 F grounds for AC) holds the output at VDD/2 while `inp` sits at Vcm. One DC sweep of Vcm from 0 V to VDD in 50 mV steps gives the supply current, and one AC analysis from 1 Hz to 1 GHz at each point gives the open-loop gain v(out)/(v(inp) − v(inn)). The pass prints gain_db at 1 Hz, ugf_mhz (the first crossing of 0 dB, read in log frequency) and idd_ua at every point, and gm_ratio once, from the magnitude at 1 MHz, where the loop falls at 20 dB a decade. In the second pass the servo's source gives 0 V, so `out` follows `inp` at DC and the amplifier works at the follower's own operating point, while the 1 F still opens the loop for AC. At every point of the follower's grid, 0.1 V to VDD − 0.1 V in 0.1 V steps, the pass prints follow_v and follow_err_mv, the output less the input. A point holds its input where its error lies within 10 mV of the error at the point nearest VDD/2, which is the offset, and where its loop gain at 1 Hz is above 20 dB. At each such point it prints pm_deg, 180 degrees plus the unwrapped phase at the first crossing of 0 dB, which the phase_margin row judges. A mismatch sample, where the kit's MC_MM_SWITCH is 1, runs the first pass only, because no row reads the follower's margin from a sample. A point with no crossing or with an inverted gain at 1 Hz, in either pass, stops the run with an error, and so does a follower that holds its input nowhere.
 
 ngspice in HSPICE mode, which the kit's models need, solves every point of a DC sweep afresh, and from guesses alone most points of this circuit fall back to gmin stepping. The first pass therefore solves VDD/2 once, keeps the levels of the 20 nodes that hold still over the common-mode range (the bias lines, the folding nodes, `sum` and `out`) as nodesets through alterparam and reset, and then runs the sweep and the AC analyses from them. The follower's points move `out` and `sum`, and Newton fails from any starting levels that were tried, so the second pass goes to gmin stepping at once (option noopiter). At DC the zero node `zc` hangs on Rc alone, and the kit's model of the poly resistor turns negative beyond about 14 V across its body, so a fresh solve can run `zc` away and settle with the amplifier off. Both benches therefore set rshunt to 1 TΩ, which keeps such a solve finite instead of overflowing the resistor's voltage term and voiding the run, and they solve again, with the input 1 mV and then 3 mV to either side, every point whose supply current lies outside 0.3 to 3 times the one at VDD/2, whose gain at 1 Hz is under 0 dB, or that does not hold its input between two points that do. A follower point that stays so after the four attempts stops the run with an error. In the first pass the last attempt is judged as it is. In runs of 2026-12-26 on the schematic, one ac run took about 35 s of one core at tt, and one follower run about 33 s.
 
-The testbench benches/follower.sp closes the follower itself, with `inn` tied to `out` through a 0 V source, and reads its loop gain by double injection (Middlebrook) at the same points, with the same hold rule. It prints follow_v and follow_err_mv at every point, and gain_db, ugf_mhz and pm_deg where the follower holds its input. The project's row follower_phase_margin judges this margin against 55 degrees. It is a stretch row until the whole amplifier is laid out, because until then it can be judged on the schematic only. Because the closed follower also sees the load of `inn` on the output, which the ac bench's 1 F shorts, the two benches measure the same loop in two ways.
+The testbench benches/follower.sp closes the follower itself, with `inn` tied to `out` through a 0 V source, and reads its loop gain by double injection (Middlebrook) at the same points, with the same hold rule. It prints follow_v and follow_err_mv at every point, and gain_db, ugf_mhz and pm_deg where the follower holds its input. Because the closed follower also sees the load of `inn` on the output, which the ac bench's 1 F shorts, the two benches measure the same loop in two ways. `signoff` does not run this bench, because at seven corners it took six minutes of the sign-off stage, and the project's row follower_phase_margin judges the ac bench's follower pass against 55 degrees instead. That row is a stretch row until the whole amplifier is laid out, because until then it can be judged on the schematic only.
 
 `lerailsizer verify --bench ac` compares every figure of both passes with the prediction within the locked tolerances, the margin at every follower point and a point that the prediction holds but the bench does not as a miss. At tt it runs the follower bench and compares the two benches' margins at every point within 3 degrees. It writes runs/ac_prediction.md.
 
@@ -172,7 +172,7 @@ cells/devices.spice is the exception in cells/. It is written by hand and holds 
 
 The bias cell, the input stage, the summation stage and the output stage are built through layout, DRC and LVS. The input stage is sized and checked at the current that the bias cell gives at each corner, and its input and restart benches take that current from the bias cell itself. They feed the project's rows input_gm_ratio, mismatch_input_gm_ratio and input_restart_current, and the bias bench feeds bias_startup_time and bias_pd_current. The first_stage bench feeds first_stage_gm_ratio, mismatch_first_stage_gm_ratio, first_stage_gain and first_stage_lag. On the extracted netlists the lag row is not met (10.19 degrees at ss_hot against its 10 degrees, in 10 of 468 points, in the `signoff run` of 2026-12-26), and it stands on signoff/pending.
 
-The whole amplifier exists as a schematic, and the ac and follower benches run on it. In the `signoff run` of 2026-12-26 the gm ratio, its 30 mismatch samples, the phase margin in the unity-gain follower, the DC gain, the unity-gain frequency and the supply current were all met on the schematic, and they stand on signoff/pending until the amplifier is laid out and extracted. The stretch row follower_phase_margin was met there too, with 59.7 degrees at ss_cold as its least. The level shifter, the enable, shutdown and offset benches and the whole layout are not built yet, and their rows stand on signoff/pending too. The heavy load of 5 pF with 10 kOhm is not held by any row. In a trial of the ac bench on the schematic on 2026-12-26 with that load, the follower's least margin fell to 15.0 degrees at tt and to −5.7 degrees at ss_cold, because the 10 kOhm takes twice as much of P15's current at the top of the range, and at ss_hot the run stopped at 0.7 V, where every attempt to solve the follower found the amplifier off.
+The whole amplifier exists as a schematic, and the ac bench runs on it in `signoff`, with the follower bench beside it in `lerailsizer verify` at tt. In the `signoff run` of 2026-12-26 the gm ratio, its 30 mismatch samples, the phase margin in the unity-gain follower, the DC gain, the unity-gain frequency and the supply current were all met on the schematic, and they stand on signoff/pending until the amplifier is laid out and extracted. The stretch row follower_phase_margin, on the same figure, was met there too. The level shifter, the enable, shutdown and offset benches and the whole layout are not built yet, and their rows stand on signoff/pending too. The heavy load of 5 pF with 10 kOhm is not held by any row. In a trial of the ac bench on the schematic on 2026-12-26 with that load, the follower's least margin fell to 15.0 degrees at tt and to −5.7 degrees at ss_cold, because the 10 kOhm takes twice as much of P15's current at the top of the range, and at ss_hot the run stopped at 0.7 V, where every attempt to solve the follower found the amplifier off.
 
 | cell | contents | state |
 |---|---|---|
