@@ -16,7 +16,7 @@ The review of the rropamp plan reported R1 to R11, its second round, on the inpu
      - high
      - The plan set gm15 by two rules, and the gain rule asks for more gm15 than the pole rule. With the larger gm15 and Rc removed, the margin at ff_hot stays near 50° to 60°, so the no_rc fault could pass phase_margin.
      - gm15 follows the pole rule alone, and the folded cascode carries the DC gain. The sizing report predicts the phase margin with Rc at zero at every corner and common-mode point (the lerailsizer architecture, Output stage and compensation).
-     - ``tests/test_output_stage.py::test_r1_margin_without_rc_is_below_45_deg_at_every_point_at_ff_hot``, a listed miss since the margin is read in the follower, where the larger N15 keeps the shorted loop at 57.7° to 83.7° at ff_hot in the ``lerailsizer size`` run of 2026-12-26 in main. ``test_margin_without_rc_falls_under_the_row_less_its_tolerance_somewhere`` holds the least over the corners, 45.1° at ss_cold, under 50°. The no_rc fault of the ``signoff run`` of that day must fail phase_margin (runs/ci_time.md). Full account in runs/design_review_accounts.md.
+     - ``tests/test_output_stage.py::test_r1_margin_without_rc_is_below_45_deg_at_every_point_at_ff_hot``, a listed miss since the margin is read in the follower, where the larger N15 keeps the shorted loop at 57.7° to 83.7° at ff_hot in the ``lerailsizer size`` run of 2026-12-26 in main. ``test_margin_without_rc_falls_under_the_row_less_its_tolerance_somewhere`` holds the least over the corners, 45.1° at ss_cold, under 50°. In the ``signoff run`` of that day at fe14ed3 the no_rc fault failed phase_margin with 46.7° at ss_cold, under 55° at four of the seven corners. Full account in runs/design_review_accounts.md.
    * - R2
      - high
      - At ss_cold, at the bottom of the gm curve, the unity-gain frequency ends below 10 MHz once the 20 kΩ load, extraction and the prediction tolerance are counted.

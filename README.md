@@ -125,7 +125,7 @@ The top cell rropamp places the bias cell, the input stage, the summation stage 
 
 The testbench benches/ac.sp loads the output with 1 pF in parallel with 20 kOhm returned to VDD/2 and runs two passes. In the first, a DC servo (a 1 MH inductor from `out` and a source of Vcm − VDD/2 to `inn`, which 1 F grounds for AC) holds the output at VDD/2 while `inp` sits at Vcm. One DC sweep of Vcm from 0 V to VDD in 50 mV steps gives the supply current, and one AC analysis from 1 Hz to 1 GHz at each point gives the open-loop gain v(out)/(v(inp) − v(inn)). The pass prints gain_db at 1 Hz, ugf_mhz (the first crossing of 0 dB, read in log frequency) and idd_ua at every point, and gm_ratio once, from the magnitude at 1 MHz, where the loop falls at 20 dB a decade. In the second pass the servo's source gives 0 V, so `out` follows `inp` at DC and the amplifier works at the follower's own operating point, while the 1 F still opens the loop for AC. At every point of the follower's grid, 0.1 V to VDD − 0.1 V in 0.1 V steps, the pass prints follow_v and follow_err_mv, the output less the input. A point holds its input where its error lies within 10 mV of the error at the point nearest VDD/2, which is the offset, and where its loop gain at 1 Hz is above 20 dB. At each such point it prints pm_deg, 180 degrees plus the unwrapped phase at the first crossing of 0 dB, which the phase_margin row judges. A mismatch sample, where the kit's MC_MM_SWITCH is 1, runs the first pass only, because no row reads the follower's margin from a sample. A point with no crossing or with an inverted gain at 1 Hz, in either pass, stops the run with an error, and so does a follower that holds its input nowhere.
 
-ngspice in HSPICE mode, which the kit's models need, solves every point of a DC sweep afresh, and from guesses alone most points of this circuit fall back to gmin stepping. The first pass therefore solves VDD/2 once, keeps the levels of the 20 nodes that hold still over the common-mode range (the bias lines, the folding nodes, `sum` and `out`) as nodesets through alterparam and reset, and then runs the sweep and the AC analyses from them. The follower's points move `out` and `sum`, and Newton fails from any starting levels that were tried, so the second pass goes to gmin stepping at once (option noopiter). At DC the zero node `zc` hangs on Rc alone, and the kit's model of the poly resistor turns negative beyond about 14 V across its body, so a fresh solve can run `zc` away and settle with the amplifier off. Both benches therefore set rshunt to 1 TΩ, which keeps such a solve finite instead of overflowing the resistor's voltage term and voiding the run, and they solve again, with the input 1 mV and then 3 mV to either side, every point whose supply current lies outside 0.3 to 3 times the one at VDD/2, whose gain at 1 Hz is under 0 dB, or that does not hold its input between two points that do. A follower point that stays so after the four attempts stops the run with an error. In the first pass the last attempt is judged as it is. In runs of 2026-12-26 on the schematic, one ac run took about 35 s of one core at tt, and one follower run about 33 s.
+ngspice in HSPICE mode, which the kit's models need, solves every point of a DC sweep afresh, and from guesses alone most points of this circuit fall back to gmin stepping. The first pass therefore solves VDD/2 once, keeps the levels of the 20 nodes that hold still over the common-mode range (the bias lines, the folding nodes, `sum` and `out`) as nodesets through alterparam and reset, and then runs the sweep and the AC analyses from them. The follower's points move `out` and `sum`, and Newton fails from any starting levels that were tried, so the second pass goes to gmin stepping at once (option noopiter). At DC the zero node `zc` hangs on Rc alone, and the kit's model of the poly resistor turns negative beyond about 14 V across its body, so a fresh solve can run `zc` away and settle with the amplifier off. Both benches therefore set rshunt to 1 TΩ, which keeps such a solve finite instead of overflowing the resistor's voltage term and voiding the run, and they solve again, with the input 1 mV and then 3 mV to either side, every point whose supply current lies outside 0.3 to 3 times the one at VDD/2, whose gain at 1 Hz is under 0 dB, or that does not hold its input between two points that do. A follower point that stays so after the four attempts stops the run with an error. In the first pass the last attempt is judged as it is. runs/ci_time.md gives the time that these runs take in the clean-clone CI run.
 
 The testbench benches/follower.sp closes the follower itself, with `inn` tied to `out` through a 0 V source, and reads its loop gain by double injection (Middlebrook) at the same points, with the same hold rule. It prints follow_v and follow_err_mv at every point, and gain_db, ugf_mhz and pm_deg where the follower holds its input. Because the closed follower also sees the load of `inn` on the output, which the ac bench's 1 F shorts, the two benches measure the same loop in two ways. `signoff` does not run this bench, because at seven corners it took six minutes of the sign-off stage, and the project's row follower_phase_margin judges the ac bench's follower pass against 55 degrees instead. That row is a stretch row until the whole amplifier is laid out, because until then it can be judged on the schematic only.
 
