@@ -290,7 +290,7 @@ The review of the rropamp plan reported R1 to R11, its second round, on the inpu
    * - O5
      - low
      - With Rc placed for the low gm15 at the top of the range, the zero lies below the crossover at VDD/2, so the open loop stays within 6 dB of 0 dB from 20 MHz to 100 MHz, with a gain margin of 11 dB to 12 dB near 250 MHz.
-     - Accepted, with the figures stated. The present Rc is 15% lower than the reviewed one.
+     - Accepted, with the figures stated. The present Rc is 15% lower than the Rc in the reviewer's runs.
      - The reviewer's runs on the earlier sizing. Not run on the present one.
    * - O6
      - low

@@ -730,13 +730,9 @@ def test_two_adjacent_inputs_off_are_not_held(tmp_path, deck):
     assert held_inputs(follower) == [vcm for vcm in inputs if vcm not in (2.2, 2.3)]
 
 
-# Steps of the offset either side of the 10 mV hold limit, against the 3 mV error at 1.6 V
-@pytest.mark.parametrize("step_mv", [9.9, -9.9, 10.1, -10.1])
-@pytest.mark.parametrize("deck", ["ac", "follower"])
-def test_error_step_either_side_of_the_hold_limit_between_held_inputs(tmp_path, deck, step_mv):
-    print(f"{deck} bench on the high-gain stand-in whose offset steps by {step_mv:+g} mV from 2.195 V to 2.205 V")
-    changes = {**step_rule(step_mv), **HIGH_GAIN}
-    if abs(step_mv) > 10:
+def held_or_stopped_at_the_step(tmp_path, deck, changes, stops, error_mv):
+    """The run stops naming the step's input, or holds every input with the given error at the step."""
+    if stops:
         printed = stopped(tmp_path, deck_of(deck), HOLD_MESSAGES[deck].format(STEP_AT), **changes)
         print(f"{deck}: stopped at {STEP_AT} V")
         assert count(printed, "follow_v") == 0
@@ -745,8 +741,17 @@ def test_error_step_either_side_of_the_hold_limit_between_held_inputs(tmp_path, 
     inputs = rounded_inputs()
     error = follower["follow_err_mv"][inputs.index(STEP_AT)]
     print(f"{deck}: {len(held_inputs(follower))} of {len(inputs)} inputs held, error {error:.4f} mV at {STEP_AT} V")
-    assert error == pytest.approx(1000 * BASE_OFFSET + step_mv, abs=1e-2)
+    assert error == pytest.approx(error_mv, abs=1e-2)
     assert held_inputs(follower) == inputs
+
+
+# Steps of the offset either side of the 10 mV hold limit, against the 3 mV error at 1.6 V
+@pytest.mark.parametrize("step_mv", [9.9, -9.9, 10.1, -10.1])
+@pytest.mark.parametrize("deck", ["ac", "follower"])
+def test_error_step_either_side_of_the_hold_limit_between_held_inputs(tmp_path, deck, step_mv):
+    print(f"{deck} bench on the high-gain stand-in whose offset steps by {step_mv:+g} mV from 2.195 V to 2.205 V")
+    changes = {**step_rule(step_mv), **HIGH_GAIN}
+    held_or_stopped_at_the_step(tmp_path, deck, changes, abs(step_mv) > 10, 1000 * BASE_OFFSET + step_mv)
 
 
 # The step is 12 mV at 2.2 V itself and smaller at every nudge, either side of the hold limit
@@ -759,17 +764,7 @@ def test_error_at_the_nudges_either_side_of_the_hold_limit(tmp_path, deck, nudge
     rule = (f"{on_inp(STEP_AT, NARROW)} ? {step:g} : ({on_inp(STEP_AT, WIDE)} ? {nudged:g} : "
             f"{BASE_OFFSET:g})")
     changes = {"offset_rule": rule, **HIGH_GAIN}
-    if abs(nudged_mv) > 10:
-        printed = stopped(tmp_path, deck_of(deck), HOLD_MESSAGES[deck].format(STEP_AT), **changes)
-        print(f"{deck}: stopped at {STEP_AT} V")
-        assert count(printed, "follow_v") == 0
-        return
-    follower = follower_of(tmp_path, deck, **changes)
-    inputs = rounded_inputs()
-    error = follower["follow_err_mv"][inputs.index(STEP_AT)]
-    print(f"{deck}: {len(held_inputs(follower))} of {len(inputs)} inputs held, error {error:.4f} mV at {STEP_AT} V")
-    assert error == pytest.approx(1000 * nudged, abs=1e-2)
-    assert held_inputs(follower) == inputs
+    held_or_stopped_at_the_step(tmp_path, deck, changes, abs(nudged_mv) > 10, 1000 * nudged)
 
 
 # Stand-ins for the follower bench: the case-1 stand-in, the same with 1 fF at inn, and one whose inn loads

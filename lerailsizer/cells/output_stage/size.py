@@ -209,8 +209,8 @@ class Sizing:
     def follower_margin(self, least=None):
         """Least predicted margin of the follower over the top of its range and edge_inset_v below VDD, past it,
         at every corner, where N15 carries least, as (margin, corner, vcm), or the reason that it does not hold
-        its input somewhere there. Given
-        a least margin, it stops at the first corner that falls under it, trying the last such corner first."""
+        its input somewhere there. Given a least margin, it stops at the first corner that falls under it,
+        trying the last such corner first."""
         worst = None
         for corner in sorted(self.corners, key=lambda corner: corner.name != getattr(self, "short_corner", None)):
             try:
