@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the rropamp plan reported R1 to R11, its second round, on the input stage as built, reported R12 to R16, and its third round, on a trial amplifier, reported R17 to R20. A second review of the plan added C1 and C2, and an independent review of the input stage as built added V1 to V7. Reviewers with no part in the work, who ran each case, added Q1 to Q9 on the passive primitives and the package of build step 2, B1 to B9 on the bias cell of build step 3 and the input stage at the generator's current, and S1 to S3 on the extracted netlists of the summation stage of build step 4. A sign-off run added B10. A filed issue added A1, and an independent review of the output stage's repair for it, which ran each case, added O1 to O7. The last column names the test or the run behind each figure, and a row not yet run names the build step that it waits for (the lerailsizer architecture, Build order). The full accounts are kept in runs/design_review_accounts.md.
+The review of the rropamp plan reported R1 to R11, its second round, on the input stage as built, reported R12 to R16, and its third round, on a trial amplifier, reported R17 to R20. A second review of the plan added C1 and C2, and an independent review of the input stage as built added V1 to V7. Reviewers with no part in the work, who ran each case, added Q1 to Q9 on the passive primitives and the package of build step 2, B1 to B9 on the bias cell of build step 3 and the input stage at the generator's current, and S1 to S3 on the extracted netlists of the summation stage of build step 4. A sign-off run added B10. Filed issues added A1 and A2, and an independent review of the output stage's repair for it, which ran each case, added O1 to O7. The last column names the test or the run behind each figure, and a row not yet run names the build step that it waits for (the lerailsizer architecture, Build order). The full accounts are kept in runs/design_review_accounts.md.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,8 @@ The review of the rropamp plan reported R1 to R11, its second round, on the inpu
      - The ac bench held the output at VDD/2, hiding the follower's collapse with its output high (−62° at 2.7 V, tt).
      - Margin read in the follower; P15 sized for VDD − 0.1 V.
      - ``verify --bench ac``, 2026-12-26.
+   * - A2
+     - medium
+     - Start-up estimate 0.299 µs at ss_cold against the bias bench's 0.216 µs (38%), because its phases followed the branch current.
+     - Estimated from a transient of the whole cell on the tables, within 4% at every corner.
+     - ``verify --bench bias``, 2026-12-26.

@@ -141,3 +141,72 @@ def test_weak_inversion_share_matches_operating_points(tmp_path):
     simulated = figures["here"] / figures["below"]
     print(f"N2 gm/ID share at tt: {entry['inversion_n2']:.3f} predicted, {simulated:.3f} simulated")
     assert entry["inversion_n2"] == pytest.approx(simulated, abs=0.02)
+
+
+# The start-up transient's settling time
+
+def test_settling_time_is_the_last_step_outside_the_band():
+    from lerailsizer.cells.bias.model import settled_after
+    times = [1e-9, 2e-9, 3e-9, 4e-9]
+    # 1.0101 lies just outside 1% of the final 1.0, 1.0099 just inside
+    assert settled_after(times, [[0.0, 1.0101, 1.0099, 1.0]], [1.0], "tt") == pytest.approx(2e-9)
+    assert settled_after(times, [[1.0099, 1.0099, 0.9901, 1.0]], [1.0], "tt") == 0.0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_settling_time_is_the_slowest_output_in_either_order(order):
+    from lerailsizer.cells.bias.model import settled_after
+    times = [1e-9, 2e-9, 3e-9, 4e-9]
+    # The first output is last outside its band at 1 ns, the second at 3 ns
+    outputs, operating = [[0.5, 1.0, 1.0, 1.0], [0.5, 0.5, 0.5, 2.0]], [1.0, 2.0]
+    found = settled_after(times, [outputs[k] for k in order], [operating[k] for k in order], "tt")
+    assert found == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("final, passing", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_an_output_that_ends_off_its_operating_current_is_refused(final, passing):
+    from lerailsizer.cells.bias.model import settled_after
+    if passing:
+        settled_after([1e-9, 2e-9], [[0.0, final]], [1.0], "tt")
+    else:
+        with pytest.raises(SizingError, match="at ss_cold .* off its operating current"):
+            settled_after([1e-9, 2e-9], [[0.0, final]], [1.0], "ss_cold")
+
+
+@pytest.mark.parametrize("times, currents, operating", [
+    ([], [[]], [1.0]), ([1e-9, math.nan], [[0.0, 1.0]], [1.0]), ([1e-9, 2e-9], [[0.0, math.nan]], [1.0]),
+    ([1e-9, 2e-9], [[0.0]], [1.0]), ([1e-9, 2e-9], [[0.0, 1.0]], [1.0, 1.0]), ([1e-9, 2e-9], [[0.0, 1.0]], [0.0]),
+    ([1e-9, 2e-9], [], [])])
+def test_missing_or_garbled_transient_figures_are_refused(times, currents, operating):
+    from lerailsizer.cells.bias.model import settled_after
+    with pytest.raises(SizingError):
+        settled_after(times, currents, operating, "tt")
+
+
+def bias_model(corner_name):
+    from lerailsizer import spec
+    from lerailsizer.cells.bias import size
+    from lerailsizer.sizing.run import load_tables
+    design = spec.load("rropamp", ROOT)
+    sizing = size.Sizing(design, load_tables(design, ROOT / "build")).run()
+    corner = design.corner(corner_name)
+    side = sizing.choices["startup_cap_um"]
+    return sizing.cell_at(corner), corner, {"su": kit.mim_capacitance(side, side, corner.cap)}
+
+
+def test_a_transient_that_outlasts_its_step_count_is_refused(monkeypatch):
+    from lerailsizer.cells.bias import model
+    from lerailsizer.cells.bias.size import TOPOLOGY, held_levels
+    cell, corner, capacitors = bias_model("tt")
+    monkeypatch.setattr(model, "STEPS", 50)
+    with pytest.raises(SizingError, match="at tt the start-up transient still moved after 50 steps"):
+        cell.startup(TOPOLOGY, held_levels(corner.vdd), capacitors, ("rs", cell.ohms), "PS3")
+
+
+def test_a_transient_without_a_starting_level_is_refused():
+    from lerailsizer.cells.bias.size import TOPOLOGY, held_levels
+    cell, corner, capacitors = bias_model("tt")
+    start = held_levels(corner.vdd)
+    del start["pb"]
+    with pytest.raises(SizingError, match="no starting level for pb"):
+        cell.startup(TOPOLOGY, start, capacitors, ("rs", cell.ohms), "PS3")

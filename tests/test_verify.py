@@ -343,3 +343,29 @@ def test_dc_step_with_the_other_sense_fails():
 def test_missing_or_garbled_steps_fail(output):
     with pytest.raises(LerailError):
         verify.read_steps(output)
+
+
+# Closing sentence of a run report
+
+def test_closing_sentence_with_no_figure_outside():
+    from lerailsizer.verify import closing_sentence
+    sentence = closing_sentence("bias", {"tt": [], "ss_cold": []}, {}, "30% for the start-up time")
+    assert sentence == "Every figure lay within the locked tolerances: 30% for the start-up time."
+
+
+def test_closing_sentence_names_listed_and_unlisted_figures():
+    from lerailsizer.verify import closing_sentence
+    results = {"tt": [("startup_us_out", 1, 0.3, 0.2, 0.06)], "ss_cold": [("idd_ua", None, 20.0, 25.0, 1.25)]}
+    listed = {("bias", "tt", "startup_us_out", 1): "slow estimate"}
+    sentence = closing_sentence("bias", results, listed, "5% for currents")
+    print(sentence)
+    assert sentence.startswith("2 figures lie outside the locked tolerances (5% for currents): ")
+    assert "startup_us_out at tt after pd falls (listed as a known miss)" in sentence
+    assert "idd_ua at ss_cold (not listed)" in sentence
+    assert "Every figure" not in sentence
+
+
+def test_closing_sentence_names_the_input_of_an_ac_figure():
+    from lerailsizer.verify import closing_sentence
+    sentence = closing_sentence("ac", {"tt": [("pm_deg", 2.9, 60.0, 50.0, 5.0)]}, {}, "5 deg")
+    assert sentence == "1 figure lies outside the locked tolerances (5 deg): pm_deg at tt at 2.9 V (not listed)."

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from lerailsizer.errors import SizingError
-from lerailsizer.sizing.numeric import Device, bisect, settle
+from lerailsizer.sizing.numeric import Device, bisect, settle, stamp_devices
 
 # Gate voltages of the core searched for its operating point, in volts
 SEARCH = np.round(np.arange(0.2, 2.0, 0.01), 6)
@@ -13,6 +13,17 @@ SEARCH = np.round(np.arange(0.2, 2.0, 0.01), 6)
 # Kinds of output: sourced from vdd into an n-channel diode, or sunk from a p-channel diode
 SOURCED = "sourced"
 SUNK = "sunk"
+
+# Start-up transient: the longest step, the largest move of a node in one step, how far a device's terminals
+# move before its conductances and capacitances are read again, the count of steps allowed, the rate below
+# which the cell rests, and the band around its final current in which an output counts as started
+STEP_S = 1e-9
+STEP_V = 0.01
+SHORTENINGS = 8
+RECAP_V = 0.01
+STEPS = 20000
+RESTING_V_PER_S = 500.0
+BAND = 0.01
 
 
 class BiasCell:
@@ -107,10 +118,6 @@ class BiasCell:
         return tuple(figures)
 
     # Start-up
-    def gate_charge(self, names, vgs, vds, vsb=0.0):
-        """Gate capacitance of some devices at one bias, in farads."""
-        return sum(float(self.dev[name].fingers * self.dev[name].table.lookup("cgg", vgs, vds, vsb)) for name in names)
-
     def injected(self, injector, gate):
         """Current of the injector with its gate at vss, through the pd switch gate, into nb at its operating point."""
         d, vdd = self.dev, self.vdd
@@ -118,35 +125,153 @@ class BiasCell:
         sx = float(bisect(lambda x: d[gate].current(vdd, vdd - x) - d[injector].current(x, x - self.nb), low, high))
         return float(d[injector].current(sx, sx - self.nb))
 
-    def startup(self, p_gates, n_gates, capacitance, charger, injector):
-        """Estimated time from pd falling to the core at its operating point, in seconds.
+    def port_levels(self):
+        """Each output's voltage into its load at the operating point."""
+        levels = {}
+        for port, entry in self.outputs.items():
+            diode = self.delivered(port)[1]
+            levels[port] = diode if entry["kind"] == SOURCED else self.vdd - diode
+        return levels
 
-        The injector first lifts the n-channel gates, where N1 takes its current. N2, overdriven at that gate
-        voltage, then pulls the p-channel gates from VDD to their operating point, the charger lifts the
-        start-up node until the injector is off, and the loop settles to 1%.
+    def startup(self, topology, start, capacitors, resistor, injector):
+        """Time from pd falling to every output within 1% of its final current, in seconds.
+
+        A transient of the whole cell on the tables. Every net but the rails, pd and the outputs is a node, whose
+        charge follows the devices' capacitance matrices and the capacitors to vss, and whose current is the
+        devices' drain currents and the resistor's. The nodes start where pd holds them (start), and the
+        injector's source a threshold above su, where the injector stops conducting; pd then falls to vss. Each
+        step is backward Euler on the devices' conductances, no longer than STEP_S and moving no node more than
+        STEP_V. An output's current is its mirror device's, at the gate voltage of the moment, into its load
+        held at the operating point. The transient ends once no node moves faster than RESTING_V_PER_S; an
+        output that then lies off its operating current by more than the band, or a transient that needs more
+        than STEPS steps, is refused.
         """
-        d, vdd = self.dev, self.vdd
-        vsg = vdd - self.pb
+        vdd = self.vdd
+        fixed = {"vdd": vdd, "vss": 0.0, "pd": 0.0, **self.port_levels()}
+        nodes = sorted({net for name in self.dev for net in topology[name][:4]} - set(fixed))
+        index = {net: k for k, net in enumerate(nodes)}
+        node, ohms = resistor
+        volts = dict(fixed)
+        volts.update({net: float(value) for net, value in start.items()})
+        unknown = sorted(set(nodes) - set(volts))
+        source = topology[injector][2]
+        if unknown != [source]:
+            raise SizingError(f"the start-up transient has no starting level for {', '.join(unknown) or 'nothing'}; "
+                              f"it sets only the injector's source {source}")
+        gate = topology[injector][1]
+        table = self.dev[injector].table
+        threshold = 1.0
+        for _ in range(3):
+            threshold = abs(float(table.lookup("vth", threshold, threshold)))
+        volts[source] = volts[gate] + threshold
 
-        # Injector at full drive, and the gate voltage at which N1 sinks its current
-        injected = float(d[injector].current(vdd, vdd - self.nb))
-        lifted = float(d["N1"].diode(injected))
-        c_nb = self.gate_charge(n_gates, self.nb, self.nb)
-        rising = c_nb * self.nb / injected
+        # Each output's mirror device, the net of its gate, and the current at the operating point
+        watched = []
+        for port, entry in self.outputs.items():
+            device = self.dev[entry["device"]]
+            net = topology[entry["device"]][1]
+            vds = abs(fixed[port] - fixed[topology[entry["device"]][2]])
+            level = self.pb if entry["kind"] == SOURCED else self.nbd
+            drive = (lambda v: vdd - v) if entry["kind"] == SOURCED else (lambda v: v)
+            watched.append((device, net, vds, drive, float(device.drain(drive(level), vds))))
 
-        # N2 at the lifted gate voltage, with its drain halfway down
-        drain = vdd - vsg / 2
-        rs = float(bisect(lambda x: d["N2"].current(lifted - x, drain - x, x) - x / self.ohms,
-                          np.array(0.0), np.array(lifted)))
-        c_pb = self.gate_charge(p_gates, vsg, vsg)
-        falling = c_pb * vsg / (rs / self.ohms)
+        size = len(nodes)
+        charge = np.zeros((size, size))
+        for net, farads in capacitors.items():
+            charge[index[net], index[net]] += farads
+        conductance = np.zeros((size, size))
+        conductance[index[node], index[node]] += 1.0 / ohms
+        held = {}
+        v = np.array([volts[net] for net in nodes])
+        time_s, times, levels = 0.0, [], []
+        for _ in range(STEPS):
+            flow = np.zeros(size)
+            flow[index[node]] -= volts[node] / ohms
+            for name, device in self.dev.items():
+                terminals, bias = self._oriented(device, topology[name][:4], volts)
 
-        # The injector is off once its gate is within its threshold of VDD
-        threshold = float(d[injector].table.lookup("vth", vdd - self.nb, vdd - self.nb))
-        swing = max(vdd - abs(threshold), 0.0)
-        c_su = capacitance + self.gate_charge([injector], vdd - self.nb, vdd - self.nb)
-        charging = float(d[charger].current(vsg, vdd / 2))
+                # Conductances and capacitances, read again once a terminal has moved by RECAP_V
+                last = held.get(name)
+                if last is None or max(abs(volts[net] - level) for net, level in last[0]) > RECAP_V:
+                    small = device.small(*bias)
+                    stamped = np.zeros((2, size, size))
+                    stamp_devices(stamped[:1], index, [(terminals, small)], 0.0)
+                    stamp_devices(stamped[1:], index, [(terminals, {**small, "gm": 0.0, "gds": 0.0, "gmb": 0.0})], 1.0)
+                    if last is not None:
+                        conductance -= last[1][0]
+                        charge -= last[1][1]
+                    conductance += stamped[0]
+                    charge += stamped[1]
+                    held[name] = ([(net, volts[net]) for net in terminals], stamped)
 
-        # The loop then settles to 1% on the time constants of its two gate nodes
-        tau = c_pb / float(d["P2"].gm(vsg, vsg)) + c_nb / float(d["N1"].gm(self.nb, self.nb))
-        return rising + falling + c_su * swing / charging + math.log(100) * tau
+                # Drain current into the drain's node and channel current out of the source's
+                vgs, vds, vsb = bias
+                drain, source_net = terminals[0], terminals[2]
+                if vgs > 0.0 and vds > 0.0 and (drain in index or source_net in index):
+                    sign = 1.0 if device.table.polarity == "n" else -1.0
+                    if drain in index:
+                        flow[index[drain]] -= sign * float(device.drain(vgs, vds, vsb))
+                    if source_net in index:
+                        flow[index[source_net]] += sign * float(device.current(vgs, vds, vsb))
+
+            # The longest step that moves no node by more than STEP_V
+            step = STEP_S
+            for _ in range(SHORTENINGS):
+                move = np.linalg.solve(charge / step + conductance, flow)
+                largest = float(np.max(np.abs(move)))
+                if largest <= STEP_V:
+                    break
+                step *= 0.9 * STEP_V / largest
+            if time_s > 0.0 and largest / step < RESTING_V_PER_S:
+                break
+            v = v + move
+            volts.update(zip(nodes, v.tolist()))
+            time_s += step
+            times.append(time_s)
+            levels.append(v.copy())
+        else:
+            raise SizingError(f"at {self.corner.name} the start-up transient still moved after {STEPS} steps")
+
+        # Each output's current over the transient
+        levels = np.array(levels)
+        currents = [device.drain(np.maximum(drive(levels[:, index[net]]), 0.0), vds)
+                    for device, net, vds, drive, _ in watched]
+        return settled_after(times, currents, [entry[4] for entry in watched], self.corner.name)
+
+    def _oriented(self, device, terminals, volts):
+        """Terminals (drain, gate, source, body) with drain and source swapped where the device runs in
+        reverse, and its bias as magnitudes inside the table's axes."""
+        drain, gate, source, body = terminals
+        sign = 1.0 if device.table.polarity == "n" else -1.0
+        if sign * (volts[drain] - volts[source]) < 0.0:
+            drain, source = source, drain
+        axes = device.table.axes
+        vgs = min(max(sign * (volts[gate] - volts[source]), 0.0), float(axes["vgs"][-1]))
+        vds = min(max(sign * (volts[drain] - volts[source]), 0.0), float(axes["vds"][-1]))
+        vsb = min(max(sign * (volts[source] - volts[body]), 0.0), float(axes["vsb"][-1]))
+        return (drain, gate, source, body), (vgs, vds, vsb)
+
+
+def settled_after(times, currents, operating, corner):
+    """The last time at which some output lies outside BAND of its final current, or 0 when none does.
+
+    currents holds each output's current at the times, and operating its current at the operating point; an
+    output whose final current lies off that by more than BAND, or a figure that is not a number, is refused.
+    """
+    times = np.asarray(times, dtype=float)
+    if not len(times) or not np.all(np.isfinite(times)):
+        raise SizingError(f"at {corner} the start-up transient gave no times, or times that are not numbers")
+    if len(currents) != len(operating) or not len(currents):
+        raise SizingError(f"at {corner} the start-up transient gave {len(currents)} output currents for "
+                          f"{len(operating)} operating currents")
+    outside = np.zeros(len(times), dtype=bool)
+    for current, level in zip(currents, operating):
+        current = np.asarray(current, dtype=float)
+        if current.shape != times.shape or not np.all(np.isfinite(current)) or not math.isfinite(level) or level <= 0:
+            raise SizingError(f"at {corner} the start-up transient gave an output current that is not a number "
+                              f"at every step, or an operating current of {level}")
+        if abs(current[-1] / level - 1) > BAND:
+            raise SizingError(f"at {corner} the start-up transient ends with an output at {current[-1] * 1e6:.3f} uA, "
+                              f"off its operating current {level * 1e6:.3f} uA by more than {BAND:.0%}")
+        outside |= np.abs(current / current[-1] - 1) > BAND
+    return float(times[outside].max()) if outside.any() else 0.0

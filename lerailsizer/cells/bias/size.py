@@ -50,9 +50,12 @@ TOPOLOGY = {
     "PC": ("pb", "pdb", "vdd", "vdd", "p_ref", "pstart", 1),
 }
 
-# Gates that the core drives, for the start-up estimate
-P_GATES = ("P1", "P2", "PN", "PO1", "PO2", "PS1")
-N_GATES = ("N1", "N2")
+
+def held_levels(vdd):
+    """The nets with pd asserted, where the start-up transient begins: pd's inverters at their rails, NC1 and NC2
+    holding the n-channel gates at vss, PC the p-channel gates at vdd, and NS emptying su."""
+    return {"pdb": 0.0, "pdn": vdd, "nb": 0.0, "nbd": 0.0, "pb": vdd, "su": 0.0, "rs": 0.0}
+
 
 RESISTOR = "R1"
 CAPACITOR = "CS"
@@ -180,7 +183,8 @@ def predict(sizing):
             current, diode = model.delivered(port)
             outputs[port] = {"ua": current * 1e6, "load_v": diode}
         n1, n2 = model.inversion()
-        startup = model.startup(P_GATES, N_GATES, kit.mim_capacitance(side, side, corner.cap), "PS1", "PS3")
+        startup = model.startup(TOPOLOGY, held_levels(corner.vdd), {"su": kit.mim_capacitance(side, side, corner.cap)},
+                                ("rs", model.ohms), "PS3")
         injected = model.injected("PS3", "PS4")
         found[corner.name] = {
             "vdd": corner.vdd, "ohms": sizing.ohms(corner),
@@ -234,7 +238,8 @@ def report(sizing, prediction, seconds):
     ports = list(OUTPUTS)
     lines += ["", "## Prediction", "",
               "Delivered currents into the bench's loads (uA), the supply current with every output loaded, "
-              "the gm/ID of N1 and N2 as a share of their gm/ID at a hundredth of the current, and the estimated start-up time after pd falls.", "",
+              "the gm/ID of N1 and N2 as a share of their gm/ID at a hundredth of the current, and the estimated start-up "
+              "time after pd falls, from a transient of the cell on the tables.", "",
               "| corner | R (kOhm) | nb (V) | VDD - pb (V) | " + " | ".join(ports)
               + " | scale of Inom | supply (uA) | N1, N2 gm/ID share | start-up estimate (us) |",
               "|---" * (9 + len(ports)) + "|"]
@@ -269,8 +274,9 @@ def size(design, tables, earlier=None):
         budget = sizing.choices["startup_budget_us"]
         check_figure(prediction, "startup_us", budget, False, "startup_budget_us")
         worst = max(prediction, key=lambda name: prediction[name]["startup_us"])
-        sizing.note("start-up", f"estimated time from pd falling to the core at its operating point at most "
-                    f"startup_budget_us = {budget:g} us at every corner",
+        sizing.note("start-up", f"estimated time from pd falling to every output within 1% of its final current, "
+                    f"from a transient of the cell on the tables, at most startup_budget_us = {budget:g} us at every "
+                    "corner",
                     f"greatest {prediction[worst]['startup_us']:.3f} us, at {worst}")
     except SizingError as error:
         error.report = report(sizing, prediction, time.time() - started)

@@ -7,11 +7,11 @@ The sizer's prediction of the bias cell, against `lerailsizer verify --bench bia
 | corner | ib_input predicted (uA) | ib_input simulated (uA) | worst output current error | supply predicted (uA) | supply simulated (uA) | start-up estimated (us) | start-up simulated, slowest output (us) | after the ramp (us) | pd asserted (nA) | figures outside tolerance |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 3.125 | 3.121 | 0.1% | 24.96 | 24.93 | 0.238 | 0.235 | 0.011 | 0.305 | 0 |
-| ss_cold | 2.060 | 2.058 | 0.1% | 16.46 | 16.44 | 0.299 | 0.216 | 0.023 | 0.234 | 5 |
-| ss_hot | 3.117 | 3.115 | 0.0% | 24.92 | 24.91 | 0.253 | 0.261 | 0.009 | 0.673 | 0 |
-| ff_cold | 3.032 | 3.028 | 0.1% | 24.16 | 24.13 | 0.227 | 0.208 | 0.015 | 0.250 | 0 |
-| ff_hot | 4.529 | 4.524 | 0.1% | 36.16 | 36.12 | 0.192 | 0.204 | 0.001 | 1.381 | 0 |
-| sf_cold | 2.377 | 2.374 | 0.1% | 19.00 | 18.98 | 0.260 | 0.227 | 0.019 | 0.238 | 0 |
-| fs_cold | 2.563 | 2.560 | 0.1% | 20.42 | 20.39 | 0.268 | 0.225 | 0.019 | 0.246 | 0 |
+| ss_cold | 2.060 | 2.058 | 0.1% | 16.46 | 16.44 | 0.225 | 0.216 | 0.023 | 0.234 | 0 |
+| ss_hot | 3.117 | 3.115 | 0.0% | 24.92 | 24.91 | 0.264 | 0.261 | 0.009 | 0.673 | 0 |
+| ff_cold | 3.032 | 3.028 | 0.1% | 24.16 | 24.13 | 0.210 | 0.208 | 0.015 | 0.250 | 0 |
+| ff_hot | 4.529 | 4.524 | 0.1% | 36.16 | 36.12 | 0.206 | 0.204 | 0.001 | 1.381 | 0 |
+| sf_cold | 2.377 | 2.374 | 0.1% | 19.00 | 18.98 | 0.227 | 0.227 | 0.019 | 0.238 | 0 |
+| fs_cold | 2.563 | 2.560 | 0.1% | 20.42 | 20.39 | 0.231 | 0.225 | 0.019 | 0.246 | 0 |
 
 Every figure lay within the locked tolerances: 5% for currents, 30% for the start-up time.
