@@ -59,7 +59,7 @@ signoff's LVS compares the length of series resistors only after it has merged t
 
 ## Bias cell
 
-The bias cell is a self-biased beta-multiplier whose n-channel pair N1, N2 works in weak inversion. N2 is K = 8 times as wide as N1 and has the high-resistance poly resistor R1 in its source, so each branch carries m·UT·ln(K)/R1, with UT = kT/q. With the body of N2 on the substrate, the ideal weak-inversion value of m is 1, but the tables give about 1.6, and the sizing report states the figure at tt. The p-channel mirror P1, P2 closes the loop and copies the branch current into every output. The current follows T/R, so it moves from about 0.66 times its typical value at ss_cold to 1.45 times at ff_hot, and it rises by about 3% for each 0.1 V of VDD. The sizer solves the loop from the gm/ID tables and the resistor tables at every corner, and it draws R1 so that ib_input delivers Inom/8 at tt. Each receiving cell makes its own gate voltages from the currents it is given.
+The bias cell is a self-biased beta-multiplier whose n-channel pair N1, N2 works in weak inversion. N2 is K = 8 times as wide as N1 and has the high-resistance poly resistor R1 in its source, so each branch carries m·UT·ln(K)/R1, with UT = kT/q. With the body of N2 on the substrate, the ideal weak-inversion value of m is 1, but the tables give about 1.6, and the sizing report states the figure at tt. The p-channel mirror P1, P2 closes the loop and copies the branch current into every output. The current follows T/R, so it moves from about 0.66 times its typical value at ss_cold to 1.45 times at ff_hot, and it rises by about 1% for each 0.1 V of VDD. The sizer solves the loop from the gm/ID tables and the resistor tables at every corner, and it draws R1 so that ib_input delivers Inom/8 at tt. Each receiving cell makes its own gate voltages from the currents it is given.
 
 | port | kind | current at tt | receiving cell | sets there |
 |---|---|---|---|---|
@@ -172,7 +172,7 @@ cells/devices.spice is the exception in cells/. It is written by hand and holds 
 
 The bias cell, the input stage, the summation stage and the output stage are built through layout, DRC and LVS. The input stage is sized and checked at the current that the bias cell gives at each corner, and its input and restart benches take that current from the bias cell itself. They feed the project's rows input_gm_ratio, mismatch_input_gm_ratio and input_restart_current, and the bias bench feeds bias_startup_time and bias_pd_current. The first_stage bench feeds first_stage_gm_ratio, mismatch_first_stage_gm_ratio, first_stage_gain and first_stage_lag. On the extracted netlists the lag row is not met (10.19 degrees at ss_hot against its 10 degrees, in 10 of 468 points, in the `signoff run` of 2026-12-26), and it stands on signoff/pending.
 
-The whole amplifier exists as a schematic, and the ac bench runs on it in `signoff`, with the follower bench beside it in `lerailsizer verify` at tt. In the `signoff run` of 2026-12-26 the gm ratio, its 30 mismatch samples, the phase margin in the unity-gain follower, the DC gain, the unity-gain frequency and the supply current were all met on the schematic, and they stand on signoff/pending until the amplifier is laid out and extracted. The stretch row follower_phase_margin, on the same figure, was met there too. The level shifter, the enable, shutdown and offset benches and the whole layout are not built yet, and their rows stand on signoff/pending too. The heavy load of 5 pF with 10 kOhm is not held by any row. In a trial of the ac bench on the schematic on 2026-12-26 with that load, the follower's least margin fell to 15.0 degrees at tt and to −5.7 degrees at ss_cold, because the 10 kOhm takes twice as much of P15's current at the top of the range, and at ss_hot the run stopped at 0.7 V, where every attempt to solve the follower found the amplifier off.
+The whole amplifier exists as a schematic, and the ac bench runs on it in `signoff`, with the follower bench beside it in `lerailsizer verify` at tt. In the `signoff run` of 2026-12-26 the gm ratio, its 30 mismatch samples, the phase margin in the unity-gain follower, the DC gain, the unity-gain frequency and the supply current were all met on the schematic, and they stand on signoff/pending until the amplifier is laid out and extracted. The stretch row follower_phase_margin, on the same figure, was met there too. The level shifter, the enable, shutdown and offset benches and the whole layout are not built yet. The enable and level-shifter rows stand on signoff/pending. The amplifier as built already fails the enable row at ss_cold with the follower's input near the top of its range, with pd at VDD level, and it fails its 3σ offset stretch row. The heavy load of 5 pF with 10 kOhm is not held by any row. In a trial of the ac bench on the schematic on 2026-12-26 with that load, the follower's least margin fell to 15.0 degrees at tt and to −5.7 degrees at ss_cold, because the 10 kOhm takes twice as much of P15's current at the top of the range, and at ss_hot the run stopped at 0.7 V, where every attempt to solve the follower found the amplifier off.
 
 | cell | contents | state |
 |---|---|---|
