@@ -125,14 +125,6 @@ class BiasCell:
         sx = float(bisect(lambda x: d[gate].current(vdd, vdd - x) - d[injector].current(x, x - self.nb), low, high))
         return float(d[injector].current(sx, sx - self.nb))
 
-    def port_levels(self):
-        """Each output's voltage into its load at the operating point."""
-        levels = {}
-        for port, entry in self.outputs.items():
-            diode = self.delivered(port)[1]
-            levels[port] = diode if entry["kind"] == SOURCED else self.vdd - diode
-        return levels
-
     def startup(self, topology, start, capacitors, resistor, injector):
         """Time from pd falling to every output within 1% of its final current, in seconds.
 
@@ -147,33 +139,30 @@ class BiasCell:
         than STEPS steps, is refused.
         """
         vdd = self.vdd
-        fixed = {"vdd": vdd, "vss": 0.0, "pd": 0.0, **self.port_levels()}
+
+        # Each output at its load's operating level, with its mirror device, the net of its gate and its current
+        fixed = {"vdd": vdd, "vss": 0.0, "pd": 0.0}
+        watched = []
+        for port, entry in self.outputs.items():
+            current, diode = self.delivered(port)
+            sourced = entry["kind"] == SOURCED
+            fixed[port] = diode if sourced else vdd - diode
+            drive = (lambda v: vdd - v) if sourced else (lambda v: v)
+            watched.append((self.dev[entry["device"]], topology[entry["device"]][1], vdd - diode, drive, current))
+
+        # Starting levels, with the injector's source a threshold above its gate
         nodes = sorted({net for name in self.dev for net in topology[name][:4]} - set(fixed))
         index = {net: k for k, net in enumerate(nodes)}
         node, ohms = resistor
-        volts = dict(fixed)
-        volts.update({net: float(value) for net, value in start.items()})
-        unknown = sorted(set(nodes) - set(volts))
-        source = topology[injector][2]
-        if unknown != [source]:
-            raise SizingError(f"the start-up transient has no starting level for {', '.join(unknown) or 'nothing'}; "
-                              f"it sets only the injector's source {source}")
-        gate = topology[injector][1]
-        table = self.dev[injector].table
+        gate, source = topology[injector][1:3]
+        missing = sorted(set(nodes) - set(start) - {source})
+        if missing:
+            raise SizingError(f"the start-up transient has no starting level for {', '.join(missing)}")
+        volts = {**fixed, **{net: float(value) for net, value in start.items()}}
         threshold = 1.0
         for _ in range(3):
-            threshold = abs(float(table.lookup("vth", threshold, threshold)))
+            threshold = abs(float(self.dev[injector].table.lookup("vth", threshold, threshold)))
         volts[source] = volts[gate] + threshold
-
-        # Each output's mirror device, the net of its gate, and the current at the operating point
-        watched = []
-        for port, entry in self.outputs.items():
-            device = self.dev[entry["device"]]
-            net = topology[entry["device"]][1]
-            vds = abs(fixed[port] - fixed[topology[entry["device"]][2]])
-            level = self.pb if entry["kind"] == SOURCED else self.nbd
-            drive = (lambda v: vdd - v) if entry["kind"] == SOURCED else (lambda v: v)
-            watched.append((device, net, vds, drive, float(device.drain(drive(level), vds))))
 
         size = len(nodes)
         charge = np.zeros((size, size))
@@ -188,7 +177,7 @@ class BiasCell:
             flow = np.zeros(size)
             flow[index[node]] -= volts[node] / ohms
             for name, device in self.dev.items():
-                terminals, bias = self._oriented(device, topology[name][:4], volts)
+                terminals, bias, sign = oriented(device, topology[name][:4], volts)
 
                 # Conductances and capacitances, read again once a terminal has moved by RECAP_V
                 last = held.get(name)
@@ -208,7 +197,6 @@ class BiasCell:
                 vgs, vds, vsb = bias
                 drain, source_net = terminals[0], terminals[2]
                 if vgs > 0.0 and vds > 0.0 and (drain in index or source_net in index):
-                    sign = 1.0 if device.table.polarity == "n" else -1.0
                     if drain in index:
                         flow[index[drain]] -= sign * float(device.drain(vgs, vds, vsb))
                     if source_net in index:
@@ -238,18 +226,19 @@ class BiasCell:
                     for device, net, vds, drive, _ in watched]
         return settled_after(times, currents, [entry[4] for entry in watched], self.corner.name)
 
-    def _oriented(self, device, terminals, volts):
-        """Terminals (drain, gate, source, body) with drain and source swapped where the device runs in
-        reverse, and its bias as magnitudes inside the table's axes."""
-        drain, gate, source, body = terminals
-        sign = 1.0 if device.table.polarity == "n" else -1.0
-        if sign * (volts[drain] - volts[source]) < 0.0:
-            drain, source = source, drain
-        axes = device.table.axes
-        vgs = min(max(sign * (volts[gate] - volts[source]), 0.0), float(axes["vgs"][-1]))
-        vds = min(max(sign * (volts[drain] - volts[source]), 0.0), float(axes["vds"][-1]))
-        vsb = min(max(sign * (volts[source] - volts[body]), 0.0), float(axes["vsb"][-1]))
-        return (drain, gate, source, body), (vgs, vds, vsb)
+
+def oriented(device, terminals, volts):
+    """Terminals (drain, gate, source, body) with drain and source swapped where the device runs in reverse,
+    its bias as magnitudes inside the table's axes, and the sign of its channel current (1 for n-channel)."""
+    drain, gate, source, body = terminals
+    sign = 1.0 if device.table.polarity == "n" else -1.0
+    if sign * (volts[drain] - volts[source]) < 0.0:
+        drain, source = source, drain
+    axes = device.table.axes
+    vgs = min(max(sign * (volts[gate] - volts[source]), 0.0), float(axes["vgs"][-1]))
+    vds = min(max(sign * (volts[drain] - volts[source]), 0.0), float(axes["vds"][-1]))
+    vsb = min(max(sign * (volts[source] - volts[body]), 0.0), float(axes["vsb"][-1]))
+    return (drain, gate, source, body), (vgs, vds, vsb), sign
 
 
 def settled_after(times, currents, operating, corner):
